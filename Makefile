@@ -1,6 +1,7 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+SHELL := /bin/bash
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 
@@ -35,11 +36,12 @@ build/lef/%.lef: build/gds/%.gds glace/layout/lef.py
 update-lef: $(LEF)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 
+# bash's time keyword gives CI the wall time of each step
 pytest: all
-	$(PYTHON) -m pytest -q
+	time $(PYTHON) -m pytest -q
 
 signoff: all
-	$(SIGNOFF) run signoff/glace.toml
+	time $(SIGNOFF) run signoff/glace.toml
 
 test: pytest signoff
 

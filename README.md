@@ -1,0 +1,31 @@
+# GLACE
+
+GLACE is a quasi-adiabatic cell library for IHP SG13G2. Its cells are dual-rail Positive Feedback Adiabatic Logic (PFAL) gates, powered by a four-phase trapezoidal power clock that takes charge back, and drawn in the 3.78 um row template of sg13g2_stdcell so that they abut the kit's cells and are placed and routed by OpenROAD. The library is built to answer one question with measured figures: does a PFAL hit counter that really places and routes save energy against the same counter synthesised from sg13g2_stdcell?
+
+## Setup and test
+
+On a fresh machine, from a clone of this repository:
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+    make test
+
+`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest and then `signoff run signoff/glace.toml`, and fails when either fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
+
+## Tools
+
+The project needs these tools on PATH: KLayout, Magic, Netgen and ngspice, the IHP SG13G2 process kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this machine. `signoff` judges what the project builds (DRC, abutment, LVS, extraction, LEF, originality, and later the models, the routed block and the specification rows). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. The Makefile exports PDK=ihp-sg13g2 because the machine's environment may name another kit.
+
+The Python packages come from PyPI: lclayout 0.0.18, klayout, numpy and pytest, as the plan names them.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| glace/ | the Python package: template, technology file, layout finishing and LEF writer |
+| cells/CELL/ | schematic, committed LEF, and a klayout.db script where one is needed |
+| signoff/ | glace.toml, the locked glace.limits.toml, and pending |
+| tests/ | pytest, with tests/cases for inputs the project writes and tests/fixtures for files taken from elsewhere |
+| tools/ | measure_template.py |
+| doc/ | template, layout and the design review, in reStructuredText |
+
+signoff/glace.limits.toml is the specification's part of the sign-off configuration. It is a locked copy and is never edited here.
