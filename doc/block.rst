@@ -55,10 +55,10 @@ The NAND2 of bit i computes !(S & CLR_N), where S is the half adder's sum and CL
      - in
      - power clock
      - the four phases
-   * - en0 to en3
+   * - en
      - in
      - CMOS
-     - readout strobes, en(k) inside the hold interval of pc(k)
+     - readout strobe, inside the hold interval of pc0
    * - count[3:0]
      - out
      - CMOS
@@ -89,7 +89,7 @@ A cmos2pfal_1 input may change only while its own power clock is in its wait int
      - 3T/4
      - T
 
-The Liberty and Verilog views of cmos2pfal_1 state the same rule as a setup time against the rise of PC and a hold time against its fall, and the block's SDC states the windows as input delays against the phase clocks.
+A hit that changes in its window of cycle n pairs with a clear_n that changes in its window of the same cycle. Benches place each input edge in the middle of its window, because at 1 GHz the window is only 250 ps. The Liberty and Verilog views of cmos2pfal_1 state the rule as a setup time against the rise of PC and a hold time against its fall. Both are half a ramp, so they are tables over the transition of PC and not scalars. The block's SDC states the windows as input delays against the phase clocks.
 
 Clear
 ~~~~~
@@ -99,18 +99,44 @@ clear_n is sampled once, by one cmos2pfal_1 on pc0. Its output feeds the NAND2 o
 Readout
 ~~~~~~~
 
-Bit i is read from the output of its NAND2, after the clear, and not from its half adder. A pfal2cmos_dlat_1 takes D from the NAND2's Y_N and D_N from its Y, and its EN is the strobe of the NAND2's phase, en(i+1 mod 4), inside the hold interval of that phase. While clear_n is low the count therefore reads 0, as a synchronous clear of cmos_counter4 does, whatever hit is.
+The four bits are latched together, in the hold interval of pc0, by four pfal2cmos_dlat_1 that share one strobe, en. Each bit is taken after its clear from the stage of its ring that is on pc0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Taken from
+     - D, D_N
+   * - 3
+     - its NAND2
+     - Y_N, Y
+   * - 2
+     - its first buffer
+     - Y, Y_N
+   * - 1
+     - its second buffer
+     - Y, Y_N
+   * - 0
+     - one more pfal_buf_1 on pc0, fed by its second buffer
+     - Y, Y_N
+
+The four latches therefore always hold one count. A hit presented in the hit window of cycle n, with the clear_n presented in the clear window of the same cycle, is in the word that en latches in cycle n + 2. While clear_n is low the count reads 0, as a synchronous clear of cmos_counter4 does, whatever hit is.
 
 cmos_counter4
 -------------
 
-The same counter from the same behaviour, count <= clear ? 0 : count + hit, synthesised by Yosys to sg13g2_stdcell and placed and routed by the same flow with a clock tree. Its clk is a square CMOS clock of period T.
+The same counter from the same behaviour, count <= clear ? 0 : count + hit, synthesised by Yosys to sg13g2_stdcell and placed and routed by the same flow with a clock tree. Its clk is a square CMOS clock of period T whose rising edge lies at T/4, after both input windows of the previous cycle.
+
+Exercise chain
+--------------
+
+The library's other row cells (pfal_nor2_1, pfal_xnor2_1, the reference buffers and mpfal_buf_1) are placed in a chain in the same block, so that the routed check sees every cell. The chain has its own power-clock ports (xpc0 to xpc3, and PCB and PC2B for the cells that need them) and its own input and output ports. In the counter energy runs its power clocks are held at 0 V, so that it adds nothing to the counter's figure.
 
 Energy runs
 -----------
 
-Both counters are simulated at transistor level with cells from ``signoff extract`` and the routed wire capacitance. Each is run with hit held low (E0) and with hit held high for a full wrap of 16 counts (E1).
+Both counters are simulated at transistor level with cells from ``signoff extract`` and the routed wire capacitance. Each is run with hit held low (E0) and with hit held high for a full wrap of 16 counts (E1). clear_n is held low for the first two of the settling cycles, so that both counters start from 0.
 
-Every CMOS input of both counters (hit, clear_n, en0 to en3 and clk) is driven from a sg13g2_buf_1 on a VDD source of its own, and the energy drawn from those sources is counted in the counter's figure, because the strobes of the PFAL counter and the clock of the CMOS counter cost energy that would otherwise be left out. The strobes and the clock run in every cycle of both runs.
+Every CMOS input of both counters (hit, clear_n, en and clk) is driven from a sg13g2_buf_1 on a VDD source of its own, and the energy drawn from those sources is counted in the counter's figure, because the strobe of the PFAL counter and the clock of the CMOS counter cost energy that would otherwise be left out. The strobe and the clock run in every cycle of both runs. The ideal sources that drive those buffers are not counted, so the figure leaves out whatever produces the strobe's timing.
 
-Each run compares the latched count with the expected sequence in every cycle of the window and fails on any difference, so that a counter that does not count gives no energy figure.
+Each run compares the latched count with the expected sequence in every cycle of the window, with the latency of two cycles given above, and fails on any difference, so that a counter that does not count gives no energy figure. The E1 run is the one that shows counting, because a counter stuck at 0 passes E0.

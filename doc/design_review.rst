@@ -70,3 +70,89 @@ First review
      - medium
      - The runner checks every expected name and the log's error lines, the Makefile exports PDK=ihp-sg13g2, and each run folder gets its own .spiceinit.
      - The Makefile exports PDK=ihp-sg13g2. The runner's tests (an unreachable measure, PDK=nokit, a garbled .spiceinit) come with the first bench runner (pending row ``plan:test:runner``).
+
+Second review
+-------------
+
+A second reading of the plan raised five cases, none of them simulated by the reader. Each held for the plan. None of the parts that they concern is built yet, so each rule now stands in the description of its part (the counter block and the interface cells) and each case is a row of signoff/pending until its part and test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Energy was read only at the power-clock and VDD pins of the counter, so the four CMOS readout strobes, which come from outside, cost the PFAL counter nothing. At 5 fF each they dissipate about 29 fJ a cycle, about as much as the sixteen ring stages lose at 10 MHz, while the CMOS counter pays for its clock tree from VDD.
+     - high
+     - Every CMOS input of both counters is driven from a sg13g2_buf_1 on a counted VDD source, and the strobe and clock run in every cycle of both runs.
+     - The counter energy runs (pending row ``plan:case:S1``).
+   * - S2
+     - A cmos2pfal_1 input that falls while PC is high turns on the input NMOS of the rail that the latch holds low, so PC conducts to VSS until it falls. A schematic run (tools/study_cmos2pfal_hold.sp, typical corner, 10 MHz) lost 2.6 pJ from PC in that cycle against 0.05 fJ with A held, and Y_N rose to 0.76 V while PC fell.
+     - high
+     - A converter input may change only while its PC is in its wait interval. Liberty and Verilog state it as setup against the rise of PC and hold against its fall, and the block's ports have windows.
+     - The cmos2pfal_1 bench and constraints (pending row ``plan:case:S2``).
+   * - S3
+     - clear_n had no sampling phase. One converter per phase cannot work, because the four wait intervals are disjoint, and a clear that reached bit 0 a cycle later than the other bits could leave the count at 2.
+     - high
+     - One cmos2pfal_1 on pc0 samples clear_n, and pfal_buf_1 stages on pc1 to pc3 carry it to the NAND2 of bits 1 to 3, one phase later per bit.
+     - The counter's count check (pending row ``plan:case:S3``).
+   * - S4
+     - Each bit was read from its half adder, before the clear, so a counter held in clear with hit high read 0001.
+     - medium
+     - Each bit is read after its NAND2, whose rails are swapped into the reader.
+     - The counter's count check (pending row ``plan:case:S4``).
+   * - S5
+     - Nothing checked that the counters count while their energy is measured. A carry that failed at the slow corner would stop bits 1 to 3 and make the PFAL counter look better.
+     - high
+     - Every counter energy run compares the latched count with the expected sequence in every cycle and fails on any difference.
+     - The counter energy runs (pending row ``plan:case:S5``).
+
+Review of the changed block
+---------------------------
+
+The rules above changed the plan, so the counter block as described in doc/block.rst was reviewed again by a reviewer who saw only the requirements and the plan. The reviewer ran a cycle-level model of the counter (2,000 random sequences of hits and clears of 60 cycles each, against count <= clear ? 0 : count + hit) and the schematic study of S2. The clear path and the input windows were found sound. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - B1
+     - With a strobe per phase, bit i latched on phase i+1 and bit 3 lagged bit 0 by three quarters of a cycle. The word held one count only for less than T/4, and going from 7 to 8 it read 7, 6, 4, 0, 8.
+     - high
+     - Fixed in doc/block.rst. All bits are latched on the hold of pc0 with one strobe en, each from the stage of its ring on pc0, with one more pfal_buf_1 for bit 0. The model of this readout passed every sequence at every sampling slot.
+   * - B2
+     - The plan still said that a converter input must be stable only until PC is high, and that each bit is read on its own phase.
+     - medium
+     - doc/cells.rst and doc/block.rst state the changed rules, and the Liberty, Verilog and SDC views will follow them.
+   * - B3
+     - The converter's setup and hold are half a ramp each, so they scale with the period and cannot be scalars, and a hold against the fall of PC may be refused by the liberty check.
+     - medium
+     - They are tables over the transition of PC. If signoff refuses them, a 'tool:' row will say what was seen.
+   * - B4
+     - The exercise chain and the extra clocks of dcpal_buf_1 and mpfal_buf_1 had no ports, and a chain on pc0 to pc3 would add its energy to the counter's.
+     - medium
+     - Fixed in doc/block.rst. The chain has its own power-clock ports, held at 0 V in the counter energy runs.
+   * - B5
+     - The counter's start state was undefined, and the E0 run cannot tell a counter stuck at 0 from a working one.
+     - medium
+     - Fixed in doc/block.rst. clear_n is low for the first two settling cycles, and E1 is the run that shows counting.
+   * - B6
+     - The pairing of hit and clear_n windows and the clock edge of cmos_counter4 were not stated.
+     - low
+     - Fixed in doc/block.rst.
+   * - B7
+     - The ideal sources in front of the strobe buffers are not counted.
+     - low
+     - Stated in doc/block.rst as a limit of the figure.
+   * - B8
+     - The input window is T/4 with no margin, 250 ps at 1 GHz.
+     - low
+     - Benches place each input edge in the middle of its window, as doc/block.rst says.

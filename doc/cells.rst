@@ -1,0 +1,80 @@
+Cells
+=====
+
+Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the power clock PC and whose NMOS sources are on VSS, with the NMOS function network of each output in parallel with that output's PMOS, from PC to the output. Dual-rail inputs and outputs come in pairs (A, A_N). A pair is valid only while the phase that drives it holds, and both rails low means no data. All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. The PMOS bodies are tied to VDD through the row's n-well tie, and VDD feeds no PFAL transistor otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Pins (besides VDD, VSS)
+     - Transistors
+     - State
+   * - pfal_buf_1
+     - Y = A
+     - A, A_N, PC, Y, Y_N
+     - 6
+     - built
+   * - pfal_nand2_1
+     - Y = !(A & B)
+     - A, A_N, B, B_N, PC, Y, Y_N
+     - 8
+     - not built
+   * - pfal_ha_1
+     - S = A ^ B, CO = A & B
+     - A, A_N, B, B_N, PC, S, S_N, CO, CO_N
+     - 20
+     - not built
+   * - cmos2pfal_1
+     - Y = A, A is static CMOS
+     - A, PC, Y, Y_N
+     - 8
+     - not built
+   * - pfal2cmos_dlat_1
+     - Q follows D while EN is high
+     - D, D_N, EN, Q
+     - about 12
+     - not built
+   * - pfal_nor2_1
+     - Y = !(A | B)
+     - A, A_N, B, B_N, PC, Y, Y_N
+     - 8
+     - not built
+   * - pfal_xnor2_1
+     - Y = !(A ^ B)
+     - A, A_N, B, B_N, PC, Y, Y_N
+     - 12
+     - not built
+   * - a2n2p_buf_1
+     - 2N2P buffer (reference)
+     - A, A_N, PC, Y, Y_N
+     - 4
+     - not built
+   * - a2n2n2p_buf_1
+     - 2N-2N2P buffer (reference)
+     - A, A_N, PC, Y, Y_N
+     - 6
+     - not built
+   * - dcpal_buf_1
+     - DCPAL buffer with footer (reference)
+     - A, A_N, PC, PCB, Y, Y_N
+     - 5
+     - not built
+   * - mpfal_buf_1
+     - modified PFAL buffer
+     - A, A_N, PC, PC2B, Y, Y_N
+     - 8
+     - not built
+
+Power clock
+-----------
+
+PC is a trapezoid of period T with four equal intervals: wait (low), evaluate (rise), hold (high) and recover (fall). The inputs present while PC rises decide which output rail follows PC up. That rail holds while PC is high and follows PC down, and it stops falling at a residue of a few hundred millivolts when PC drops below the PMOS threshold. The next evaluation clears the residue.
+
+Interface cells
+---------------
+
+cmos2pfal_1 drives a PFAL buffer core from A and from A inverted by a static inverter on VDD. A may change only while PC is in its wait interval. A change while PC rises decides the wrong rail. A change while PC is high or falling turns on the input NMOS of the rail that the latch holds low, which then conducts from PC through the latch NMOS to VSS until PC is low. In a schematic run at the typical corner and 10 MHz (tools/study_cmos2pfal_hold.sp), A falling in the middle of hold cost 2.6 pJ from PC in that cycle, against 0.05 fJ with A held, and Y_N rose to 0.76 V in recover. The rule is stated in the Liberty and Verilog views as a setup time against the rise of PC and a hold time against its fall.
+
+pfal2cmos_dlat_1 is a static latch on VDD, written through both rails D and D_N while the CMOS enable EN is high and holding while EN is low, with a static CMOS output Q. EN must lie inside the hold interval of the phase that drives D.
