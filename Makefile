@@ -28,9 +28,9 @@ build/gds/%.gds: cells/$$*/$$*.spice $(wildcard glace/*.py glace/*/*.py) $$(wild
 	  $(PYTHON) -m glace.layout.lclayout_run $* $@; \
 	fi
 
-build/lef/%.lef: build/gds/%.gds glace/layout/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice glace/layout/lef.py glace/spice.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m glace.layout.lef $< $* $@
+	$(PYTHON) -m glace.layout.lef $< $* $@ --schematic cells/$*/$*.spice
 
 # copy rebuilt LEF over the committed views
 update-lef: $(LEF)

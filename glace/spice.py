@@ -1,0 +1,62 @@
+"""Subcircuit headers of the cells' SPICE schematics."""
+
+from pathlib import Path
+
+
+class SpiceError(Exception):
+    pass
+
+
+def lines(text):
+    """Logical lines: continuations joined, comments and blank lines dropped."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise SpiceError(f"line {number} continues nothing")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:].strip())
+            continue
+        joined.append((number, stripped.split(";")[0].split("$ ")[0].strip()))
+    return joined
+
+
+def subcircuits(path):
+    """{name: [ports]} of every .subckt in the file, which must close each one with .ends."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no schematic at {path}")
+    found = {}
+    open_name = None
+    for number, line in lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if open_name:
+                raise SpiceError(f"{path}:{number}: .subckt inside {open_name}")
+            if len(words) < 2:
+                raise SpiceError(f"{path}:{number}: .subckt without a name")
+            ports = [word for word in words[2:] if "=" not in word]
+            if len(set(ports)) != len(ports):
+                raise SpiceError(f"{path}:{number}: {words[1]} names a port twice")
+            open_name = words[1]
+            found[open_name] = ports
+        elif keyword == ".ends":
+            if not open_name:
+                raise SpiceError(f"{path}:{number}: .ends without .subckt")
+            if len(words) > 1 and words[1] != open_name:
+                raise SpiceError(f"{path}:{number}: .ends {words[1]} closes {open_name}")
+            open_name = None
+    if open_name:
+        raise SpiceError(f"{path}: {open_name} has no .ends")
+    return found
+
+
+def ports(path, cell):
+    """The port order of cell's .subckt in the schematic at path."""
+    found = subcircuits(path)
+    if cell not in found:
+        raise SpiceError(f"{path} has no .subckt {cell}")
+    return found[cell]

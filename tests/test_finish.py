@@ -1,0 +1,166 @@
+import runpy
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from glace import template
+from glace.layout import draw, finish
+from glace.layout.draw import LayoutError
+
+# a Via1 at x = 0.24 um with the V1.c1 endcap left and right, and V1.c above and below
+LANDING = db.Box(95, 1000, 385, 1210)
+
+
+# a klayout.db cell dies with its layout, so the layouts are kept here
+LAYOUTS = []
+
+
+def blank(landing=LANDING, pin=db.Box(480, 1500, 800, 1800)):
+    layout = db.Layout()
+    LAYOUTS.append(layout)
+    layout.dbu = template.DBU_UM
+    cell = layout.create_cell("blank")
+    for box in (landing, pin):
+        draw.rect(cell, "Metal1", box.left, box.bottom, box.right, box.top)
+    return cell
+
+
+def boxes(cell, name):
+    return sorted((polygon.bbox() for polygon in draw.region(cell, name).each()), key=lambda box: (box.bottom, box.left))
+
+
+def test_template_of_two_sites():
+    cell = blank()
+    finish.finish(cell, 2, 0, {"A": [db.Box(480, 1500, 800, 1800)]}, [LANDING])
+
+    assert boxes(cell, "prBoundary") == [db.Box(0, 0, 960, 3780)]
+    assert db.Box(0, -220, 960, 220) in boxes(cell, "Metal1")
+    assert db.Box(0, 3560, 960, 4000) in boxes(cell, "Metal1")
+    assert boxes(cell, "Metal1.pin") == [db.Box(0, -220, 960, 220), db.Box(480, 1500, 800, 1800), db.Box(0, 3560, 960, 4000)]
+    assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == ["A", "VDD", "VSS"]
+    assert boxes(cell, "Activ") == [db.Box(0, -150, 960, 150), db.Box(0, 3630, 960, 3930)]
+    contacts = boxes(cell, "Cont")
+    assert [box.left for box in contacts] == [160, 640, 160, 640]
+    assert {box.width() for box in contacts} == {160}
+    assert boxes(cell, "NWell") == [db.Box(-240, 1750, 1200, 4170)]
+    assert boxes(cell, "pSD") == [db.Box(-65, -180, 1025, 180), db.Box(-65, 1760, 1025, 3600)]
+    assert boxes(cell, "Metal2") == [db.Box(140, 360, 340, 3420)]
+    assert boxes(cell, "Metal2.pin") == [db.Box(140, 360, 340, 3420)]
+    assert draw.labels(cell, "Metal2.text") == [("PC", db.Point(240, 1890))]
+    assert boxes(cell, "Via1") == [db.Box(145, 1010, 335, 1200)]
+
+
+def test_ties_fill_every_site():
+    landing = LANDING.moved(6 * 480, 0)
+    cell = blank(landing)
+    finish.finish(cell, 7, 6, {}, [landing])
+    assert len(boxes(cell, "Cont")) == 14
+
+
+@pytest.mark.parametrize("landing", [db.Box(95, 1000, 385, 1210), db.Box(135, 960, 345, 1250)])
+def test_landing_at_the_enclosure_limit(landing):
+    cell = blank(landing)
+    finish.finish(cell, 2, 0, {}, [landing])
+    assert boxes(cell, "Via1") == [db.Box(145, 1010, 335, 1200)]
+
+
+@pytest.mark.parametrize("landing", [
+    db.Box(96, 1000, 385, 1210),
+    db.Box(95, 1000, 384, 1210),
+    db.Box(135, 961, 345, 1250),
+    db.Box(136, 960, 345, 1250),
+    db.Box(95, 1001, 385, 1210),
+])
+def test_landing_past_the_enclosure_limit(landing):
+    with pytest.raises(LayoutError, match="cannot hold a Via1 at x = 0.24 um"):
+        finish.finish(blank(landing), 2, 0, {}, [landing])
+
+
+def test_via_within_the_strip():
+    top = db.Box(95, 3170, 385, 3380)
+    cell = blank(top)
+    finish.finish(cell, 2, 0, {}, [top])
+    assert boxes(cell, "Via1") == [db.Box(145, 3180, 335, 3370)]
+
+    past = top.moved(0, 1)
+    with pytest.raises(LayoutError, match="does not lie within the PC strip"):
+        finish.finish(blank(past), 2, 0, {}, [past])
+
+
+def test_landing_off_metal1():
+    with pytest.raises(LayoutError, match=r"PC landing at \(0.095, 2; 0.385, 2.21\) um is not covered by Metal1"):
+        finish.finish(blank(), 2, 0, {}, [LANDING.moved(0, 1000)])
+
+
+def test_no_landing():
+    with pytest.raises(LayoutError, match="needs at least one Metal1 landing"):
+        finish.finish(blank(), 2, 0, {}, [])
+
+
+@pytest.mark.parametrize("sites, track", [(2, 1), (1, 0)])
+def test_last_track(sites, track):
+    landing = LANDING.moved(track * 480, 0)
+    cell = blank(landing, pin=db.Box(100, 2500, 300, 2800))
+    finish.finish(cell, sites, track, {}, [landing])
+    assert boxes(cell, "Metal2")[0].center().x == 240 + 480 * track
+
+
+@pytest.mark.parametrize("sites, track", [(2, 2), (2, -1), (2, 1.0), (2, True)])
+def test_track_outside_the_cell(sites, track):
+    with pytest.raises(LayoutError, match=f"Metal2 track {track!r} is not one of the cell's tracks 0 to 1"):
+        finish.finish(blank(), sites, track, {}, [LANDING])
+
+
+@pytest.mark.parametrize("sites", [0, -1, 2.0, "2"])
+def test_sites_not_whole(sites):
+    with pytest.raises(LayoutError, match="whole number of sites"):
+        finish.finish(blank(), sites, 0, {}, [LANDING])
+
+
+def test_shapes_outside_the_sites():
+    cell = blank()
+    draw.rect(cell, "GatPoly", 900, 500, 960, 1500)
+    finish.finish(cell, 2, 0, {}, [LANDING])
+
+    cell = blank()
+    draw.rect(cell, "GatPoly", 900, 500, 961, 1500)
+    with pytest.raises(LayoutError, match=r"GatPoly reaches from x = 0.9 to 0.961 um, outside the 2 sites"):
+        finish.finish(cell, 2, 0, {}, [LANDING])
+
+    cell = blank()
+    draw.rect(cell, "Metal1", -1, 2500, 100, 2800)
+    with pytest.raises(LayoutError, match=r"Metal1 reaches from x = -0.001"):
+        finish.finish(cell, 2, 0, {}, [LANDING])
+
+
+def test_pin_off_metal1():
+    with pytest.raises(LayoutError, match=r"the box of pin A at \(0.48, 1.5; 0.801, 1.8\) um is not covered by Metal1"):
+        finish.finish(blank(), 2, 0, {"A": [db.Box(480, 1500, 801, 1800)]}, [LANDING])
+
+
+@pytest.mark.parametrize("name", ["VDD", "VSS", "PC"])
+def test_template_pins_are_not_given(name):
+    with pytest.raises(LayoutError, match=f"{name} is drawn by the template"):
+        finish.finish(blank(), 2, 0, {name: [db.Box(480, 1500, 800, 1800)]}, [LANDING])
+
+
+def test_pin_without_boxes():
+    with pytest.raises(LayoutError, match="pin A has no box"):
+        finish.finish(blank(), 2, 0, {"A": []}, [LANDING])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_label_on_the_largest_box(order):
+    small, large = db.Box(480, 1500, 600, 1800), db.Box(480, 2200, 800, 2800)
+    cell = blank(pin=db.Box(480, 1500, 800, 2800))
+    finish.finish(cell, 2, 0, {"A": [small, large][::1 - 2 * order]}, [LANDING])
+    assert ("A", large.center()) in draw.labels(cell, "Metal1.text")
+
+
+def test_pfal_buf_1_layout():
+    script = Path(__file__).resolve().parents[1] / "cells" / "pfal_buf_1" / "pfal_buf_1_layout.py"
+    layout, cell = runpy.run_path(str(script))["build"]()
+    assert draw.boundary(cell) == db.Box(0, 0, 2880, 3780)
+    assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == ["A", "A_N", "VDD", "VSS", "Y", "Y_N"]
+    assert boxes(cell, "Metal2") == [db.Box(1100, 360, 1300, 3420)]
