@@ -17,7 +17,21 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 2.88
      - 10.89
 
-pfal_buf_1 is drawn with klayout.db while the lclayout technology file for SG13G2 is brought up. For comparison, sg13g2_buf_1 is 1.92 um wide (7.26 um2).
+For comparison, sg13g2_buf_1 is 1.92 um wide (7.26 um2). pfal_buf_1 has six transistors against the kit buffer's four, and its function NMOS are 1.0 um wide.
+
+lclayout
+--------
+
+The plan starts every cell with LibreCell's lclayout (0.0.18 from PyPI) and the technology file glace/tech/sg13g2.py, whose values are taken from the SG13G2 layout rules and cited by rule name. tests/test_tech.py holds every quantity that the file shares with the kit's technology LEF (database unit, manufacturing grid, Metal1 and Metal2 widths, spacings and areas, Cont and Via1 sizes and spacings) equal to the LEF's, and each metal enclosure of a cut at least the LEF's. The file's routing grid (0.27 um by 0.245 um) is lclayout's grid inside the cell and is not the LEF's track pitch, so the two are not compared. The Makefile calls glace/layout/lclayout_run.py for a cell that has no klayout.db script. It writes a copy of the schematic in which each kit MOS is an M element of model NMOS or PMOS, because lclayout takes the channel type from the model's first letter, and it splits the 1.0 um function NMOS into two fingers of 0.5 um. It then runs lclayout, removes lclayout's own pins and boundary, and applies the finishing step.
+
+On pfal_buf_1 lclayout routed a cell of 3.78 um (8 sites) that was nearly clean in the kit's DRC, but the cell could not be finished, for these reasons:
+
+- lclayout routes PC in Metal1 and Metal2 on its own grid. On every run, each Metal2 track of the cell either had another net's Metal2 within rule Mn.b of the strip or had no PC Metal1 wide enough for a Via1, so the strip could not be placed. Routing with Metal2 taken away from lclayout failed on every run.
+- Two cuts of the same net are never checked against each other, which left one Cnt.b or V1.b error on most runs.
+- Routing is not repeatable. The same inputs gave different layouts, also with a fixed PYTHONHASHSEED, and lclayout's own placer never gave a cell that routed and passed its own LVS. A placement written by hand routed on every one of four runs.
+- The technology file alone works round three other limits of the tool. Diffusion is made a routing layer, because otherwise PC, the only net that drives no gate, has no terminal ("Net 'PC' has no routing terminal"). Layers with a notch rule are marked connectable, because notch filling fails under KLayout 0.30. Metal1 rows are 0.245 um apart, because via conflicts are checked as if the landing pads were bare wires.
+
+pfal_buf_1 is therefore drawn with klayout.db. It is also two sites narrower than lclayout's result. The runner stops with lclayout's error, or with the finishing step's, for any cell that it cannot finish.
 
 Finishing
 ---------
