@@ -135,3 +135,25 @@ def test_tech_fits_the_row_template():
     # NW.d above the widest NMOS finger, NW.c below the widest PMOS finger
     assert template.NWELL_Y[0] - (tech.transistor_offset_y + tech.max_finger_width_nmos) >= 310
     assert (tech.unit_cell_height - tech.transistor_offset_y - tech.max_finger_width_pmos) - template.NWELL_Y[0] >= 310
+
+
+@pytest.mark.parametrize("cut", ["min_area", "gate_extension ="])
+def test_truncated_tech_file_fails(tmp_path, cut):
+    text = techlef.TECH_FILE.read_text()
+    truncated = tmp_path / "sg13g2.py"
+    truncated.write_text(text[:text.index(cut)])
+    with pytest.raises(TechMismatch, match="does not define"):
+        techlef.load_tech(truncated)
+
+
+def test_tech_file_cut_inside_a_statement_fails(tmp_path):
+    text = techlef.TECH_FILE.read_text()
+    truncated = tmp_path / "sg13g2.py"
+    truncated.write_text(text[:text.index("output_map = {") + len("output_map = {")])
+    with pytest.raises(TechMismatch, match="cannot be loaded: SyntaxError"):
+        techlef.load_tech(truncated)
+
+
+def test_missing_tech_file_fails(tmp_path):
+    with pytest.raises(TechMismatch, match="no lclayout technology file at"):
+        techlef.load_tech(tmp_path / "nokit.py")

@@ -197,10 +197,28 @@ def kit_lef():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF
 
 
+# names that the comparison and the grid check read
+REQUIRED = (
+    "db_unit", "manufacturing_grid", "wire_width", "minimum_width", "min_spacing", "min_area", "via_size",
+    "minimum_enclosure", "minimum_notch", "unit_cell_width", "unit_cell_height", "power_rail_width",
+    "transistor_offset_y", "routing_grid_pitch_x", "routing_grid_pitch_y", "grid_offset_x", "grid_offset_y",
+    "grid_ys", "gate_length_nmos", "gate_length_pmos", "gate_extension",
+)
+
+
 def load_tech(path=TECH_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise TechMismatch(f"no lclayout technology file at {path}")
     spec = importlib.util.spec_from_file_location("glace_lclayout_tech", path)
     tech = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tech)
+    try:
+        spec.loader.exec_module(tech)
+    except Exception as error:
+        raise TechMismatch(f"the technology file {path} cannot be loaded: {type(error).__name__}: {error}") from None
+    missing = [name for name in REQUIRED if not hasattr(tech, name)]
+    if missing:
+        raise TechMismatch(f"the technology file {path} does not define {', '.join(missing)}")
     return tech
 
 
