@@ -9,7 +9,11 @@ CELLS := $(sort $(notdir $(wildcard cells/*)))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells lef test pytest signoff update-lef clean
+SIZED := $(basename $(notdir $(wildcard benches/sizing/*.toml)))
+CELL ?= pfal_buf_1
+JOBS ?= $(shell nproc)
+
+.PHONY: all cells lef test pytest signoff update-lef clean sizing-check sizing-sweep sizing-fmax sizing-extracted
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -20,7 +24,7 @@ cells: $(GDS)
 lef: $(LEF)
 
 # klayout.db drawing where the cell has one, else lclayout
-build/gds/%.gds: cells/$$*/$$*.spice $(wildcard glace/*.py glace/*/*.py) $$(wildcard cells/$$*/$$*_layout.py)
+build/gds/%.gds: cells/$$*/$$*.spice $(wildcard glace/*.py glace/*/*.py) $$(wildcard cells/$$*/$$*_layout.py benches/sizing/$$*.toml)
 	@mkdir -p $(@D)
 	if [ -f cells/$*/$*_layout.py ]; then \
 	  $(PYTHON) cells/$*/$*_layout.py $@; \
@@ -43,7 +47,29 @@ pytest: all
 signoff: all
 	time $(SIGNOFF) run signoff/glace.toml
 
-test: pytest signoff
+# the sizing rule at the chosen widths of every sized cell
+sizing-check:
+	time for cell in $(SIZED); do \
+	  $(PYTHON) -m glace.sizing check benches/sizing/$$cell.toml --jobs $(JOBS) || exit 1; \
+	done
+
+# the whole grid of one cell; not run in CI
+sizing-sweep:
+	$(PYTHON) -m glace.sizing sweep benches/sizing/$(CELL).toml --jobs $(JOBS) \
+	  --results doc/sizing/$(CELL)_sweep.csv
+	$(PYTHON) -m glace.sizing table benches/sizing/$(CELL).toml --results doc/sizing/$(CELL)_sweep.csv
+	$(PYTHON) -m glace.sizing pick benches/sizing/$(CELL).toml --results doc/sizing/$(CELL)_sweep.csv
+
+sizing-fmax:
+	$(PYTHON) -m glace.sizing fmax benches/sizing/$(CELL).toml --jobs $(JOBS)
+
+# the chosen sizing's energy from the schematic and from the cell that signoff extracts
+sizing-extracted: build/gds/$(CELL).gds
+	$(SIGNOFF) extract signoff/glace.toml $(CELL)
+	$(PYTHON) -m glace.sizing energy benches/sizing/$(CELL).toml --jobs $(JOBS) \
+	  --netlist build/extracted/$(CELL).spice
+
+test: pytest sizing-check signoff
 
 clean:
 	rm -rf build

@@ -69,7 +69,7 @@ First review
      - A failed simulation can pass. ``ngspice -b`` exits with 0 after a failed measure, the environment names another kit so that the kit's .spiceinit loads no models, and .spiceinit is read from the working folder.
      - medium
      - The runner checks every expected name and the log's error lines, the Makefile exports PDK=ihp-sg13g2, and each run folder gets its own .spiceinit.
-     - The Makefile exports PDK=ihp-sg13g2. The runner's tests (an unreachable measure, PDK=nokit, a garbled .spiceinit) come with the first bench runner (pending row ``plan:test:runner``).
+     - The Makefile exports PDK=ihp-sg13g2. glace/ngspice.py is the runner, and tests/test_ngspice.py runs it on an unreachable measure, a missing name, an unknown subcircuit, PDK=nokit, a truncated copy of the kit's .spiceinit and a missing one, each of which must stop the run.
 
 Second review
 -------------
@@ -156,3 +156,85 @@ The rules above changed the plan, so the counter block as described in doc/block
      - The input window is T/4 with no margin, 250 ps at 1 GHz.
      - low
      - Benches place each input edge in the middle of its window, as doc/block.rst says.
+
+The sizing rule
+---------------
+
+The probes on the first drawn pfal_buf_1 led to a sizing rule, which a further reading of the plan changed in five places before it was built. The rule now stands in doc/sizing.rst, and glace/sizing.py applies it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The forced-residue case was first run with 0.6 fF on each output, a load that the cell never sees in the counter. The sizing it allowed evaluated the wrong rail at 2 fF and at 5 fF.
+     - high
+     - Every check of the rule runs with each output at its max_capacitance (10 fF for drive-1 cells).
+     - tests/test_sizing.py: test_rule_deck_loads_every_output_at_max_capacitance, test_sizing_that_fails_only_at_max_capacitance_is_refused and test_rule_needs_its_runs_at_max_capacitance. ``make sizing-check`` runs the rule at the chosen widths in CI.
+   * - W2
+     - At the slow corner and 100 MHz with 20 fF, the same sizing failed an unforced flip, so a characterisation that went past the rated load would stop.
+     - high
+     - Liberty states max_capacitance on every output and its tables end there, and the routed block's OpenSTA session must find no net above it.
+     - The slow run of ``make sizing-check`` flips at 10 fF. The Liberty and block parts come with characterisation and the block (pending rows ``plan:view:liberty`` and ``plan:block:pfal_counter4``).
+   * - W3
+     - The buffer's widths do not carry over to the NAND2 and the half adder, whose series pairs and weak drivers fail from a lower residue.
+     - high
+     - Each cell is sized on its own, with its flip through its weakest function path and driven by its real driver in the counter, and with latch and function widths free.
+     - The forced-residue run takes its driver from the cell's sizing file (tests/test_sizing.py: test_forced_deck_releases_at_each_evaluate). The NAND2 and half adder sizing files come with those cells (pending rows ``plan:cell:pfal_nand2_1`` and ``plan:cell:pfal_ha_1``).
+   * - W4
+     - A highest frequency measured at 0.6 fF overstated what the block can do.
+     - medium
+     - The highest frequency is measured with 2 fF and with max_capacitance on the outputs, at the typical and slow corners, and a miss of 1 GHz at the typical corner is listed.
+     - ``make sizing-fmax`` and the frequency table of doc/sizing.rst, with a pending row for each miss.
+   * - W5
+     - A residue read at the start of evaluate is lower than one read at the end of recover, and the lower reading let minimum devices through.
+     - medium
+     - The residue is the falling rail's voltage when its power clock reaches 0 V at the end of recover, the worst over loads from 1 fF to max_capacitance at the slow corner.
+     - tests/test_sizing.py: test_residue_is_read_at_the_end_of_recover (on a recorded waveform), test_residue_refuses_an_instant_that_is_not_the_end_of_recover and test_worst_residue_over_loads_in_both_orders.
+
+Review of the energy reading
+----------------------------
+
+While the sizing study was built, the energy of the stage under test read from its own sources went negative as soon as it drove two receivers (doc/sizing.rst, section Energy reading). The study therefore reads the power into all the pins of that stage. This change, and the load of the rule's checks, were given to one fresh reviewer with the requirements of the sizing issue and the whole plan. The reviewer ran schematic chains and rings of pfal_buf_1 (latch 0.15 um, function NMOS 0.5 um, typical corner, 2 fF) and reproduced the readings of the change. The sum of the pin readings of all stages equalled the total drawn from all sources in every case run. The probes did not change the circuit, and moving the wire capacitance across a probe changed nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - E1
+     - The reading depends on the kind of receiver. A PFAL receiver on the next phase takes part of the residue back into its own power clock while that clock falls, so the stage's own loss drops as PFAL receivers are added. With alternating data at 10 MHz the stage read 0.262 fJ with one buffer receiver, 0.192 fJ with two, 0.390 fJ with a buffer and a static inverter, and 0.795 fJ with a plain 3 fF capacitor.
+     - medium
+     - Stated in doc/sizing.rst. The study loads each output with copies of the cell under study, because the counter's other receivers are not built yet. The buffer's sizing is run again with its real receivers (pfal_nand2_1, pfal_ha_1 and pfal2cmos_dlat_1) once they exist (pending row ``plan:sizing:pfal_buf_1_receivers``). The Liberty energy on PC and the cell energy chain must use the same kind of load for the comparison of R5.
+   * - E2
+     - The hand calculation first proposed (half the charge that flows back into PC during wait times the residue) reuses figures of the same run, and the charge it reads is not the node's. It agreed within 1% at fanout 2 by coincidence and was 18% high at fanout 1 with constant data.
+     - medium
+     - Replaced by a second simulation. tests/test_sizing.py::test_pin_energy_matches_a_ring compares the chain's pin reading with the total energy per stage of a four-stage ring with no probes, within 2%, at the chosen widths, typical corner, 10 MHz and alternating data.
+   * - E3
+     - Ten fF of capacitance besides the next stage's gate puts about 11 fF on an output in the rule's checks, above the max_capacitance that Liberty states.
+     - low
+     - Kept, because the error is on the safe side, and stated in doc/sizing.rst.
+   * - E4
+     - At the slow corner, 100 MHz and 10 fF, the chain settles into an odd and even pattern: stages 1, 3 and 5 read 5.82, 5.63 and 5.62 fJ and stages 2 and 4 read 4.67 and 4.69 fJ. At the typical corner with 2 fF the spread is under 1%.
+     - low
+     - The study reports energy only at the typical corner with 2 fF. The chain test of R6 (pending row ``plan:test:stage_energy``) must compare stages at that load or stages of equal parity.
+   * - E5
+     - The own-source reading is wrong even at fanout 1 when the driver or receiver differs from the stage under test: with a receiver whose function NMOS is 1.0 um it read -0.427 fJ against 0.400 fJ from the pins.
+     - low
+     - The own-source reading is kept in every run as a diagnostic and nothing reads it.
+   * - E6
+     - The change did not say how the fanouts of the counter's buffers are weighted.
+     - low
+     - The study weights the fanout-1 and fanout-2 figures by the number of buffers with each in pfal_counter4 (7 and 5 of 12).
+   * - E7
+     - A wrong sign of the VDD tie term would not show in the energy, because the term is under 0.01 fJ.
+     - low
+     - tests/test_sizing.py::test_chain_deck holds the expression and the orientation of the tie source.

@@ -1,0 +1,195 @@
+Sizing
+======
+
+The widths of every PFAL cell are chosen by a sizing study on its schematic. The study simulates the cell in a chain at each sizing of a grid, refuses every sizing that breaks the rule below, and picks the allowed sizing of least energy per cycle. glace/sizing.py runs it in ngspice with the kit's models, and each cell has a sizing file and a schematic with its widths as parameters under benches/sizing/:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - benches/sizing/CELL.spice
+     - the cell's .subckt, each device width a parameter of the .subckt line
+   * - benches/sizing/CELL.toml
+     - the chained pins, the fanouts of the cell's instances in pfal_counter4, max_capacitance, the driver of the forced-residue case, the grid and the chosen widths
+   * - cells/CELL/CELL.spice
+     - the schematic that LVS reads, the same devices at the chosen widths
+
+tests/test_sizing.py holds the cell's schematic to the parameterised one at the chosen widths. All devices have L = 0.13 um, and no width is below the kit's 0.15 um.
+
+Chain
+-----
+
+The chain has six stages of the cell on consecutive phases, each stage passing its output pair to the input pair of the next. The first stage takes ideal dual-rail data, trapezoids on the phase before it. The third stage is the stage under test (the DUT). It has its own power-clock source, with the same waveform as its phase, and a 0 V source in its VDD tie. Data are a constant pattern (1 in every cycle) and an alternating one.
+
+Every output carries an explicit capacitance to ground besides its receivers. The energy runs put 2 fF of wire on each output, and each output drives as many receivers as the cell's instance drives in the counter: the next stage, and copies of the next stage on the same phase for the rest. The checks of the rule put max_capacitance on each output with the next stage as its only receiver. That load is about 1 fF above max_capacitance, which is on the safe side.
+
+Every run is one ngspice session in its own folder under build/sizing/CELL, with a copy of the kit's .spiceinit, one thread, a maximum step of T/500, `.option trtol=1 reltol=1e-4`, 12 cycles and an energy window of the last eight.
+
+Energy reading
+--------------
+
+The energy of the DUT is the power into all its pins, integrated by a behavioural current source into a 1 F capacitor over the eight cycles of the window. Besides its own power-clock and VDD tie sources, 0 V sources in series with each of its input pins, and with the input pin of each of its receivers, carry the energy that crosses its boundary. The integrator sums v i of the power clock and the tie, adds v i at the inputs and subtracts v i into the receivers. Over whole cycles the energy stored in the DUT and its wire returns, so the integral is what the DUT dissipates.
+
+The DUT's own sources alone do not give its energy. A receiver's function NMOS has the DUT's output on its gate. While the DUT holds, the receiver evaluates, and the channel that rises with the receiver's power clock pushes the gate charge back through the DUT's PMOS into the DUT's power clock at full VDD. That energy comes from the receiver's power clock and is not dissipated. The DUT pays the same to its own driver, so the two cancel only when the DUT has exactly one driver and one receiver of its own size. With two receivers the own-source reading of pfal_buf_1 (latch devices 0.15 um, function NMOS 0.5 um, typical corner, 10 MHz, 2 fF) was -0.408 fJ per cycle with constant data and -0.589 fJ with alternating data, against 0.399 fJ and 0.186 fJ from the pins. With one receiver the two readings were 0.388 fJ and 0.388 fJ (constant) and 0.273 fJ and 0.262 fJ (alternating). Both readings are printed by every run (``sources`` and ``pins`` in run.log), and only the pin reading is used.
+
+The pin reading is compared at one point with a second simulation. A ring of four stages of the cell, one on each phase, with 2 fF on each output and no probes, gives the total energy drawn from all its sources divided by four. tests/test_sizing.py::test_pin_energy_matches_a_ring requires the chain's pin reading at the chosen widths (typical corner, 10 MHz, alternating data) to lie within 2% of it.
+
+The receivers change the reading, because a PFAL receiver on the next phase couples part of the DUT's residue back into its own falling power clock during the DUT's wait. Until the counter's other cells exist, every receiver in the study is a copy of the cell under study. pfal_buf_1 drives a pfal_ha_1, a pfal_nand2_1 or a pfal2cmos_dlat_1 in several places of the counter, so its sweep is run again with those receivers once they are built.
+
+Rule
+----
+
+A sizing is allowed when it passes all three checks below. The residue is the falling rail's voltage at the instant its power clock reaches 0 V at the end of recover. The limit used by the checks is the worst residue of the DUT over the window at the slow corner and 100 MHz, with 1, 2, 5 fF and max_capacitance on the outputs. The residue decays during wait, so it is never read later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Corner
+     - Frequency
+     - Load
+     - Passes when
+   * - slow
+     - slow_1p08V_125C (ss, 1.08 V, 125 C)
+     - 100 MHz
+     - max_capacitance
+     - every stage holds the right rail in every cycle after the first with alternating data, the high rail at 90% of VDD or more and the low rail below the residue throughout hold
+   * - typical
+     - typ_1p20V_25C (tt, 1.20 V, 25 C)
+     - 10 MHz
+     - max_capacitance
+     - the same
+   * - forced
+     - slow_1p08V_125C
+     - 100 MHz
+     - max_capacitance
+     - the DUT, driven by the cell's driver in the counter and with its low rail held at the residue plus 0.2 V until each evaluate of the window starts, holds the right rail in hold as above
+
+Each output of a drive-1 cell has a max_capacitance of 10 fF. In the forced run a switch holds the rail that must stay low at the forced level during the second half of each wait interval of the window, and opens at the start of evaluate. For pfal_buf_1 the driver is a pfal_buf_1 at the same sizing and the flip goes through one function NMOS, which is its only function path.
+
+Among the allowed sizings the study picks the least energy per cycle at 10 MHz, typical corner, activity 0.5 (the mean of the constant and alternating figures). The energy of each pattern is the mean over the cell's instances in pfal_counter4, each at its fanout. The 12 buffers of the counter drive one gate (7 buffers) or two (5 buffers).
+
+The rule runs in CI at the chosen widths of every sized cell::
+
+    make sizing-check
+
+pfal_buf_1
+----------
+
+The grid of ``make sizing-sweep CELL=pfal_buf_1`` is every combination of these widths, 150 sizings in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Values (um)
+   * - w_function (XMF1, XMF2)
+     - 0.5, 1.0, 1.5, 2.0, 2.5, 3.0
+   * - w_latch_n (XMN1, XMN2)
+     - 0.15, 0.5, 0.75, 1.0, 1.5
+   * - w_latch_p (XMP1, XMP2)
+     - 0.15, 0.5, 1.0, 1.5, 2.0
+
+Twenty sizings pass the rule. The chosen one is w_function = 2.5 um, w_latch_n = 0.75 um and w_latch_p = 1.5 um, because it has the least energy of the allowed sizings at 10 MHz and activity 0.5: 0.707 fJ per cycle, against 0.725 fJ for the next (2.0, 1.0 and 1.5 um). The forced-residue case sets the widths. With its low rail at the residue plus 0.2 V, the rail that must rise has its PMOS held off until the latch NMOS clears the other rail, so it follows PC only through the function NMOS, and with 10 fF at the slow corner it reaches 90% of VDD by the start of hold only when the function NMOS are 2 um or wider and the latch devices are large enough to finish the flip within the ramp. Every refused sizing failed the forced-residue case, and 41 of the 130 also failed the slow check, where a narrow latch PMOS cannot charge 10 fF within the ramp. No sizing with function NMOS of 1.5 um or less was allowed. The rule costs energy: the smallest sizing of the grid (0.5, 0.15 and 0.15 um) loses 0.311 fJ per cycle at activity 0.5, less than half of the chosen one.
+
+``make sizing-check`` at the chosen widths printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Lowest high rail in hold (V)
+     - Highest low rail in hold (V)
+     - Limit
+   * - slow
+     - pass
+     - 1.061
+     - 0.003
+     - 0.972 and 0.460
+   * - typical
+     - pass
+     - 1.199
+     - 0.000
+     - 1.080 and 0.460
+   * - forced (low rail held at 0.660 V)
+     - pass
+     - 0.997
+     - 0.053
+     - 0.972 and 0.460
+
+The residue at the slow corner and 100 MHz was 0.414, 0.422, 0.439 and 0.460 V with 1, 2, 5 and 10 fF on the outputs, so the worst residue is 0.460 V.
+
+The table below is the whole sweep. Energies are in fJ per cycle at the typical corner with 2 fF of wire, weighted over the fanouts of the counter's buffers, and the residue is the worst at the slow corner and 100 MHz. A refused sizing names the checks that it failed.
+
+.. include:: sizing/pfal_buf_1_sweep.rst
+
+Highest frequency
+~~~~~~~~~~~~~~~~~
+
+``make sizing-fmax CELL=pfal_buf_1`` runs the chain at the chosen widths with alternating data and judges it as the slow and typical checks do, with the rule's residue of 0.460 V as the limit of the low rail. It tries 10, 100, 200, 500 and 1000 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load on each output
+     - Highest frequency that works
+     - First frequency that fails
+   * - typical
+     - 2 fF
+     - 500 MHz
+     - 1000 MHz
+   * - typical
+     - 10 fF
+     - 200 MHz
+     - 500 MHz
+   * - slow
+     - 2 fF
+     - 200 MHz
+     - 500 MHz
+   * - slow
+     - 10 fF
+     - 100 MHz
+     - 200 MHz
+
+Up to 500 MHz every failure is a high rail that lags its power clock at the end of the ramp and starts hold below 90% of VDD, while the low rail stays below the residue. At 1 GHz with 2 fF (typical corner) the high rail starts hold at 0.790 V in every hold of every stage. At 1 GHz with 10 fF the low rail of some stages also rises to 0.489 V (typical) and 0.590 V (slow) in hold. At the slow corner with 10 fF and 200 MHz only the odd stages fail. pfal_buf_1 misses 1 GHz at the typical corner with both loads, and the miss stands as a row of signoff/pending. These levels were read from the waveforms of the same runs (build/sizing/fmax/pfal_buf_1/).
+
+Schematic and extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sizing-extracted CELL=pfal_buf_1`` extracts the drawn cell with ``signoff extract`` (RC) and builds the same chain of it, every stage and receiver extracted, with the same loads and fanouts. Energies at the typical corner, in fJ per cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Data
+     - Schematic
+     - Extracted
+   * - 10 MHz
+     - constant
+     - 0.983
+     - 1.002
+   * - 10 MHz
+     - alternating
+     - 0.432
+     - 0.707
+   * - 100 MHz
+     - constant
+     - 1.632
+     - 1.667
+   * - 100 MHz
+     - alternating
+     - 1.230
+     - 1.730
+
+With constant data the two agree within 3%. With alternating data the extracted cell loses 64% more at 10 MHz and 41% more at 100 MHz. In the fanout-1 runs at 10 MHz the residue at the end of recover is the same (0.379 V on the schematic and 0.378 V extracted, wave 6 of build/sizing/energy/pfal_buf_1/*/typical_10mhz_2ff_alt_fo1), but less of it is pulled off during wait: at the start of the next evaluate the old rail still holds 0.170 V extracted against 0.114 V on the schematic, and that charge is dumped into VSS. A likely cause, not yet checked by a run, is the drawn cell's wiring capacitance to VSS and VDD, which dilutes the coupling to the receivers' falling power clocks.
+
+Limits of the study
+~~~~~~~~~~~~~~~~~~~
+
+- The receivers are copies of pfal_buf_1, and the buffer's real receivers in the counter will change its energy (pending row ``plan:sizing:pfal_buf_1_receivers``).
+- The grid steps are coarse near the pick, and the next allowed sizing is 2.5% above it.
+- In the design review's runs on a smaller sizing (doc/design_review.rst, E4), stages at odd and even positions of the chain differed in energy by about 20% at the slow corner with 10 fF, and by under 1% at the typical corner with 2 fF. Energy is therefore reported only at the typical corner with 2 fF.

@@ -1,0 +1,997 @@
+"""Sizing study of a PFAL cell: chains of its schematic at each allowed width, in ngspice."""
+
+import argparse
+import csv
+import itertools
+import os
+import re
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from glace import ngspice, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+STAGES = 6
+DUT = 2
+SETTLE = 4
+WINDOW = 8
+CYCLES = SETTLE + WINDOW
+STEPS_PER_PERIOD = 500
+WIRE_FF = 2.0
+HIGH_SHARE = 0.9
+FORCE_MARGIN = 0.2
+MIN_WIDTH = 0.15
+# waves whose holds the checks judge; wave 0 starts from an empty chain
+CHECKED_WAVES = range(1, CYCLES - 1)
+
+# the rule's frequencies and loads
+RULE_SLOW_MHZ = 100
+RULE_TYPICAL_MHZ = 10
+RESIDUE_LOADS_FF = (1, 2, 5)
+ENERGY_MHZ = (10, 100)
+FMAX_MHZ = (200, 500, 1000)
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "typical": Corner("typ_1p20V_25C", "tt", 1.20, 25),
+    "slow": Corner("slow_1p08V_125C", "ss", 1.08, 125),
+    "fast": Corner("fast_1p32V_m40C", "ff", 1.32, -40),
+}
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    schematic: Path
+    ports: tuple
+    parameters: dict
+    input: tuple
+    output: tuple
+    inverting: bool
+    fanouts: tuple
+    max_capacitance_ff: float
+    driver: str
+    widths: dict
+    chosen: dict
+    held: dict = field(default_factory=dict)
+
+    def text(self):
+        return self.schematic.read_text()
+
+    def fanout_weights(self):
+        """{fanout: share} of the cell's instances in the counter."""
+        return {fanout: self.fanouts.count(fanout) / len(self.fanouts) for fanout in sorted(set(self.fanouts))}
+
+    def other_outputs(self):
+        """Output pairs besides the chained one: every (X, X_N) port pair that is no input."""
+        inputs = {self.input[0], self.output[0], *self.held}
+        return [
+            (port, port + "_N")
+            for port in self.ports
+            if port + "_N" in self.ports and port not in inputs
+        ]
+
+
+@dataclass(frozen=True)
+class Run:
+    """One chain simulation."""
+
+    corner: str
+    mhz: float
+    load_ff: float
+    pattern: str
+    fanout: int = 1
+    force: float = None
+
+    def tag(self):
+        tag = f"{self.corner}_{self.mhz:g}mhz_{self.load_ff:g}ff_{self.pattern}_fo{self.fanout}"
+        return tag + (f"_force{self.force:.3f}" if self.force is not None else "")
+
+
+def width_text(widths):
+    return " ".join(f"{name}={value:g}u" for name, value in sorted(widths.items()))
+
+
+def sizing_tag(widths):
+    return "_".join(f"{value:g}" for _, value in sorted(widths.items()))
+
+
+# configuration
+
+def subckt_parameters(path, cell):
+    """{name: default in um} of the width parameters on cell's .subckt line."""
+    for _, line in spice.lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            found = {}
+            for word in words[2:]:
+                if "=" in word:
+                    name, value = word.split("=", 1)
+                    found[name] = parse_um(value, path)
+            return found
+    raise SizingError(f"{path} has no .subckt {cell}")
+
+
+def parse_um(text, path):
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)u", text.strip().lower())
+    if not match:
+        raise SizingError(f"{path}: width '{text}' is not a number of um")
+    return float(match.group(1))
+
+
+def load(path, root=ROOT):
+    """The sizing configuration of one cell, checked against its parameterised schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no sizing configuration at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    required = ("cell", "schematic", "input", "output", "fanouts", "max_capacitance_ff", "driver", "widths")
+    missing = [key for key in required if key not in data]
+    if missing:
+        raise SizingError(f"{path}: missing {', '.join(missing)}")
+    known = set(required) | {"inverting", "chosen", "held"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise SizingError(f"{path}: unknown key {', '.join(unknown)}")
+
+    name = data["cell"]
+    schematic = root / data["schematic"]
+    try:
+        ports = tuple(spice.ports(schematic, name))
+    except spice.SpiceError as error:
+        raise SizingError(str(error)) from None
+    parameters = subckt_parameters(schematic, name)
+    widths = {key: [float(value) for value in values] for key, values in data["widths"].items()}
+    if not parameters:
+        raise SizingError(f"{schematic}: .subckt {name} has no width parameters")
+    text = schematic.read_text()
+    for parameter in parameters:
+        if not re.search(r"\bw\s*=\s*\{\s*" + re.escape(parameter) + r"\s*\}", text):
+            raise SizingError(f"{schematic}: no device width is {{{parameter}}}")
+    if sorted(widths) != sorted(parameters):
+        raise SizingError(
+            f"{path}: swept widths {sorted(widths)} differ from the parameters of {schematic}: {sorted(parameters)}"
+        )
+    fixed = re.findall(r"\bw\s*=\s*[0-9.]", text, re.IGNORECASE)
+    if fixed:
+        raise SizingError(f"{schematic}: a device has a fixed width; every width must be a parameter")
+    for key, values in widths.items():
+        if not values or min(values) < MIN_WIDTH:
+            raise SizingError(f"{path}: widths of {key} must be given and at least {MIN_WIDTH} um")
+
+    chosen = {key: float(value) for key, value in data.get("chosen", {}).items()}
+    if chosen and sorted(chosen) != sorted(parameters):
+        raise SizingError(f"{path}: chosen widths {sorted(chosen)} differ from {sorted(parameters)}")
+    for pin in list(data["input"]) + list(data["output"]):
+        if pin not in ports:
+            raise SizingError(f"{path}: {pin} is not a port of {name}")
+    fanouts = tuple(data["fanouts"])
+    if not fanouts or not all(isinstance(fanout, int) and fanout >= 1 for fanout in fanouts):
+        raise SizingError(f"{path}: fanouts must list the fanout, at least 1, of each instance in the counter")
+    held = dict(data.get("held", {}))
+    for pin, level in held.items():
+        if pin not in ports or pin + "_N" not in ports or level not in ("high", "low"):
+            raise SizingError(f"{path}: held input {pin} must be a port pair held 'high' or 'low'")
+    return Cell(
+        name=name,
+        schematic=schematic,
+        ports=ports,
+        parameters=parameters,
+        input=tuple(data["input"]),
+        output=tuple(data["output"]),
+        inverting=bool(data.get("inverting", False)),
+        fanouts=fanouts,
+        max_capacitance_ff=float(data["max_capacitance_ff"]),
+        driver=data["driver"],
+        widths=widths,
+        chosen=chosen,
+        held=held,
+    )
+
+
+def driver_of(cell, widths, root=ROOT):
+    """(driver cell, its widths): the sizing under test when a cell drives itself, else the driver's chosen one."""
+    if cell.driver == cell.name:
+        return cell, widths
+    driver = load(root / "benches" / "sizing" / f"{cell.driver}.toml", root)
+    if not driver.chosen:
+        raise SizingError(f"{cell.driver} has no chosen widths, so it cannot drive {cell.name}")
+    return driver, driver.chosen
+
+
+# decks
+
+def data_bits(pattern, count=CYCLES + 1):
+    if pattern == "const":
+        return [1] * count
+    if pattern == "alt":
+        return [1 - wave % 2 for wave in range(count)]
+    raise SizingError(f"unknown data pattern '{pattern}'")
+
+
+def chain_bits(pattern, stages):
+    """The bit that each stage holds in each wave, from the data and the senses of the stages' cells."""
+    bits = data_bits(pattern)
+    held = []
+    for stage_cell, _ in stages:
+        bits = [1 - bit for bit in bits] if stage_cell.inverting else list(bits)
+        held.append(bits)
+    return held
+
+
+def stage_cells(cell, widths, driver=None):
+    """(cell, widths) of each stage: the driver before the DUT, the cell from the DUT on."""
+    driver_cell, driver_widths = driver or (cell, widths)
+    return [(driver_cell, driver_widths) if stage < DUT else (cell, widths) for stage in range(STAGES)]
+
+
+def rails(stage, stage_cell):
+    """Waveform names of a stage's chained output pair."""
+    return tuple(f"v(s{stage}_{pin.lower()})" for pin in stage_cell.output)
+
+
+def rail_points(bits, period, vdd, low_rail=False):
+    """PWL points of one rail of the ideal input, which holds bit w from w T to w T + T/4."""
+    quarter = period / 4
+    points = [(0.0, vdd if (bits[0] ^ low_rail) else 0.0)]
+    for wave, bit in enumerate(bits):
+        if not (bit ^ low_rail):
+            continue
+        start = wave * period
+        for time, value in ((start - quarter, 0.0), (start, vdd), (start + quarter, vdd), (start + 2 * quarter, 0.0)):
+            if time > points[-1][0]:
+                points.append((time, value))
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def pulse(phase, period, vdd):
+    quarter = period / 4
+    return f"pulse(0 {vdd:g} {phase * quarter:.6e} {quarter:.6e} {quarter:.6e} {quarter:.6e} {period:.6e})"
+
+
+def subckt_text(cell):
+    """The cell's .subckt, and nothing else of its file."""
+    keep = []
+    inside = False
+    for line in cell.text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell.name:
+            inside = True
+        if inside:
+            keep.append(line)
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+    return "\n".join(keep)
+
+
+def instance(name, cell, connections, widths):
+    """An X line; connections maps ports to nets, VDD and VSS default to vdd and 0."""
+    nets = []
+    for port in cell.ports:
+        if port in connections:
+            nets.append(connections[port])
+        elif port == "VDD":
+            nets.append("vdd")
+        elif port == "VSS":
+            nets.append("0")
+        else:
+            raise SizingError(f"{cell.name}: port {port} has no net in the chain")
+    return f"X{name} {' '.join(nets)} {cell.name} {width_text(widths)}"
+
+
+def head(title, corner):
+    return [
+        f"* {title}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        ".option trtol=1 reltol=1e-4",
+        "",
+    ]
+
+
+def control(period, integrators, saved):
+    """The transient at T/500, each integrator read at both ends of the window, and the waveforms."""
+    step = period / STEPS_PER_PERIOD
+    lines = [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set rndseed=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        # one step past the window, so that its last reading lies inside the run
+        f"tran {step:.6e} {CYCLES * period + step:.6e} 0 {step:.6e}",
+    ]
+    for node in integrators:
+        lines.append(f"meas tran {node}_start find v({node}) at={SETTLE * period:.6e}")
+        lines.append(f"meas tran {node}_end find v({node}) at={CYCLES * period:.6e}")
+    return lines + ["wrdata waves.txt " + " ".join(saved), ".endc", ".end"]
+
+
+def chain_deck(cell, widths, run, driver=None, netlist=None):
+    """A deck of six stages; the DUT (stage 3) has its own PC source and a 0 V source in its VDD tie.
+
+    driver is (cell, widths) of stages 1 and 2, the cell itself by default. netlist replaces the
+    cell's parameterised schematic with an extracted .subckt of the same name and ports.
+    """
+    corner = CORNERS[run.corner]
+    period = 1e-6 / run.mhz
+    vdd = corner.vdd
+    if netlist is not None:
+        if driver is not None:
+            raise SizingError("an extracted chain is built of the cell alone")
+        widths = {}
+    stages = stage_cells(cell, widths, driver)
+    bits = data_bits(run.pattern)
+    load = f"{run.load_ff:g}f"
+    lines = head(f"sizing chain of {cell.name}: {run.tag()}", corner) + [
+        f".include {Path(netlist).resolve()}" if netlist is not None else subckt_text(cell),
+    ]
+    if stages[0][0].name != cell.name:
+        lines.append(subckt_text(stages[0][0]))
+    lines += [
+        "",
+        f"Vvdd vdd 0 {vdd:g}",
+        *(f"Vpc{phase} pc{phase} 0 {pulse(phase, period, vdd)}" for phase in range(4)),
+        f"Vpc_dut pc_dut 0 {pulse(DUT % 4, period, vdd)}",
+        "Vtie_dut vdd vdd_dut 0",
+        f"Vdata data 0 {pwl(rail_points(bits, period, vdd))}",
+        f"Vdata_n data_n 0 {pwl(rail_points(bits, period, vdd, low_rail=True))}",
+    ]
+    # held inputs follow the power clock of the phase before their stage
+    for phase in range(4 if any(stage_cell.held for stage_cell, _ in stages) else 0):
+        lines.append(f"Vheld{phase} held{phase} 0 {pulse((phase - 1) % 4, period, vdd)}")
+
+    def connect(stage_cell, stage, inputs, prefix, dut=False):
+        phase = stage % 4
+        nets = {"PC": "pc_dut" if dut else f"pc{phase}"}
+        nets[stage_cell.input[0]], nets[stage_cell.input[1]] = inputs
+        for pin, level in stage_cell.held.items():
+            high, low = (f"held{phase}", "0") if level == "high" else ("0", f"held{phase}")
+            nets[pin], nets[pin + "_N"] = high, low
+        for port in stage_cell.ports:
+            if port not in nets and port not in ("VDD", "VSS"):
+                nets[port] = f"{prefix}_{port.lower()}"
+        if dut:
+            nets["VDD"] = "vdd_dut"
+        return nets
+
+    # 0 V probes at the DUT's inputs and at its receivers' inputs carry the energy that crosses its pins
+    probes = []
+
+    def probe(net, name, into_dut):
+        lines.append(f"Vprobe_{name} {net} probe_{name} 0")
+        probes.append((f"probe_{name}", f"Vprobe_{name}", into_dut))
+        return f"probe_{name}"
+
+    chained = ("data", "data_n")
+    for stage, (stage_cell, stage_widths) in enumerate(stages):
+        prefix = f"s{stage}"
+        if stage in (DUT, DUT + 1):
+            side = "in" if stage == DUT else "out"
+            chained = tuple(probe(net, f"{side}{index}", stage == DUT) for index, net in enumerate(chained))
+        nets = connect(stage_cell, stage, chained, prefix, dut=stage == DUT)
+        lines.append(instance(prefix, stage_cell, nets, stage_widths))
+        receiver, receiver_widths = stages[min(stage + 1, STAGES - 1)]
+        for high, low in [tuple(stage_cell.output)] + stage_cell.other_outputs():
+            for pin in (high, low):
+                lines.append(f"C{prefix}_{pin.lower()} {nets[pin]} 0 {load}")
+            # the next stage is one receiver of the chained pair; dummies make up the fanout
+            next_stage = (high, low) == tuple(stage_cell.output) and stage < STAGES - 1
+            for index in range(run.fanout - next_stage):
+                dummy = f"{prefix}_{high.lower()}_fo{index}"
+                inputs = (nets[high], nets[low])
+                if stage == DUT:
+                    inputs = tuple(probe(net, f"{dummy}_{rail}", False) for rail, net in enumerate(inputs))
+                dummy_nets = connect(receiver, stage + 1, inputs, dummy)
+                lines.append(instance(dummy, receiver, dummy_nets, receiver_widths))
+                for pin in receiver.output:
+                    lines.append(f"C{dummy}_{pin.lower()} {dummy_nets[pin]} 0 {WIRE_FF:g}f")
+        chained = (nets[stage_cell.output[0]], nets[stage_cell.output[1]])
+
+    if run.force is not None:
+        expected = chain_bits(run.pattern, stages)[DUT]
+        dut_nets = tuple(f"s{DUT}_{pin.lower()}" for pin in cell.output)
+        lines += force_lines(expected, period, run.force, dut_nets)
+
+    saved = [name for stage, (stage_cell, _) in enumerate(stages) for name in rails(stage, stage_cell)]
+    # power into the DUT's pins: its own sources, plus what its inputs take from the driver, less
+    # what its outputs give its receivers; the pins' probe nets hold the pins' voltages
+    crossing = " ".join(
+        f"{'+' if into_dut else '-'} v({net})*i({source})" for net, source, into_dut in probes
+    )
+    lines += [
+        "",
+        "* energy of the DUT: v i of its own sources into 1 F, and of all its pins into another",
+        "Bsources 0 sources i = -v(pc_dut)*i(Vpc_dut) + v(vdd)*i(Vtie_dut)",
+        "Csources sources 0 1",
+        f"Bpins 0 pins i = -v(pc_dut)*i(Vpc_dut) + v(vdd)*i(Vtie_dut) {crossing}",
+        "Cpins pins 0 1",
+        ".ic v(sources)=0 v(pins)=0",
+    ]
+    lines += control(period, ["sources", "pins"], saved + ["v(pc_dut)"])
+    return "\n".join(lines) + "\n"
+
+
+def recover_end(wave, period):
+    """The instant at which the DUT's power clock reaches 0 V in wave."""
+    return wave * period + (DUT + 3) * period / 4
+
+
+def force_lines(expected, period, level, dut_nets):
+    """Switches that hold the DUT's expected-low rail at level until each evaluate of the window starts."""
+    quarter = period / 4
+    edge = 1e-12
+    lines = [
+        "",
+        "* forced residue",
+        f"Vforce force 0 {level:.4g}",
+        ".model force_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
+    ]
+    for net, high_bit in ((dut_nets[0], 1), (dut_nets[1], 0)):
+        points = [(0.0, 0.0)]
+        for wave in range(SETTLE, CYCLES):
+            if expected[wave] == high_bit:
+                continue
+            start = wave * period + DUT * quarter
+            points += [(start - quarter / 2 - edge, 0.0), (start - quarter / 2, 1.0), (start - edge, 1.0), (start, 0.0)]
+        name = net.replace("_", "")
+        lines.append(f"Vforce_{name} force_{name} 0 {pwl(points)}")
+        lines.append(f"Sforce_{name} {net} force force_{name} 0 force_switch")
+    return lines
+
+
+def ring_deck(cell, widths, run):
+    """Four stages of the cell in a ring, one per phase, with no probes: the second reading of the energy.
+
+    The ring's first input is set from ideal rails through switches until its second stage evaluates.
+    Alternating data swap the rails on the link from the last stage back to the first.
+    """
+    if run.fanout != 1 or run.force is not None:
+        raise SizingError("the ring has one receiver per stage and no forced rail")
+    corner = CORNERS[run.corner]
+    period = 1e-6 / run.mhz
+    vdd = corner.vdd
+    quarter = period / 4
+    stages = [(cell, widths)] * 4
+    bits = data_bits(run.pattern)
+    lines = head(f"ring of {cell.name}: {run.tag()}", corner) + [
+        subckt_text(cell),
+        "",
+        f"Vvdd vdd 0 {vdd:g}",
+        *(f"Vpc{phase} pc{phase} 0 {pulse(phase, period, vdd)}" for phase in range(4)),
+        f"Vdata data 0 {pwl(rail_points(bits[:1] + [0] * 2, period, vdd))}",
+        f"Vdata_n data_n 0 {pwl(rail_points(bits[:1] + [0] * 2, period, vdd, low_rail=True))}",
+        f"Vstart start 0 pwl(0 1 {2 * quarter - 1e-12:.6e} 1 {2 * quarter:.6e} 0)",
+        ".model start_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
+    ]
+    last = [f"s3_{pin.lower()}" for pin in cell.output]
+    if run.pattern == "alt":
+        last.reverse()
+    lines += [f"Sstart_y {last[0]} data start 0 start_switch", f"Sstart_y_n {last[1]} data_n start 0 start_switch"]
+    chained = tuple(last)
+    for stage in range(4):
+        nets = {"PC": f"pc{stage}", cell.input[0]: chained[0], cell.input[1]: chained[1]}
+        for pin, level in cell.held.items():
+            raise SizingError(f"{cell.name}: the ring takes no held inputs")
+        for port in cell.ports:
+            if port not in nets and port not in ("VDD", "VSS"):
+                nets[port] = f"s{stage}_{port.lower()}"
+        lines.append(instance(f"s{stage}", cell, nets, widths))
+        for port in cell.ports:
+            if port not in ("VDD", "VSS", "PC") and port not in (cell.input[0], cell.input[1]):
+                lines.append(f"Cs{stage}_{port.lower()} {nets[port]} 0 {run.load_ff:g}f")
+        chained = (nets[cell.output[0]], nets[cell.output[1]])
+    saved = [name for stage in range(4) for name in rails(stage, cell)]
+    total = " ".join(f"- v(pc{phase})*i(Vpc{phase})" for phase in range(4))
+    lines += [
+        "",
+        "* energy of the whole ring",
+        f"Btotal 0 total i = {total} - v(vdd)*i(Vvdd)",
+        "Ctotal total 0 1",
+        ".ic v(total)=0",
+    ]
+    lines += control(period, ["total"], saved)
+    return "\n".join(lines) + "\n", stages
+
+
+def ring_energy(cell, widths, run, folder, spiceinit=None):
+    """fJ per stage and cycle of the ring, after checking that it carries the data."""
+    deck, stages = ring_deck(cell, widths, run)
+    found = ngspice.run(deck, folder, ["total_start", "total_end"], spiceinit=spiceinit)
+    waves = read_waves(Path(folder) / "waves.txt")
+    period = 1e-6 / run.mhz
+    failures = hold_failures(waves, stages, run.pattern, period, CORNERS[run.corner].vdd, CORNERS[run.corner].vdd / 2,
+                             stages=range(4))
+    if failures:
+        raise SizingError(f"{folder}: the ring lost its data: {failures[0]}")
+    return (found["total_end"] - found["total_start"]) / WINDOW / 4 * 1e15
+
+
+# waveforms
+
+def read_waves(path):
+    """{vector: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no waveform at {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        while header and header[0].startswith("#"):
+            header = handle.readline().split()
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SizingError(f"{path}: unreadable waveform: {error}") from None
+    if not header or header[0].lower() != "time" or table.shape[1] != len(header) or len(table) < 2:
+        raise SizingError(f"{path}: waveform has no time column or does not match its header")
+    if not np.all(np.isfinite(table)):
+        raise SizingError(f"{path}: waveform holds a value that is not a number")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise SizingError(f"{path}: time runs backwards")
+    return {name.lower(): table[:, index] for index, name in enumerate(header)}
+
+
+def at(waves, vector, time):
+    return float(np.interp(time, waves["time"], vector))
+
+
+def span(waves, vector, start, end):
+    """Samples of vector from start to end, both ends included."""
+    times = waves["time"]
+    if start < times[0] or end > times[-1]:
+        raise SizingError(f"interval {start:.3e} to {end:.3e} s lies outside the waveform")
+    inside = vector[(times > start) & (times < end)]
+    return np.concatenate(([at(waves, vector, start)], inside, [at(waves, vector, end)]))
+
+
+def residue(waves, rail, pc, instant):
+    """The rail's voltage when its power clock reaches 0 V at the end of recover."""
+    if rail not in waves or pc not in waves:
+        raise SizingError(f"waveform lacks {rail} or {pc}")
+    if abs(at(waves, waves[pc], instant)) > 1e-3:
+        raise SizingError(f"{pc} is not at 0 V at {instant:.4e} s, so that is not the end of recover")
+    return at(waves, waves[rail], instant)
+
+
+def dut_residue(waves, cells, pattern, period, checked=range(SETTLE, CYCLES - 1)):
+    """Worst residue of the DUT's falling rail over the window."""
+    expected = chain_bits(pattern, cells)[DUT]
+    high, low = rails(DUT, cells[DUT][0])
+    worst = None
+    for wave in checked:
+        value = residue(waves, high if expected[wave] else low, "v(pc_dut)", recover_end(wave, period))
+        worst = value if worst is None else max(worst, value)
+    return worst
+
+
+def hold_levels(waves, cells, pattern, period, stages=range(STAGES), checked=CHECKED_WAVES):
+    """(stage, wave, high rail, low rail, lowest high, highest low) of every judged hold."""
+    expected = chain_bits(pattern, cells)
+    for stage in stages:
+        high, low = rails(stage, cells[stage][0])
+        if high not in waves or low not in waves:
+            raise SizingError(f"waveform lacks the outputs of stage {stage + 1}")
+        for wave in checked:
+            start = wave * period + (stage + 1) * period / 4
+            end = start + period / 4
+            up, down = (high, low) if expected[stage][wave] else (low, high)
+            lowest_high = float(span(waves, waves[up], start, end).min())
+            highest_low = float(span(waves, waves[down], start, end).max())
+            yield stage, wave, up, down, lowest_high, highest_low
+
+
+def hold_failures(waves, cells, pattern, period, vdd, residue_limit, stages=range(STAGES), checked=CHECKED_WAVES):
+    """Every stage and wave whose hold misses the right rail, as messages; empty when the chain works."""
+    failures = []
+    for stage, wave, up, down, lowest_high, highest_low in hold_levels(waves, cells, pattern, period, stages, checked):
+        if lowest_high < HIGH_SHARE * vdd:
+            failures.append(f"stage {stage + 1} wave {wave}: {up} fell to {lowest_high:.3f} V in hold")
+        if highest_low >= residue_limit:
+            failures.append(f"stage {stage + 1} wave {wave}: {down} rose to {highest_low:.3f} V in hold")
+    return failures
+
+
+# runs
+
+@dataclass
+class Result:
+    run: Run
+    energy_fj: float
+    sources_fj: float
+    waves: dict
+
+
+def simulate(cell, widths, run, folder, driver=None, netlist=None, spiceinit=None):
+    deck = chain_deck(cell, widths, run, driver=driver, netlist=netlist)
+    names = ["sources_start", "sources_end", "pins_start", "pins_end"]
+    found = ngspice.run(deck, folder, names, spiceinit=spiceinit)
+    waves = read_waves(Path(folder) / "waves.txt")
+    pins = (found["pins_end"] - found["pins_start"]) / WINDOW * 1e15
+    sources = (found["sources_end"] - found["sources_start"]) / WINDOW * 1e15
+    return Result(run, pins, sources, waves)
+
+
+class Study:
+    def __init__(self, cell, out, jobs=None, spiceinit=None, netlist=None):
+        self.cell = cell
+        self.out = Path(out)
+        # an extracted .subckt in place of the parameterised schematic
+        self.netlist = netlist
+        self.jobs = jobs or os.cpu_count() or 1
+        self.spiceinit = spiceinit
+        # one ngspice per core, however many sizings are in flight
+        self.slots = threading.BoundedSemaphore(self.jobs)
+
+    def simulate_all(self, jobs, label=""):
+        """Results of [(widths, run, driver)] in the same order, run in parallel, one folder each."""
+        def one(job):
+            widths, run, driver = job
+            name = "extracted" if self.netlist else sizing_tag(widths)
+            folder = self.out / self.cell.name / (label or name) / run.tag()
+            with self.slots:
+                return simulate(
+                    self.cell, widths, run, folder, driver=driver, netlist=self.netlist, spiceinit=self.spiceinit
+                )
+
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            return list(pool.map(one, jobs))
+
+    def rule(self, widths):
+        """The sizing rule's runs at these widths, judged."""
+        cap = self.cell.max_capacitance_ff
+        runs = [Run("slow", RULE_SLOW_MHZ, cap, "alt"), Run("typical", RULE_TYPICAL_MHZ, cap, "alt")]
+        runs += [Run("slow", RULE_SLOW_MHZ, load, "alt") for load in RESIDUE_LOADS_FF if load < cap]
+        results = self.simulate_all([(widths, run, None) for run in runs])
+        driver = driver_of(self.cell, widths)
+        residues = residue_table(results, stage_cells(self.cell, widths))
+        run = Run("slow", RULE_SLOW_MHZ, cap, "alt", force=max(residues.values()) + FORCE_MARGIN)
+        forced = self.simulate_all([(widths, run, driver)])[0]
+        return judge(self.cell, widths, results, forced, driver)
+
+    def energy(self, widths, frequencies=ENERGY_MHZ):
+        """{(mhz, pattern): fJ per cycle} at the typical corner with 2 fF of wire, weighted over the counter's fanouts."""
+        weights = self.cell.fanout_weights()
+        runs = [
+            Run("typical", mhz, WIRE_FF, pattern, fanout=fanout)
+            for mhz in frequencies
+            for pattern in ("const", "alt")
+            for fanout in weights
+        ]
+        results = self.simulate_all([(widths, run, None) for run in runs])
+        energy = {}
+        for result in results:
+            key = (result.run.mhz, result.run.pattern)
+            energy[key] = energy.get(key, 0.0) + weights[result.run.fanout] * result.energy_fj
+        return energy
+
+def residue_table(results, cells):
+    """{load in fF: worst residue} of the slow runs at the rule's frequency."""
+    table = {}
+    for result in results:
+        if result.run.corner == "slow" and result.run.mhz == RULE_SLOW_MHZ and result.run.force is None:
+            table[result.run.load_ff] = dut_residue(result.waves, cells, result.run.pattern, 1e-6 / RULE_SLOW_MHZ)
+    if not table:
+        raise SizingError("no slow run to read the residue from")
+    return table
+
+
+def judge(cell, widths, results, forced, driver):
+    """Verdict from the rule's chain runs at max_capacitance and the forced-residue run."""
+    cap = cell.max_capacitance_ff
+    cells = stage_cells(cell, widths)
+    residues = residue_table(results, cells)
+    worst = max(residues.values())
+    by_name = {}
+    for result in results:
+        run = result.run
+        if run.load_ff != cap or run.force is not None:
+            continue
+        if (run.corner, run.mhz) == ("slow", RULE_SLOW_MHZ):
+            by_name["slow"] = result
+        elif (run.corner, run.mhz) == ("typical", RULE_TYPICAL_MHZ):
+            by_name["typical"] = result
+    missing = [name for name in ("slow", "typical") if name not in by_name]
+    if missing:
+        raise SizingError(f"no run at max_capacitance ({cap:g} fF) for the {' and '.join(missing)} check")
+    if forced.run.force is None or forced.run.load_ff != cap:
+        raise SizingError(f"the forced-residue run must be forced and at max_capacitance ({cap:g} fF)")
+    if forced.run.force < worst + FORCE_MARGIN - 1e-9:
+        raise SizingError(f"the rail was forced to {forced.run.force:.3f} V, below the residue plus {FORCE_MARGIN} V")
+
+    judged = {
+        "slow": (by_name["slow"], cells, range(STAGES), CHECKED_WAVES),
+        "typical": (by_name["typical"], cells, range(STAGES), CHECKED_WAVES),
+        "forced": (forced, stage_cells(cell, widths, driver), [DUT], range(SETTLE, CYCLES - 1)),
+    }
+    failures = {}
+    levels = {}
+    for name, (result, stages, judged_stages, checked) in judged.items():
+        run = result.run
+        period, vdd = 1e-6 / run.mhz, CORNERS[run.corner].vdd
+        failures[name] = hold_failures(result.waves, stages, run.pattern, period, vdd, worst, judged_stages, checked)
+        found = list(hold_levels(result.waves, stages, run.pattern, period, judged_stages, checked))
+        levels[name] = (min(level[4] for level in found), max(level[5] for level in found))
+    return Verdict(widths, worst, residues, failures, levels)
+
+
+@dataclass
+class Verdict:
+    widths: dict
+    residue: float
+    residues: dict
+    failures: dict
+    # {check: (lowest high rail, highest low rail)} over its judged holds
+    levels: dict = field(default_factory=dict)
+
+    @property
+    def allowed(self):
+        return not any(self.failures.values())
+
+    def reason(self):
+        """The first failure of each failing check."""
+        return " | ".join(f"{check}: {messages[0]}" for check, messages in self.failures.items() if messages)
+
+
+def mean_energy(row):
+    """Energy per cycle at activity 0.5, the mean of the constant and alternating figures."""
+    return 0.5 * (row["e10_const"] + row["e10_alt"])
+
+
+def pick(rows):
+    """The allowed row of least energy at 10 MHz and activity 0.5."""
+    allowed = [row for row in rows if row["allowed"]]
+    if not allowed:
+        raise SizingError("no sizing passes the rule")
+    for row in allowed:
+        for key in ("e10_const", "e10_alt"):
+            value = row.get(key)
+            if value is None or not np.isfinite(value):
+                raise SizingError(f"sizing {width_text(row['widths'])} has no figure {key}")
+    return min(allowed, key=mean_energy)
+
+
+# commands
+
+def all_sizings(cell):
+    names = sorted(cell.widths)
+    return [dict(zip(names, values)) for values in itertools.product(*(cell.widths[name] for name in names))]
+
+
+COLUMNS = ["e10_const", "e10_alt", "e100_const", "e100_alt", "residue"]
+
+
+def sweep(study, out_csv):
+    """The rule and the energy of every sizing of the grid, written to out_csv."""
+    def one(widths):
+        verdict = study.rule(widths)
+        energy = study.energy(widths)
+        row = {
+            "widths": widths,
+            "e10_const": energy[(10, "const")],
+            "e10_alt": energy[(10, "alt")],
+            "e100_const": energy[(100, "const")],
+            "e100_alt": energy[(100, "alt")],
+            "residue": verdict.residue,
+            "allowed": verdict.allowed,
+            "reason": verdict.reason(),
+        }
+        print(format_row(row), flush=True)
+        return row
+
+    with ThreadPoolExecutor(max_workers=study.jobs) as pool:
+        rows = list(pool.map(one, all_sizings(study.cell)))
+    write_rows(rows, out_csv, study.cell)
+    return rows
+
+
+def write_table(rows, path, cell):
+    """The sweep as a reStructuredText list-table, for doc/sizing.rst to include."""
+    names = sorted(cell.widths)
+    head = [name.replace("w_", "").replace("_", " ") + " (um)" for name in names]
+    head += [
+        "10 MHz const (fJ)", "10 MHz alt (fJ)", "10 MHz a = 0.5 (fJ)", "100 MHz const (fJ)", "100 MHz alt (fJ)",
+        "residue (V)", "rule",
+    ]
+    lines = [
+        f".. generated by glace/sizing.py (make sizing-sweep CELL={cell.name}) from {cell.name}_sweep.csv",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+    ]
+    chosen = pick(rows) if any(row["allowed"] for row in rows) else None
+    for index, cells in enumerate([head] + [table_cells(row, names, row is chosen) for row in rows]):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell_text}" for cell_text in cells[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def table_cells(row, names, chosen):
+    figures = [row["e10_const"], row["e10_alt"], mean_energy(row), row["e100_const"], row["e100_alt"]]
+    if row["allowed"]:
+        verdict = "chosen" if chosen else "allowed"
+    else:
+        verdict = "refused (" + ", ".join(part.split(":")[0] for part in row["reason"].split(" | ")) + ")"
+    return [f"{row['widths'][name]:g}" for name in names] + [f"{value:.3f}" for value in figures] + [
+        f"{row['residue']:.3f}", verdict
+    ]
+
+
+def format_row(row):
+    figures = " ".join(f"{key}={row[key]:.4f}" for key in COLUMNS)
+    state = "allowed" if row["allowed"] else "refused (" + row["reason"] + ")"
+    return f"{width_text(row['widths'])} {figures} {state}"
+
+
+def write_rows(rows, path, cell):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = sorted(cell.widths)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# generated by glace/sizing.py (make sizing-sweep CELL={cell.name}); energy in fJ per cycle, residue in V\n")
+        writer = csv.writer(handle)
+        writer.writerow(names + COLUMNS + ["allowed", "reason"])
+        for row in rows:
+            writer.writerow(
+                [f"{row['widths'][name]:g}" for name in names]
+                + [f"{row[key]:.5g}" for key in COLUMNS]
+                + ["yes" if row["allowed"] else "no", row["reason"]]
+            )
+
+
+def read_rows(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no sweep results at {path}")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    names = sorted(cell.widths)
+    rows = []
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != names + COLUMNS + ["allowed", "reason"]:
+        raise SizingError(f"{path}: columns {reader.fieldnames} are not those of {cell.name}'s sweep")
+    for number, record in enumerate(reader, 3):
+        try:
+            row = {"widths": {name: float(record[name]) for name in names}}
+            row.update({key: float(record[key]) for key in COLUMNS})
+        except (TypeError, ValueError):
+            raise SizingError(f"{path}:{number}: unreadable figure") from None
+        if record["allowed"] not in ("yes", "no"):
+            raise SizingError(f"{path}:{number}: allowed must be yes or no")
+        row["allowed"] = record["allowed"] == "yes"
+        row["reason"] = record["reason"]
+        rows.append(row)
+    if not rows:
+        raise SizingError(f"{path}: no sizings")
+    return rows
+
+
+def check(study):
+    if not study.cell.chosen:
+        raise SizingError(f"{study.cell.name} has no chosen widths")
+    verdict = study.rule(study.cell.chosen)
+    print(f"{study.cell.name} {width_text(study.cell.chosen)}")
+    print(f"  residue (slow, {RULE_SLOW_MHZ} MHz, loads 1 fF to max_capacitance): "
+          + ", ".join(f"{load:g} fF {value:.3f} V" for load, value in sorted(verdict.residues.items()))
+          + f"; worst {verdict.residue:.3f} V, forced to {verdict.residue + FORCE_MARGIN:.3f} V")
+    for name, messages in verdict.failures.items():
+        lowest, highest = verdict.levels[name]
+        print(f"  {name}: {'pass' if not messages else 'FAIL'} (high rail at least {lowest:.3f} V, "
+              f"low rail at most {highest:.3f} V in hold)")
+        for message in messages[:5]:
+            print(f"    {message}")
+    return verdict
+
+
+def fmax(study):
+    """{(corner, load, mhz): works} of the chosen widths, alternating data, judged as the rule's chains."""
+    widths = study.cell.chosen
+    verdict = study.rule(widths)
+    runs = [
+        Run(corner, mhz, load, "alt")
+        for corner in ("typical", "slow")
+        for load in (WIRE_FF, study.cell.max_capacitance_ff)
+        for mhz in (RULE_TYPICAL_MHZ, RULE_SLOW_MHZ) + FMAX_MHZ
+    ]
+    results = study.simulate_all([(widths, run, None) for run in runs])
+    cells = stage_cells(study.cell, widths)
+    table = {}
+    for result in results:
+        run = result.run
+        failures = hold_failures(result.waves, cells, "alt", 1e-6 / run.mhz, CORNERS[run.corner].vdd, verdict.residue)
+        table[(run.corner, run.load_ff, run.mhz)] = not failures
+        state = "works" if not failures else f"fails in {len(failures)} holds, first {failures[0]}"
+        print(f"{run.corner} {run.load_ff:g} fF {run.mhz:g} MHz: {state}", flush=True)
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m glace.sizing")
+    parser.add_argument("command", choices=["check", "sweep", "pick", "table", "energy", "fmax", "deck"])
+    parser.add_argument("config")
+    parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--results", help="sweep results (csv) for pick, or to write for sweep")
+    parser.add_argument("--netlist", help="an extracted netlist for energy")
+    parser.add_argument("--jobs", type=int)
+    args = parser.parse_args(argv)
+
+    try:
+        cell = load(args.config)
+        if args.command not in ("pick", "table"):
+            ngspice.kit_folder()
+        # a folder per command, so that two commands can run at once
+        study = Study(cell, Path(args.out) / args.command, args.jobs)
+        if args.command == "check":
+            return 0 if check(study).allowed else 1
+        if args.command == "sweep":
+            sweep(study, args.results or Path(args.out) / f"{cell.name}.csv")
+            return 0
+        if args.command == "table":
+            results = Path(args.results)
+            write_table(read_rows(results, cell), results.with_suffix(".rst"), cell)
+            return 0
+        if args.command == "pick":
+            row = pick(read_rows(args.results, cell))
+            print(f"{width_text(row['widths'])} {mean_energy(row):.4f} fJ")
+            return 0
+        if args.command == "energy":
+            widths = cell.chosen
+            print(format_energy(study.energy(widths), "schematic"))
+            if args.netlist:
+                print(format_energy(extracted_energy(study, args.netlist), "extracted"))
+            return 0
+        if args.command == "fmax":
+            fmax(study)
+            return 0
+        if args.command == "deck":
+            print(chain_deck(cell, cell.chosen, Run("typical", 10, WIRE_FF, "alt", fanout=max(cell.fanouts))), end="")
+            return 0
+    except (SizingError, ngspice.SimulationError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 1
+
+
+def format_energy(energy, label):
+    return "\n".join(
+        f"{label} {mhz:g} MHz {pattern}: {value:.4f} fJ" for (mhz, pattern), value in sorted(energy.items())
+    )
+
+
+def extracted_energy(study, netlist):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SizingError(f"no extracted netlist at {netlist}")
+    extracted = Study(study.cell, study.out, study.jobs, study.spiceinit, netlist=netlist)
+    return extracted.energy(study.cell.chosen)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

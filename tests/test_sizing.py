@@ -1,0 +1,488 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from glace import ngspice, sizing, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+FIXTURES = ROOT / "tests" / "fixtures" / "sizing"
+CONFIG = ROOT / "benches" / "sizing" / "pfal_buf_1.toml"
+# the wave of the recorded residue fixture, from its first line
+RECORDED_WAVE = 6
+
+
+def buffer():
+    return sizing.load(CONFIG)
+
+
+def variant(tmp_path, text=None, schematic=None, replace=()):
+    """A copy of the buffer's configuration, with its own schematic and text changes."""
+    config = text if text is not None else CONFIG.read_text()
+    for old, new in replace:
+        assert old in config
+        config = config.replace(old, new)
+    if schematic is not None:
+        (tmp_path / "benches" / "sizing").mkdir(parents=True, exist_ok=True)
+        shutil.copy(schematic, tmp_path / "benches" / "sizing" / "pfal_buf_1.spice")
+    else:
+        (tmp_path / "benches").mkdir(exist_ok=True)
+        shutil.copytree(ROOT / "benches" / "sizing", tmp_path / "benches" / "sizing", dirs_exist_ok=True)
+    path = tmp_path / "benches" / "sizing" / "pfal_buf_1.toml"
+    path.write_text(config)
+    return path
+
+
+# configuration
+
+def test_buffer_configuration():
+    cell = buffer()
+    assert cell.ports == ("A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS")
+    assert sorted(cell.parameters) == ["w_function", "w_latch_n", "w_latch_p"]
+    assert cell.max_capacitance_ff == 10
+    assert cell.other_outputs() == []
+    assert min(min(values) for values in cell.widths.values()) == sizing.MIN_WIDTH
+
+
+def test_missing_configuration(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sizing configuration"):
+        sizing.load(tmp_path / "absent.toml")
+
+
+def test_garbled_configuration(tmp_path):
+    path = variant(tmp_path, text='cell = "pfal_buf_1\n')
+    with pytest.raises(sizing.SizingError, match="pfal_buf_1.toml"):
+        sizing.load(path, tmp_path)
+
+
+@pytest.mark.parametrize("schematic, message", [
+    ("no_parameters.spice", "has no width parameters"),
+    ("fixed_width.spice", "a device has a fixed width"),
+    ("unused_parameter.spice", r"no device width is \{w_latch_n\}"),
+])
+def test_schematic_without_width_parameters(tmp_path, schematic, message):
+    path = variant(tmp_path, schematic=CASES / schematic)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load(path, tmp_path)
+
+
+@pytest.mark.parametrize("replace, message", [
+    (("max_capacitance_ff = 10", "max_capacitance_ff = 10\nspeed = 3"), "unknown key speed"),
+    (("fanouts = [1, 1,", "fanouts = [0, 1,"), "fanouts must list"),
+    (("driver = ", "drover = "), "missing driver"),
+    (("w_latch_p = [0.15", "w_latch_p = [0.1"), "at least 0.15 um"),
+    (("w_function = [", "w_gate = ["), "differ from the parameters"),
+    (('input = ["A", "A_N"]', 'input = ["D", "D_N"]'), "D is not a port"),
+])
+def test_bad_configuration(tmp_path, replace, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load(variant(tmp_path, replace=[replace]), tmp_path)
+
+
+def test_schematic_matches_the_chosen_sizing():
+    """The cell's own schematic is the parameterised one at the chosen widths, device by device."""
+    cell = buffer()
+    assert cell.chosen, "the buffer has no chosen widths"
+    chosen = {}
+    for _, line in spice.lines(cell.text()):
+        words = line.split()
+        if words[0].upper().startswith("XM"):
+            fields = dict(word.split("=") for word in words[6:])
+            width = fields.pop("w").strip("{}")
+            chosen[words[0]] = (words[1:6], cell.chosen[width], fields)
+    drawn = {}
+    for _, line in spice.lines((ROOT / "cells" / "pfal_buf_1" / "pfal_buf_1.spice").read_text()):
+        words = line.split()
+        if words[0].upper().startswith("XM"):
+            fields = dict(word.split("=") for word in words[6:])
+            width = sizing.parse_um(fields.pop("w"), "schematic")
+            drawn[words[0]] = (words[1:6], width, fields)
+    assert drawn == chosen
+    assert spice.ports(ROOT / "cells" / "pfal_buf_1" / "pfal_buf_1.spice", "pfal_buf_1") == list(cell.ports)
+
+
+# decks
+
+def test_chain_deck():
+    cell = buffer()
+    run = sizing.Run("typical", 10, 2, "alt", fanout=2)
+    deck = sizing.chain_deck(cell, cell.chosen, run)
+    stages = [line for line in deck.splitlines() if line.startswith("Xs") and "_fo" not in line.split()[0]]
+    assert [line.split()[0] for line in stages] == [f"Xs{stage}" for stage in range(6)]
+    dut = stages[sizing.DUT].split()
+    assert dut[3] == "pc_dut" and dut[6] == "vdd_dut"
+    assert "Vpc_dut pc_dut 0 pulse(0 1.2 5.000000e-08 " in deck
+    assert "Vtie_dut vdd vdd_dut 0" in deck
+    assert "i = -v(pc_dut)*i(Vpc_dut) + v(vdd)*i(Vtie_dut) + v(probe_in0)*i(Vprobe_in0)" in deck
+    assert ".option trtol=1 reltol=1e-4" in deck
+    assert "tran 2.000000e-10 1.200200e-06 0 2.000000e-10" in deck
+    assert "find v(pins) at=4.000000e-07" in deck and "find v(pins) at=1.200000e-06" in deck
+    assert "Cpins pins 0 1" in deck
+    # every stage drives the next and one dummy; the last drives two dummies
+    dummies = [line.split()[0] for line in deck.splitlines() if line.startswith("Xs") and "_fo" in line.split()[0]]
+    assert len(dummies) == 7
+    # the DUT's inputs and its three receivers' inputs are probed
+    assert sum(line.startswith("Vprobe_") for line in deck.splitlines()) == 2 + 2 * 2
+
+
+def test_rule_deck_loads_every_output_at_max_capacitance():
+    cell = buffer()
+    deck = sizing.chain_deck(cell, cell.chosen, sizing.Run("slow", 100, cell.max_capacitance_ff, "alt"))
+    loads = [line for line in deck.splitlines() if line[:3] in {f"Cs{stage}" for stage in range(6)} and "_fo" not in line]
+    assert len(loads) == 12 and all(line.endswith(" 10f") for line in loads)
+    assert ".lib cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck and "Vvdd vdd 0 1.08" in deck
+
+
+def test_forced_deck_releases_at_each_evaluate():
+    cell = buffer()
+    deck = sizing.chain_deck(cell, cell.chosen, sizing.Run("slow", 100, 10, "alt", force=0.8))
+    assert "Vforce force 0 0.8" in deck
+    switches = [line for line in deck.splitlines() if line.startswith("Sforce_")]
+    assert sorted(line.split()[1] for line in switches) == ["s2_y", "s2_y_n"]
+    # wave 4 holds a 1 on the DUT, so Y_N is held from 4 T + 3T/8 until its evaluate starts at 4 T + T/2
+    control = next(line for line in deck.splitlines() if line.startswith("Vforce_s2yn"))
+    assert "4.375000e-08 1 4.499900e-08 1 4.500000e-08 0" in control
+
+
+def test_alternating_data_source():
+    points = sizing.rail_points([1, 0, 1], 100e-9, 1.2)
+    assert points[:3] == [(0.0, 1.2), (25e-9, 1.2), (50e-9, 0.0)]
+    assert (200e-9, 1.2) in points and (175e-9, 0.0) in points
+    low = sizing.rail_points([1, 0, 1], 100e-9, 1.2, low_rail=True)
+    assert low[0] == (0.0, 0.0) and (100e-9, 1.2) in low
+
+
+def test_unknown_pattern():
+    with pytest.raises(sizing.SizingError, match="unknown data pattern"):
+        sizing.data_bits("random")
+
+
+# the study stops
+
+def test_study_stops_on_another_kit(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK", "nokit")
+    assert sizing.main(["check", str(CONFIG), "--out", str(tmp_path), "--jobs", "1"]) == 1
+    assert "PDK is 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("meas tran pins_end find v(pins) at=", "meas tran pins_end find v(pins) at=1+", "failed"),
+    ("meas tran pins_end", "* meas tran pins_end", "printed no value for pins_end"),
+])
+def test_study_stops_on_a_failed_measure(monkeypatch, tmp_path, capsys, old, new, message):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    original = sizing.chain_deck
+
+    def broken(*args, **kwargs):
+        deck = original(*args, **kwargs)
+        assert old in deck
+        return deck.replace(old, new)
+
+    monkeypatch.setattr(sizing, "chain_deck", broken)
+    cell = buffer()
+    run = sizing.Run("typical", 100, 2, "const")
+    with pytest.raises(ngspice.SimulationError, match=message):
+        sizing.simulate(cell, cell.chosen, run, tmp_path / "run")
+
+
+def test_study_stops_on_a_missing_waveform(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no waveform"):
+        sizing.read_waves(tmp_path / "waves.txt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(a)\n0 1\n1 nan\n", "not a number"),
+    ("time v(a)\n0 1\n1 2 3\n", "unreadable"),
+    ("v(a) v(b)\n0 1\n1 2\n", "no time column"),
+    ("time v(a)\n1 1\n0 2\n", "backwards"),
+])
+def test_garbled_waveform(tmp_path, text, message):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_waves(path)
+
+
+# the pick
+
+def row(energy, allowed, alt=None, widths=None):
+    return {
+        "widths": widths or {"w_function": energy},
+        "e10_const": energy,
+        "e10_alt": energy if alt is None else alt,
+        "allowed": allowed,
+    }
+
+
+def test_pick_least_energy_in_both_orders():
+    low, high = row(0.3, True), row(0.4, True)
+    assert sizing.pick([low, high]) is low
+    assert sizing.pick([high, low]) is low
+
+
+def test_pick_uses_the_mean_of_both_patterns():
+    # constant data alone would pick the first
+    first, second = row(0.2, True, alt=0.6), row(0.3, True, alt=0.3)
+    assert sizing.pick([first, second]) is second
+    assert sizing.pick([second, first]) is second
+
+
+def test_refused_sizing_never_wins():
+    refused, allowed = row(0.1, False), row(0.5, True)
+    assert sizing.pick([refused, allowed]) is allowed
+    assert sizing.pick([allowed, refused]) is allowed
+
+
+def test_pick_with_nothing_allowed():
+    with pytest.raises(sizing.SizingError, match="no sizing passes"):
+        sizing.pick([row(0.1, False)])
+
+
+def test_pick_with_a_missing_figure():
+    broken = row(0.1, True)
+    broken["e10_alt"] = float("nan")
+    with pytest.raises(sizing.SizingError, match="no figure e10_alt"):
+        sizing.pick([row(0.5, True), broken])
+
+
+def swept(widths, const, alt, residue, reason=""):
+    """A row of the sweep; the 100 MHz figures are 0.3 fJ above the 10 MHz ones."""
+    return {
+        "widths": dict(zip(["w_function", "w_latch_n", "w_latch_p"], widths)),
+        "e10_const": const, "e10_alt": alt, "e100_const": const + 0.3, "e100_alt": alt + 0.3,
+        "residue": residue, "allowed": not reason, "reason": reason,
+    }
+
+
+def test_results_round_trip(tmp_path):
+    cell = buffer()
+    rows = [swept((1.0, 0.15, 0.3), 0.4, 0.3, 0.5), swept((0.5, 0.15, 0.3), 0.3, 0.2, 0.55, "forced: stage 3")]
+    path = tmp_path / "rows.csv"
+    sizing.write_rows(rows, path, cell)
+    assert path.read_text().startswith("# generated by glace/sizing.py")
+    back = sizing.read_rows(path, cell)
+    assert [entry["allowed"] for entry in back] == [True, False]
+    assert sizing.pick(back)["widths"] == rows[0]["widths"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(",yes,", ",maybe,"), "allowed must be yes or no"),
+    (lambda text: text.replace("0.4,", "lots,", 1), "unreadable figure"),
+    (lambda text: text.replace("residue,", "resid,"), "columns"),
+    (lambda text: text.splitlines()[0] + "\n" + text.splitlines()[1] + "\n", "no sizings"),
+])
+def test_garbled_results(tmp_path, change, message):
+    cell = buffer()
+    path = tmp_path / "rows.csv"
+    sizing.write_rows([swept((1.0, 0.15, 0.3), 0.4, 0.3, 0.5)], path, cell)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_rows(path, cell)
+
+
+def test_missing_results(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sweep results"):
+        sizing.read_rows(tmp_path / "absent.csv", buffer())
+
+
+# the residue reading
+
+def test_residue_is_read_at_the_end_of_recover():
+    waves = sizing.read_waves(FIXTURES / "residue_waves.txt")
+    period = 1e-6 / sizing.RULE_SLOW_MHZ
+    end = sizing.recover_end(RECORDED_WAVE, period)
+    reading = sizing.residue(waves, "v(s2_y)", "v(pc_dut)", end)
+    assert reading == pytest.approx(float(np.interp(end, waves["time"], waves["v(s2_y)"])))
+    # the rail decays in wait, so the start of the next evaluate reads lower
+    later = float(np.interp(end + period / 4, waves["time"], waves["v(s2_y)"]))
+    assert 0.3 < reading < 0.8
+    assert later < reading - 0.02
+
+
+def test_residue_refuses_an_instant_that_is_not_the_end_of_recover():
+    waves = sizing.read_waves(FIXTURES / "residue_waves.txt")
+    period = 1e-6 / sizing.RULE_SLOW_MHZ
+    with pytest.raises(sizing.SizingError, match="not at 0 V"):
+        sizing.residue(waves, "v(s2_y)", "v(pc_dut)", sizing.recover_end(RECORDED_WAVE, period) - period / 8)
+
+
+def test_residue_needs_its_vectors():
+    waves = sizing.read_waves(FIXTURES / "residue_waves.txt")
+    with pytest.raises(sizing.SizingError, match="lacks"):
+        sizing.residue(waves, "v(s9_y)", "v(pc_dut)", 0.0)
+
+
+# the rule, on drawn waveforms
+
+def trapezoid(times, phase, period, vdd):
+    """The power clock of a phase."""
+    local = np.mod(times - phase * period / 4, period) / (period / 4)
+    return vdd * np.select([local < 1, local < 2, local < 3], [local, 1.0, 3.0 - local], 0.0)
+
+
+def drawn(cell, pattern, run, residue=0.45, edits=()):
+    """Ideal rails of the six stages: the high rail follows PC down to the residue, which the next evaluate clears.
+
+    edits are (stage, wave, rail, level): that rail sits at level through the hold of that wave.
+    """
+    period = 1e-6 / run.mhz
+    vdd = sizing.CORNERS[run.corner].vdd
+    times = np.linspace(0, sizing.CYCLES * period, sizing.CYCLES * 400 + 1)
+    stages = sizing.stage_cells(cell, cell.chosen)
+    expected = sizing.chain_bits(pattern, stages)
+    waves = {"time": times}
+    for stage in range(sizing.STAGES):
+        pc = trapezoid(times, stage % 4, period, vdd)
+        rails = {0: np.zeros_like(times), 1: np.zeros_like(times)}
+        for wave in range(-1, sizing.CYCLES):
+            start = wave * period + stage * period / 4
+            bit = expected[stage][max(wave, 0)]
+            live = (times >= start) & (times < start + 3 * period / 4)
+            rails[bit][live] = np.maximum(pc[live], residue)
+            rest = (times >= start + 3 * period / 4) & (times < start + period)
+            rails[bit][rest] = residue
+            rails[bit][(times >= start) & (times < start + period / 4) & (pc < residue)] = residue
+            rails[1 - bit][live & (times >= start)] = 0.0
+        for edit_stage, wave, rail, level in edits:
+            if edit_stage == stage:
+                hold = (times >= wave * period + (stage + 1) * period / 4) & (times <= wave * period + (stage + 2) * period / 4)
+                rails[rail][hold] = level
+        high, low = sizing.rails(stage, cell)
+        waves[high], waves[low] = rails[1], rails[0]
+        if stage == sizing.DUT:
+            waves["v(pc_dut)"] = pc
+    return waves
+
+
+def result(cell, run, **options):
+    return sizing.Result(run, 0.0, 0.0, drawn(cell, run.pattern, run, **options))
+
+
+def rule_runs(cell, slow_edits=(), residue=0.45):
+    cap = cell.max_capacitance_ff
+    return [
+        result(cell, sizing.Run("slow", 100, cap, "alt"), edits=slow_edits, residue=residue),
+        result(cell, sizing.Run("typical", 10, cap, "alt"), residue=residue),
+        result(cell, sizing.Run("slow", 100, 2, "alt"), residue=residue - 0.05),
+    ]
+
+
+def forced_run(cell, edits=(), residue=0.45):
+    run = sizing.Run("slow", 100, cell.max_capacitance_ff, "alt", force=residue + sizing.FORCE_MARGIN)
+    return result(cell, run, edits=edits, residue=residue)
+
+
+def judge(cell, results, forced):
+    return sizing.judge(cell, cell.chosen, results, forced, (cell, cell.chosen))
+
+
+def test_drawn_chain_passes():
+    cell = buffer()
+    verdict = judge(cell, rule_runs(cell), forced_run(cell))
+    assert verdict.allowed, verdict.reason()
+    assert verdict.residue == pytest.approx(0.45)
+    assert verdict.residues[2] == pytest.approx(0.40)
+
+
+# wave 6 holds a 1 on the DUT (stage 3): Y is its high rail and Y_N its low one
+@pytest.mark.parametrize("rail, level, allowed", [
+    (1, 0.9 * 1.08 - 0.003, False),
+    (1, 0.9 * 1.08 + 0.003, True),
+    (0, 0.45 + 0.003, False),
+    (0, 0.45 - 0.003, True),
+])
+def test_forced_case_either_side_of_its_margin(rail, level, allowed):
+    cell = buffer()
+    verdict = judge(cell, rule_runs(cell), forced_run(cell, edits=[(sizing.DUT, 6, rail, level)]))
+    assert verdict.allowed is allowed
+    assert not verdict.failures["slow"] and not verdict.failures["typical"]
+    if not allowed:
+        assert verdict.reason().startswith("forced: stage 3 wave 6")
+
+
+def test_sizing_that_fails_only_at_max_capacitance_is_refused():
+    cell = buffer()
+    runs = rule_runs(cell, slow_edits=[(4, 3, 1 - sizing.chain_bits("alt", sizing.stage_cells(cell, cell.chosen))[4][3], 0.7)])
+    assert not sizing.hold_failures(runs[2].waves, sizing.stage_cells(cell, cell.chosen), "alt", 1e-8, 1.08, 0.45)
+    verdict = judge(cell, runs, forced_run(cell))
+    assert not verdict.allowed
+    assert verdict.reason().startswith("slow: stage 5 wave 3")
+
+
+def test_rule_needs_its_runs_at_max_capacitance():
+    cell = buffer()
+    runs = rule_runs(cell)
+    with pytest.raises(sizing.SizingError, match="no run at max_capacitance"):
+        judge(cell, [runs[1], runs[2]], forced_run(cell))
+    low_force = sizing.Result(sizing.Run("slow", 100, 10, "alt", force=0.5), 0.0, 0.0, runs[0].waves)
+    with pytest.raises(sizing.SizingError, match="below the residue plus 0.2 V"):
+        judge(cell, runs, low_force)
+
+
+def test_worst_residue_over_loads_in_both_orders():
+    cell = buffer()
+    stages = sizing.stage_cells(cell, cell.chosen)
+    light = result(cell, sizing.Run("slow", 100, 1, "alt"), residue=0.52)
+    heavy = result(cell, sizing.Run("slow", 100, 10, "alt"), residue=0.47)
+    assert max(sizing.residue_table([light, heavy], stages).values()) == pytest.approx(0.52)
+    assert max(sizing.residue_table([heavy, light], stages).values()) == pytest.approx(0.52)
+
+
+# the energy reading against a second simulation
+
+def test_pin_energy_matches_a_ring(tmp_path, monkeypatch):
+    """At one point the DUT's pin reading equals a four-stage ring's total energy per stage.
+
+    The ring has no probes and no own sources, so a wrong sign, term or window in the
+    chain's reading shows up here.
+    """
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    cell = buffer()
+    run = sizing.Run("typical", 10, sizing.WIRE_FF, "alt")
+    ring = sizing.ring_energy(cell, cell.chosen, run, tmp_path / "ring")
+    chain = sizing.simulate(cell, cell.chosen, run, tmp_path / "chain")
+    assert ring > 0.05
+    assert chain.energy_fj == pytest.approx(ring, rel=0.02)
+
+
+def test_ring_that_loses_its_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    original = sizing.ring_deck
+
+    def unstarted(*args):
+        deck, stages = original(*args)
+        return deck.replace("Sstart_y ", "* Sstart_y ").replace("Sstart_y_n ", "* Sstart_y_n "), stages
+
+    monkeypatch.setattr(sizing, "ring_deck", unstarted)
+    cell = buffer()
+    with pytest.raises(sizing.SizingError, match="lost its data"):
+        sizing.ring_energy(cell, cell.chosen, sizing.Run("typical", 100, 2, "alt"), tmp_path / "ring")
+
+
+def test_ring_takes_one_receiver():
+    cell = buffer()
+    with pytest.raises(sizing.SizingError, match="one receiver"):
+        sizing.ring_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "alt", fanout=2))
+
+
+def test_sweep_table_marks_the_pick(tmp_path):
+    cell = buffer()
+    rows = [
+        swept((2.0, 1.0, 1.5), 0.9, 0.3, 0.46),
+        swept((0.5, 0.15, 0.15), 0.4, 0.2, 0.59, "slow: stage 1 wave 1: low | forced: stage 3 wave 4: low"),
+    ]
+    path = tmp_path / "sweep.rst"
+    sizing.write_table(rows, path, cell)
+    text = path.read_text()
+    assert text.startswith(".. generated by glace/sizing.py")
+    assert "     - 0.600\n     - 1.200\n     - 0.600\n     - 0.460\n     - chosen" in text
+    assert "refused (slow, forced)" in text
+
+
+def test_chosen_widths_are_the_sweeps_pick():
+    cell = buffer()
+    rows = sizing.read_rows(ROOT / "doc" / "sizing" / "pfal_buf_1_sweep.csv", cell)
+    assert sizing.all_sizings(cell) == [entry["widths"] for entry in rows]
+    assert sizing.pick(rows)["widths"] == cell.chosen

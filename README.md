@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make test
 
-`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest and then `signoff run signoff/glace.toml`, and fails when either fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
+`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest, the sizing rule at the chosen widths of every sized cell (`make sizing-check`), and then `signoff run signoff/glace.toml`, and fails when any of them fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
 
 ## Tools
 
@@ -17,15 +17,29 @@ The project needs these tools on PATH: KLayout, Magic, Netgen and ngspice, the I
 
 The Python packages come from PyPI: lclayout 0.0.18, klayout, numpy and pytest, as the plan names them.
 
+## Sizing
+
+Each PFAL cell is sized by the study of doc/sizing.rst. Its parameterised schematic and its sizing file are under benches/sizing/.
+
+| Target | Runs | In CI |
+| --- | --- | --- |
+| `make sizing-check` | the sizing rule at the chosen widths of every sized cell | yes |
+| `make sizing-sweep CELL=pfal_buf_1` | the rule and the energy of every sizing of the grid, written to doc/sizing/ | no |
+| `make sizing-fmax CELL=pfal_buf_1` | the highest working frequency of the chosen widths | no |
+| `make sizing-extracted CELL=pfal_buf_1` | the chosen widths' energy from the schematic and from the extracted cell | no |
+
+`JOBS` sets the number of ngspice runs at once (default: the number of cores). Every run has its own folder under build/sizing/ with its own copy of the kit's .spiceinit.
+
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
-| glace/ | the Python package: template, technology file, layout finishing and LEF writer |
+| glace/ | the Python package: template, technology file, layout finishing, LEF writer, ngspice runner and sizing study |
+| benches/sizing/ | parameterised schematics and sizing files of the sized cells |
 | cells/CELL/ | schematic, committed LEF, and a klayout.db script where one is needed |
 | signoff/ | glace.toml, the locked glace.limits.toml, and pending |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/fixtures for files taken from elsewhere |
-| tools/ | measure_template.py |
-| doc/ | template, layout and the design review, in reStructuredText |
+| tools/ | measure_template.py, and record_waves.py for the residue fixture |
+| doc/ | template, layout, sizing and the design review, in reStructuredText; doc/sizing/ holds the generated sweep tables |
 
 signoff/glace.limits.toml is the specification's part of the sign-off configuration. It is a locked copy and is never edited here.
