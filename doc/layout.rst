@@ -13,25 +13,25 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - Area (um2)
    * - pfal_buf_1
      - klayout.db, cells/pfal_buf_1/pfal_buf_1_layout.py
-     - 6
-     - 2.88
-     - 10.89
+     - 9
+     - 4.32
+     - 16.33
 
-For comparison, sg13g2_buf_1 is 1.92 um wide (7.26 um2). pfal_buf_1 has six transistors against the kit buffer's four, and its function NMOS are 1.0 um wide.
+The area is signoff's figure pfal_buf_1.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. For comparison, sg13g2_buf_1 is 4 sites, 1.92 um wide (7.26 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um.
 
 lclayout
 --------
 
-The plan starts every cell with LibreCell's lclayout (0.0.18 from PyPI) and the technology file glace/tech/sg13g2.py, whose values are taken from the SG13G2 layout rules and cited by rule name. tests/test_tech.py holds every quantity that the file shares with the kit's technology LEF (database unit, manufacturing grid, Metal1 and Metal2 widths, spacings and areas, Cont and Via1 sizes and spacings) equal to the LEF's, and each metal enclosure of a cut at least the LEF's. The file's routing grid (0.27 um by 0.245 um) is lclayout's grid inside the cell and is not the LEF's track pitch, so the two are not compared. The Makefile calls glace/layout/lclayout_run.py for a cell that has no klayout.db script. It writes a copy of the schematic in which each kit MOS is an M element of model NMOS or PMOS, because lclayout takes the channel type from the model's first letter, and it splits the 1.0 um function NMOS into two fingers of 0.5 um. It then runs lclayout, removes lclayout's own pins and boundary, and applies the finishing step.
+The plan starts every cell with LibreCell's lclayout (0.0.18 from PyPI) and the technology file glace/tech/sg13g2.py, whose values are taken from the SG13G2 layout rules and cited by rule name. tests/test_tech.py holds every quantity that the file shares with the kit's technology LEF (database unit, manufacturing grid, Metal1 and Metal2 widths, spacings and areas, Cont and Via1 sizes and spacings) equal to the LEF's, and each metal enclosure of a cut at least the LEF's. The file's routing grid (0.27 um by 0.245 um) is lclayout's grid inside the cell and is not the LEF's track pitch, so the two are not compared. The Makefile calls glace/layout/lclayout_run.py for a cell that has no klayout.db script. It writes a copy of the schematic in which each kit MOS is an M element of model NMOS or PMOS, because lclayout takes the channel type from the model's first letter, and it splits each device wider than the file's widest finger (0.96 um for NMOS, 1.24 um for PMOS) into equal fingers. It then runs lclayout, removes lclayout's own pins and boundary, and applies the finishing step.
 
-On pfal_buf_1 lclayout routed a cell of 3.78 um (8 sites) that was nearly clean in the kit's DRC, but the cell could not be finished, for these reasons:
+On the first pfal_buf_1 schematic (function NMOS 1.0 um, latch devices 0.5 um) lclayout routed a cell of 3.78 um (8 sites) that was nearly clean in the kit's DRC, but the cell could not be finished, for these reasons:
 
 - lclayout routes PC in Metal1 and Metal2 on its own grid. On every run, each Metal2 track of the cell either had another net's Metal2 within rule Mn.b of the strip or had no PC Metal1 wide enough for a Via1, so the strip could not be placed. Routing with Metal2 taken away from lclayout failed on every run.
 - Two cuts of the same net are never checked against each other, which left one Cnt.b or V1.b error on most runs.
 - Routing is not repeatable. The same inputs gave different layouts, also with a fixed PYTHONHASHSEED, and lclayout's own placer never gave a cell that routed and passed its own LVS. A placement written by hand routed on every one of four runs.
 - The technology file alone works round three other limits of the tool. Diffusion is made a routing layer, because otherwise PC, the only net that drives no gate, has no terminal ("Net 'PC' has no routing terminal"). Layers with a notch rule are marked connectable, because notch filling fails under KLayout 0.30. Metal1 rows are 0.245 um apart, because via conflicts are checked as if the landing pads were bare wires.
 
-pfal_buf_1 is therefore drawn with klayout.db. It is also two sites narrower than lclayout's result. The runner stops with lclayout's error, or with the finishing step's, for any cell that it cannot finish.
+pfal_buf_1 is therefore drawn with klayout.db. At the first widths that drawing was also two sites narrower than lclayout's result. The runner stops with lclayout's error, or with the finishing step's, for any cell that it cannot finish.
 
 Finishing
 ---------
@@ -82,47 +82,111 @@ The writer stops with a message for a missing or unreadable GDS, a cell that the
 pfal_buf_1
 ----------
 
-The cell has one NMOS diffusion row over the substrate tie and one PMOS diffusion row under the n-well tie. Both rows are read left to right in the table, with each gate between the two diffusions that it separates.
+The device widths of pfal_buf_1 come from the sizing study of doc/sizing.rst, which picks the allowed sizing of least energy per cycle. They replace the widths of the earlier trial on the schematic buffer. The drawing script reads them from table [chosen] of benches/sizing/pfal_buf_1.toml, in um, and the schematic cells/pfal_buf_1/pfal_buf_1.spice carries the same widths. All devices have L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Devices
+   * - w_function
+     - XMF1, XMF2
+   * - w_latch_n
+     - XMN1, XMN2
+   * - w_latch_p
+     - XMP1, XMP2
+
+Each device is split into equal fingers. The script tries up to six fingers per device and keeps the narrowest cell in whole sites. Among cells of equal width it keeps one whose fingers add up to the chosen width exactly, and then the one with the fewest fingers. A finger width that is off the 5 nm grid is rounded to it, so the drawn width can differ from the schematic's by up to 2.5 nm per finger, which is within the 1% to which LVS compares sizes. A finger is at least 0.30 um wide, so that it holds a contact. The script stops with a message when no drawing fits. Its plan for the widths in [chosen] is printed by:
+
+.. code-block:: none
+
+    .venv/bin/python cells/pfal_buf_1/pfal_buf_1_layout.py --plan
+
+The following widths were drawn and passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, with [chosen] and the schematic set to them. The first row is the chosen sizing, and the whole ``signoff run signoff/glace.toml`` passed its drawn checks at it. The other three were drawn while the sweep ran, to cover the region where the pick was expected. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_buf_1.area_um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - w_function (um)
+     - w_latch_n (um)
+     - w_latch_p (um)
+     - Fingers: function, latch NMOS, latch PMOS
+     - Width (sites)
+     - Area (um2)
+   * - 2.5
+     - 0.75
+     - 1.5
+     - 2, 1, 2
+     - 9
+     - 16.33
+   * - 2.0
+     - 1.0
+     - 1.5
+     - 2, 1, 2
+     - 10
+     - 18.14
+   * - 2.5
+     - 1.0
+     - 1.0
+     - 2, 1, 2
+     - 10
+     - 18.14
+   * - 3.0
+     - 1.5
+     - 2.0
+     - 3, 2, 2
+     - 12
+     - 21.77
+
+The cell has one NMOS diffusion row over the substrate tie and two PMOS islands under the n-well tie, on one grid of diffusion contacts 0.51 um apart. At the chosen widths (2.5, 0.75 and 1.5 um) the rows read left to right as in the table, with each gate between the two diffusions that it separates. The y coordinates of the rows and of the poly contacts are those that ``--plan`` prints.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Diffusions and gates
-   * - PMOS, y from 2.80 to 3.30 um
-     - Y, gate Y_N (XMP1), PC, gate Y (XMP2), Y_N
-   * - NMOS, y from 0.48 um
-     - VSS, gate Y_N (XMN1), Y, gate A (XMF1), PC, gate A_N (XMF2), Y_N, gate Y (XMN2), VSS
+   * - PMOS, y from 2.55 to 3.30 um
+     - PC, gate Y_N (XMP1), Y, gate Y_N (XMP1), PC, then two empty columns, then PC, gate Y (XMP2), Y_N, gate Y (XMP2), PC
+   * - NMOS, y from 0.48 to 1.73 um
+     - VSS, gate Y_N (XMN1), Y, gate A (XMF1), PC, gate A (XMF1), Y, break, Y_N, gate A_N (XMF2), PC, gate A_N (XMF2), Y_N, gate Y (XMN2), VSS
 
-The latch NMOS are 0.5 um wide and sit at the outer ends of the NMOS row, where their VSS diffusions drop straight to the rail. The function NMOS are 1.0 um wide and share the PC diffusion in the middle. The PC diffusions of both rows lie under the strip on track 2 (x = 1.20 um), which joins them through two Via1. The gate of each latch NMOS continues up as poly and joins the PMOS gate of the same net above the input contacts. Y and Y_N each reach the gates of the opposite side through a poly contact, and their two Metal1 crossings lie at different heights between the rows.
+The order is the same at other widths. The latch NMOS sit at the outer ends, from a VSS or Y diffusion at the side to Y (Y_N on the right). The function fingers follow inward and alternate PC and Y. An odd number of function fingers ends on a PC diffusion that both halves share, and an even number ends on Y and Y_N with a break in the Activ between them. Each PMOS island holds the latch PMOS of one side over that side's latch NMOS and ends on PC at its inner side.
+
+Every PC diffusion of the NMOS runs down to a Metal1 bus at y = 0.44 to 0.65 um, and every PC diffusion of the PMOS runs up to a bus at y = 3.13 to 3.34 um. The buses keep 0.22 um (M1.e) from the rails, and the strip lands on each with one Via1. The VSS diffusions drop to the rail outside the span of the NMOS bus. The Y diffusions of each row are joined by a Metal1 strap, which lies 0.625 to 0.785 um below the poly contacts in the NMOS and as far above them in the PMOS, and the Y_N diffusions on the right likewise. Diffusion metal of another net stops 0.18 um short of a strap. Where a column ends next to metal of another net, its metal ends flush with the last contact and is 0.26 um wide there, which gives the endcap of M1.c1 at the sides instead.
+
+All poly contacts lie in one row 0.22 um (Cnt.e) above the top of the taller NMOS, which is taken as at least 1.455 um so that the NMOS PC and VSS contacts fit under the straps. At the chosen widths the row is at y = 1.95 um. The PMOS starts at least 0.73 um above the same NMOS top, so that each PFET endcap keeps 0.18 um (Gat.b) from the poly pads. The function fingers of each side end on a poly bar under the input pad, with a contact on each finger. The latch fingers of one device are joined by poly under the NMOS (y = 0.28 to 0.41 um) and over the PMOS. The innermost latch NMOS finger of each side continues straight up into a PMOS finger of the same gate net, and this link carries the poly contact of the cross-coupling.
+
+Y_N crosses to the link on the left 0.285 to 0.445 um below the poly contacts, and Y crosses to the link on the right as far above them. Y runs from its NMOS strap to its PMOS strap at the left side of the cell and Y_N at the right side, each 0.18 um clear of the other output's link contact, so the two outputs cross without touching.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Layer
-     - Metal2 track for access (x, um)
+     - Metal2 tracks for access at the chosen widths (x, um)
    * - A
-     - Metal1 pad
-     - 0.72
+     - Metal1 pad 0.21 um high over the XMF1 fingers
+     - 1.20, 1.68
    * - A_N
-     - Metal1 pad
-     - 1.68
+     - Metal1 pad 0.21 um high over the XMF2 fingers
+     - 2.64, 3.12
    * - Y
-     - Metal1, vertical, 0.21 um wide
+     - Metal1 at the left side, 0.21 um wide on the first track
      - 0.24
    * - Y_N
-     - Metal1, vertical, 0.21 um wide
-     - 2.16
+     - Metal1 at the right side, 0.21 um wide on the last track
+     - 4.08
    * - PC
      - Metal2 strip
-     - 1.20
+     - 2.16
    * - VDD, VSS
      - Metal1 rails
      -
 
-The PMOS bodies are tied to VDD only through the n-well tie, and the NMOS bodies to VSS through the substrate tie.
+The strip takes the track nearest the middle of the cell that both buses cover, and each input pad takes a free track over it, so the tracks move with the widths.
 
-The input NMOS are 1.0 um wide so that the function network wins against a 0.6 V residue on the rail that must stay low. In the trial on the schematic buffer (GLACE architecture, section Cells), input NMOS of 0.5 um against cross-coupled PMOS of 0.5 um evaluated the wrong rail from that residue, while 1.0 um passed at the typical and slow corners. The cross-coupled PMOS and NMOS are 0.5 um wide. Sizing for the least energy per cycle comes later.
+The PMOS bodies are tied to VDD only through the n-well tie, and the NMOS bodies to VSS through the substrate tie. Rule pSD.j keeps an NFET gate 0.30 um from the pSD over the substrate tie, so the NMOS starts at y = 0.48 um, and rule NW.d keeps N+ Activ 0.31 um from the NWell at y = 1.75 um, so that the template alone allows NMOS fingers of 0.96 um. The NWell and the pSD over the PMOS are therefore raised to 0.31 um above the NMOS top between x = 0.38 um and 0.38 um from the right side, which is y = 2.04 um at the chosen widths. The raised part ends 0.62 um inside the NWell's outer edge (NW.a), and the template's edges are kept at both sides of the cell, so the cell abuts the kit's cells unchanged.
 
-A straight 1.0 um gate does not fit in the template's NMOS space. Rule pSD.j keeps an NFET gate 0.30 um from the pSD over the substrate tie, so a gate starts at y = 0.48 um, and rule NW.d keeps N+ Activ 0.31 um from the NWell at y = 1.75 um, so Activ ends at 1.44 um. The NWell and the pSD over the PMOS are therefore raised to y = 1.79 um between x = 0.38 and 2.275 um, over the function NMOS, whose diffusion ends at 1.48 um. The raised part ends 0.62 um inside the NWell's outer edge (NW.a), and the template's edges are kept at both sides of the cell, so the cell abuts the kit's cells unchanged.
+Near the sides the template's NWell still limits N+ Activ to y = 1.44 um. A latch NMOS finger wider than 0.96 um is moved in from the side until it keeps 0.31 um (NW.d) from that NWell and its gate keeps 0.30 um (pSD.j) from the pSD. Its outer diffusion stays at y = 1.44 um and steps up 0.23 um (Act.c) away from the gate.
+
+The NMOS row sets the width of the cell. Its eight diffusion columns, around six gates and the break between the two function halves, span 3.57 um. A latch NMOS of 0.96 um or less needs 0.305 um at each side, so at the chosen widths the row needs 4.18 um (the figure that ``--plan`` prints) and the cell is 9 sites wide. A latch NMOS of 1.0 um puts the outer VSS diffusions 0.575 um in from each side, and the same function width then gives 10 sites.

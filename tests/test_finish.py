@@ -158,9 +158,40 @@ def test_label_on_the_largest_box(order):
     assert ("A", large.center()) in draw.labels(cell, "Metal1.text")
 
 
-def test_pfal_buf_1_layout():
-    script = Path(__file__).resolve().parents[1] / "cells" / "pfal_buf_1" / "pfal_buf_1_layout.py"
-    layout, cell = runpy.run_path(str(script))["build"]()
-    assert draw.boundary(cell) == db.Box(0, 0, 2880, 3780)
+def pfal_buf_1():
+    return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_buf_1" / "pfal_buf_1_layout.py"))
+
+
+@pytest.mark.parametrize("sizes, sites", [
+    ((2500, 750, 1500), 9),
+    ((2000, 1000, 1500), 10),
+    ((2500, 1000, 1000), 10),
+    ((3000, 1500, 2000), 12),
+])
+def test_pfal_buf_1_layout(sizes, sites):
+    layout, cell = pfal_buf_1()["build"](sizes)
+    assert draw.boundary(cell) == db.Box(0, 0, sites * template.SITE_WIDTH, template.ROW_HEIGHT)
     assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == ["A", "A_N", "VDD", "VSS", "Y", "Y_N"]
-    assert boxes(cell, "Metal2") == [db.Box(1100, 360, 1300, 3420)]
+    strip, = boxes(cell, "Metal2")
+    assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
+
+
+def test_pfal_buf_1_widths_come_from_the_sizing_study(tmp_path):
+    sizing = tmp_path / "pfal_buf_1.toml"
+    sizing.write_text("[chosen]\nw_function = 2.5\nw_latch_n = 0.75\nw_latch_p = 1.25\n")
+    assert pfal_buf_1()["widths"](sizing) == (2500, 750, 1250)
+    sizing.write_text("[chosen]\nw_function = 2.5\n")
+    with pytest.raises(LayoutError, match=r"no w_function, w_latch_n and w_latch_p in \[chosen\]"):
+        pfal_buf_1()["widths"](sizing)
+
+
+def test_pfal_buf_1_too_narrow_to_contact():
+    with pytest.raises(LayoutError, match="no drawing fits w_function 2, w_latch_n 0.2 and w_latch_p 1 um"):
+        pfal_buf_1()["plan"](2000, 200, 1000)
+
+
+def test_pfal_buf_1_plan_report():
+    module = pfal_buf_1()
+    text = module["report"](module["plan"](2000, 1000, 1500))
+    assert "fingers (um): function NMOS 2 x 1, latch NMOS 1 x 1, latch PMOS 2 x 0.75" in text
+    assert "width: 10 sites, 4.8 um, area 18.14 um2" in text
