@@ -9,7 +9,7 @@ import sys
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -54,7 +54,6 @@ class Corner:
 CORNERS = {
     "typical": Corner("typ_1p20V_25C", "tt", 1.20, 25),
     "slow": Corner("slow_1p08V_125C", "ss", 1.08, 125),
-    "fast": Corner("fast_1p32V_m40C", "ff", 1.32, -40),
 }
 
 
@@ -117,20 +116,6 @@ def sizing_tag(widths):
 
 # configuration
 
-def subckt_parameters(path, cell):
-    """{name: default in um} of the width parameters on cell's .subckt line."""
-    for _, line in spice.lines(path.read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            found = {}
-            for word in words[2:]:
-                if "=" in word:
-                    name, value = word.split("=", 1)
-                    found[name] = parse_um(value, path)
-            return found
-    raise SizingError(f"{path} has no .subckt {cell}")
-
-
 def parse_um(text, path):
     match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)u", text.strip().lower())
     if not match:
@@ -160,9 +145,9 @@ def load(path, root=ROOT):
     schematic = root / data["schematic"]
     try:
         ports = tuple(spice.ports(schematic, name))
+        parameters = {key: parse_um(value, schematic) for key, value in spice.parameters(schematic, name).items()}
     except spice.SpiceError as error:
         raise SizingError(str(error)) from None
-    parameters = subckt_parameters(schematic, name)
     widths = {key: [float(value) for value in values] for key, values in data["widths"].items()}
     if not parameters:
         raise SizingError(f"{schematic}: .subckt {name} has no width parameters")
@@ -476,6 +461,8 @@ def ring_deck(cell, widths, run):
     """
     if run.fanout != 1 or run.force is not None:
         raise SizingError("the ring has one receiver per stage and no forced rail")
+    if cell.held:
+        raise SizingError(f"{cell.name}: the ring takes no held inputs")
     corner = CORNERS[run.corner]
     period = 1e-6 / run.mhz
     vdd = corner.vdd
@@ -499,8 +486,6 @@ def ring_deck(cell, widths, run):
     chained = tuple(last)
     for stage in range(4):
         nets = {"PC": f"pc{stage}", cell.input[0]: chained[0], cell.input[1]: chained[1]}
-        for pin, level in cell.held.items():
-            raise SizingError(f"{cell.name}: the ring takes no held inputs")
         for port in cell.ports:
             if port not in nets and port not in ("VDD", "VSS"):
                 nets[port] = f"s{stage}_{port.lower()}"
@@ -650,12 +635,12 @@ class Study:
         # one ngspice per core, however many sizings are in flight
         self.slots = threading.BoundedSemaphore(self.jobs)
 
-    def simulate_all(self, jobs, label=""):
+    def simulate_all(self, jobs):
         """Results of [(widths, run, driver)] in the same order, run in parallel, one folder each."""
         def one(job):
             widths, run, driver = job
             name = "extracted" if self.netlist else sizing_tag(widths)
-            folder = self.out / self.cell.name / (label or name) / run.tag()
+            folder = self.out / self.cell.name / name / run.tag()
             with self.slots:
                 return simulate(
                     self.cell, widths, run, folder, driver=driver, netlist=self.netlist, spiceinit=self.spiceinit

@@ -25,6 +25,11 @@ def lines(text):
 
 def subcircuits(path):
     """{name: [ports]} of every .subckt in the file, which must close each one with .ends."""
+    return {name: ports for name, (ports, _) in headers(path).items()}
+
+
+def headers(path):
+    """{name: ([ports], {parameter: default text})} of every .subckt in the file."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no schematic at {path}")
@@ -41,8 +46,9 @@ def subcircuits(path):
             ports = [word for word in words[2:] if "=" not in word]
             if len(set(ports)) != len(ports):
                 raise SpiceError(f"{path}:{number}: {words[1]} names a port twice")
+            parameters = dict(word.split("=", 1) for word in words[2:] if "=" in word)
             open_name = words[1]
-            found[open_name] = ports
+            found[open_name] = (ports, parameters)
         elif keyword == ".ends":
             if not open_name:
                 raise SpiceError(f"{path}:{number}: .ends without .subckt")
@@ -52,6 +58,14 @@ def subcircuits(path):
     if open_name:
         raise SpiceError(f"{path}: {open_name} has no .ends")
     return found
+
+
+def parameters(path, cell):
+    """{parameter: default text} on the .subckt line of cell."""
+    found = headers(path)
+    if cell not in found:
+        raise SpiceError(f"{path} has no .subckt {cell}")
+    return found[cell][1]
 
 
 def ports(path, cell):

@@ -41,3 +41,11 @@ def test_missing_schematic(tmp_path):
 def test_cell_not_in_schematic(tmp_path):
     with pytest.raises(spice.SpiceError, match="has no .subckt nokit_cell"):
         spice.ports(write(tmp_path, ".subckt cell A\n.ends\n"), "nokit_cell")
+
+
+def test_subckt_parameters(tmp_path):
+    path = write(tmp_path, ".subckt cell A Y w_in=0.5u w_out=1u\nXM1 Y A 0 0 sg13_lv_nmos w={w_in} l=0.13u\n.ends\n")
+    assert spice.parameters(path, "cell") == {"w_in": "0.5u", "w_out": "1u"}
+    assert spice.ports(path, "cell") == ["A", "Y"]
+    with pytest.raises(spice.SpiceError, match="has no .subckt other"):
+        spice.parameters(path, "other")
