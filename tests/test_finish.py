@@ -195,3 +195,50 @@ def test_pfal_buf_1_plan_report():
     text = module["report"](module["plan"](2000, 1000, 1500))
     assert "fingers (um): function NMOS 2 x 1, latch NMOS 1 x 1, latch PMOS 2 x 0.75" in text
     assert "width: 10 sites, 4.8 um, area 18.14 um2" in text
+
+
+def pfal_ha_1():
+    return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_ha_1" / "pfal_ha_1_layout.py"))
+
+
+@pytest.mark.parametrize("sizes, sites", [
+    ((4000, 2500, 750, 1500), 50),
+    ((2000, 1000, 500, 500), 33),
+    ((3000, 1500, 1000, 1000), 44),
+    ((5000, 2500, 1500, 500), 63),
+    ((2000, 4000, 500, 2000), 43),
+    ((6000, 4000, 1500, 2000), 72),
+])
+def test_pfal_ha_1_layout(sizes, sites):
+    layout, cell = pfal_ha_1()["build"](sizes)
+    assert draw.boundary(cell) == db.Box(0, 0, sites * template.SITE_WIDTH, template.ROW_HEIGHT)
+    assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == [
+        "A", "A_N", "B", "B_N", "CO", "CO_N", "S", "S_N", "VDD", "VSS"]
+    strip, = boxes(cell, "Metal2.pin")
+    assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
+
+
+def test_pfal_ha_1_widths_come_from_the_sizing_study(tmp_path):
+    sizing = tmp_path / "pfal_ha_1.toml"
+    sizing.write_text("[chosen]\nw_latch_p = 1.25\nw_latch_n = 0.75\nw_series = 4.5\nw_parallel = 2.5\n")
+    assert pfal_ha_1()["widths"](sizing) == (4500, 2500, 750, 1250)
+    sizing.write_text("[chosen]\nw_latch_p = 1.25\nw_latch_n = 0.75\nw_series = 4.5\n")
+    with pytest.raises(LayoutError, match=r"no w_series, w_parallel, w_latch_n and w_latch_p in \[chosen\]"):
+        pfal_ha_1()["widths"](sizing)
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ((4000, 2500, 200, 1500), "w_latch_n 0.2 um is below 0.3 um"),
+    ((4000, 2500, 750, 300), "w_latch_p 0.3 um is below 0.37 um"),
+    ((300, 2500, 750, 1500), "w_series 0.3 um is below 0.37 um"),
+])
+def test_pfal_ha_1_too_narrow_to_contact(sizes, message):
+    with pytest.raises(LayoutError, match=message):
+        pfal_ha_1()["plan"](*sizes)
+
+
+def test_pfal_ha_1_plan_report():
+    module = pfal_ha_1()
+    text = module["report"](module["plan"](4000, 2500, 750, 1500))
+    assert "w_series 4, w_parallel 2.5, w_latch_n 0.75, w_latch_p 1.5 um, one finger each" in text
+    assert "width: 50 sites, 24 um, area 90.72 um2" in text

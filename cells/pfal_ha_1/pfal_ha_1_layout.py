@@ -157,7 +157,12 @@ class Latch:
 
     @property
     def gate_drop(self):
-        return self.pmos_right + GATE_END + POLY_SPACE + HALF_PAD
+        drop = self.pmos_right + GATE_END + POLY_SPACE + HALF_PAD
+        # its pad sits just above the pad of the outer NMOS gate; Gat.b keeps them apart
+        clear = PAD + POLY_SPACE - 10
+        if abs(drop - self.low_pad) < clear:
+            drop = self.low_pad + clear
+        return drop
 
     @property
     def inner_run(self):
@@ -234,8 +239,14 @@ class Drawing:
         return draw.rect(self.cell, "Metal1", left, bottom, right, top)
 
     def row(self, left, right, bottom):
-        """Contacts from left to right at the least pitch, centred, with their bottom at bottom."""
-        draw.cuts(self.cell, "Cont", db.Box(left, bottom, right, bottom + CONT), CONT, CONT_SPACE)
+        """Contacts from left to right at the least pitch, centred on the grid, with their bottom at bottom."""
+        count = (right - left + CONT_SPACE) // (CONT + CONT_SPACE)
+        if count < 1:
+            raise LayoutError(f"{NAME}: no contact fits from x = {draw.um(left)} to {draw.um(right)} um")
+        start = left + (right - left - count * CONT - (count - 1) * CONT_SPACE) // (2 * GRID) * GRID
+        for index in range(count):
+            x = start + index * (CONT + CONT_SPACE)
+            self.box("Cont", x, bottom, x + CONT, bottom + CONT)
 
     def contact(self, x, y):
         self.box("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
@@ -399,7 +410,7 @@ def stacks(drawing):
 
     # A_N: one line over X1, X2, over the AND and into the upper island of the pair
     drawing.box("GatPoly", x1[0] - GATE_END, GATE4[0], pair[1] + GATE_END, GATE4[1])
-    middle = (carry[0] + carry[1]) // 2
+    middle = (carry[0] + carry[1]) // (2 * GRID) * GRID
     contact_y = sum(TRACK3) // 2
     drawing.box("GatPoly", middle - HALF_PAD, contact_y - HALF_PAD, middle + HALF_PAD, GATE4[1])
     drawing.contact(middle, contact_y)
