@@ -16,8 +16,13 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 9
      - 4.32
      - 16.33
+   * - pfal_ha_1
+     - klayout.db, cells/pfal_ha_1/pfal_ha_1_layout.py
+     - 50
+     - 24.00
+     - 90.72
 
-The area is signoff's figure pfal_buf_1.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. For comparison, sg13g2_buf_1 is 4 sites, 1.92 um wide (7.26 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um.
+The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose (for pfal_ha_1, the provisional [chosen] widths 4.0, 2.5, 0.75 and 1.5 um). For comparison, sg13g2_buf_1 is 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_ha_1 has twenty, with 48 um of NMOS and 6 um of PMOS gate width at those widths.
 
 lclayout
 --------
@@ -32,6 +37,8 @@ On the first pfal_buf_1 schematic (function NMOS 1.0 um, latch devices 0.5 um) l
 - The technology file alone works round three other limits of the tool. Diffusion is made a routing layer, because otherwise PC, the only net that drives no gate, has no terminal ("Net 'PC' has no routing terminal"). Layers with a notch rule are marked connectable, because notch filling fails under KLayout 0.30. Metal1 rows are 0.245 um apart, because via conflicts are checked as if the landing pads were bare wires.
 
 pfal_buf_1 is therefore drawn with klayout.db. At the first widths that drawing was also two sites narrower than lclayout's result. The runner stops with lclayout's error, or with the finishing step's, for any cell that it cannot finish.
+
+On pfal_ha_1 (series devices 4.0 um, parallel pair 2.5 um, latch NMOS 0.75 um and PMOS 1.5 um) the runner stopped before lclayout started, with "device XMF11: 2500 nm in 3 fingers is off the 5 nm grid". The runner's own conversion, with XMF11 and XMF12 split into four fingers of 0.625 um instead of three, gives a netlist of 70 fingers. On it lclayout's EulerPlacer was still searching for a transistor placement after 15 minutes, when the run was stopped. It gave no layout, so there is no DRC result or width to report. pfal_ha_1 is drawn with klayout.db.
 
 Finishing
 ---------
@@ -190,3 +197,134 @@ The PMOS bodies are tied to VDD only through the n-well tie, and the NMOS bodies
 Near the sides the template's NWell still limits N+ Activ to y = 1.44 um. A latch NMOS finger wider than 0.96 um is moved in from the side until it keeps 0.31 um (NW.d) from that NWell and its gate keeps 0.30 um (pSD.j) from the pSD. Its outer diffusion stays at y = 1.44 um and steps up 0.23 um (Act.c) away from the gate.
 
 The NMOS row sets the width of the cell. Its eight diffusion columns, around six gates and the break between the two function halves, span 3.57 um. A latch NMOS of 0.96 um or less needs 0.305 um at each side, so at the chosen widths the row needs 4.18 um (the figure that ``--plan`` prints) and the cell is 9 sites wide. A latch NMOS of 1.0 um puts the outer VSS diffusions 0.575 um in from each side, and the same function width then gives 10 sites.
+
+pfal_ha_1
+---------
+
+pfal_ha_1 is drawn with klayout.db by cells/pfal_ha_1/pfal_ha_1_layout.py, because lclayout gave no placement for it (see lclayout above). The script reads the device widths from table [chosen] of benches/sizing/pfal_ha_1.toml, in um, and the schematic cells/pfal_ha_1/pfal_ha_1.spice carries the same widths. All devices have L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Devices
+   * - w_series
+     - XMF1 to XMF10
+   * - w_parallel
+     - XMF11, XMF12
+   * - w_latch_n
+     - XMN1 to XMN4
+   * - w_latch_p
+     - XMP1 to XMP4
+
+Every device is one finger lying on its side. Its gate is a horizontal poly line across an Activ island, and its width is the width of the island in x, rounded to the 5 nm grid. Each series pair is therefore a stack of PC diffusion, gate, midpoint, gate and output, in which the midpoint (n1 to n5) is a single diffusion without contacts, and no width of the sizing range needs fingers. A latch NMOS narrower than 0.30 um, or any other device narrower than 0.37 um, cannot hold its contacts, and the script stops with a message. The plan for the widths in [chosen] is printed by:
+
+.. code-block:: none
+
+    .venv/bin/python cells/pfal_ha_1/pfal_ha_1_layout.py --plan
+
+The columns read left to right as in the table, and the rows of each column from the bottom up, each gate between the two diffusions that it separates. The carry latch at the right side is the mirror image of the sum latch, with CO_N in place of S and CO in place of S_N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Rows from the bottom
+   * - Sum latch, NMOS
+     - two islands side by side: VSS, gate S (XMN2), S_N, and VSS, gate S_N (XMN1), S
+   * - Sum latch, PMOS
+     - one island over both: S, gate S_N (XMP1), PC, gate S (XMP2), S_N
+   * - X1
+     - PC, A (XMF1), n1, B_N (XMF2), S, B (XMF4), n2, A_N (XMF3), PC
+   * - X2
+     - PC, A (XMF5), n3, B (XMF6), S_N, B_N (XMF8), n4, A_N (XMF7), PC
+   * - AND
+     - PC, A (XMF9), n5, B (XMF10), CO
+   * - Pair
+     - PC, B_N (XMF12), CO_N, and in a second island above it CO_N, A_N (XMF11), PC
+   * - Carry latch
+     - as the sum latch, mirrored
+
+The stacks span y = 0.37 to 2.31 um, and their gate lines start at y = 0.71, 1.02, 1.53 and 1.84 um. The lower PC rows lie under a Metal1 bus at y = 0.44 to 0.65 um and the upper ones under a bus at y = 2.08 to 2.29 um, which rises at each end to the PC row of the latch PMOS (y = 2.51 to 2.67 um). The strip lands on both buses with one Via1 each.
+
+The inputs run in poly along the gate lines. A is one line across X1, X2 and the AND, and rises left of X1 to a contact over X1. A_N is one line across X1 and X2, over the AND and into the upper island of the pair, with a contact over the AND. B leaves X1 on its upper inner line and jogs down between X1 and X2 onto the lower inner line of X2 and the AND, with a contact on the jog. B_N has three pieces of poly, each contacted onto a Metal1 run at y = 0.85 to 1.06 um over X2 and the AND.
+
+In each latch the inner output, next to the stacks, has the inner NMOS island and the lowest PMOS row, and the outer output has the outer island and the highest PMOS row. The gates of the two NMOS islands rise between them to contacts at two heights, where each output's Metal1 crosses over to the other island's gate. The lower PFET gate takes its contact at the side of the cell on the outer output's Metal1, and the upper PFET gate drops beside the PMOS onto the inner output's row. S and CO_N reach their stacks at the height of the output rows. S_N and CO rise at the sides of the cell to a Metal1 run at y = 3.02 to 3.23 um, from which a Metal2 jumper takes each down to the output row of X2 and of the AND. The two jumpers are the only Metal2 apart from the strip, and each is on a track that no pin needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+   * - A
+     - Metal1 over X1, y = 2.47 to 2.68 um
+   * - A_N
+     - Metal1 over the AND, y = 1.65 to 1.86 um
+   * - B
+     - Metal1 over X2, y = 1.65 to 1.86 um
+   * - B_N
+     - Metal1 over X2 and the AND, y = 0.85 to 1.06 um
+   * - S, S_N, CO
+     - output rows of X1, X2 and the AND, y = 1.26 to 1.47 um
+   * - CO_N
+     - lower CO_N row of the pair, y = 0.95 to 1.16 um
+   * - PC
+     - Metal2 strip, on the track nearest the middle of the cell that both buses hold and that leaves each pin a free track
+   * - VDD, VSS
+     - Metal1 rails
+
+The NWell and pSD are opened over the stacks. Under each latch PMOS, which starts at y = 1.93 um, both are lowered to y = 1.59 um from 0.38 um in from the side, so that the template's edges stay at the sides of the cell. Over the stacks the NWell starts at y = 3.00 um, higher than the 2.62 um that NW.d alone needs. The kit's DRC derives nBuLay from the NWell of two rows that meet, wherever that NWell is thicker than 2.99 um. With the NWell at 2.62 um, signoff's abutment check found a latch facing the stacks of the next row, which left two pieces of nBuLay offset in y and 1.32 um apart (NBL.b, 1.5 um). From 3.00 um the NWell over the stacks never takes part in nBuLay, whatever the neighbouring cell.
+
+The width in sites follows from the four widths. At the chosen widths the stacks take 14.5 um, the gaps between them 2.45 um and the two latches 6.93 um. The following widths were drawn and passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them. The first row is the present [chosen] sizing. The area is signoff's figure pfal_ha_1.area_um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - w_series (um)
+     - w_parallel (um)
+     - w_latch_n (um)
+     - w_latch_p (um)
+     - Width (sites)
+     - Area (um2)
+   * - 4.0
+     - 2.5
+     - 0.75
+     - 1.5
+     - 50
+     - 90.72
+   * - 2.0
+     - 1.0
+     - 0.5
+     - 0.5
+     - 33
+     - 59.88
+   * - 6.0
+     - 4.0
+     - 1.5
+     - 2.0
+     - 72
+     - 130.64
+   * - 3.0
+     - 1.5
+     - 1.0
+     - 1.0
+     - 44
+     - 79.83
+   * - 5.0
+     - 2.5
+     - 1.5
+     - 0.5
+     - 63
+     - 114.31
+   * - 2.0
+     - 4.0
+     - 0.5
+     - 2.0
+     - 43
+     - 78.02
+   * - 2.55
+     - 1.335
+     - 0.615
+     - 1.105
+     - 38
+     - 68.95
