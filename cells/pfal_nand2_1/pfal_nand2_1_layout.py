@@ -1,5 +1,6 @@
 """Layout of pfal_nand2_1, drawn with klayout.db in nm at the widths chosen by the sizing study."""
 
+import dataclasses
 import itertools
 import math
 import sys
@@ -41,6 +42,8 @@ GATE_END = 180  # Gat.c
 SD_EXTENSION = 230  # Act.c
 EDGE_ACTIV = 105  # half of Act.b, so that the cell abuts itself
 EDGE_METAL1 = 90  # half of M1.b
+PSD_ACTIV = 180  # pSD.c
+METAL1_AREA = 90000  # M1.d, in nm2
 SMALLEST_FINGER = 300  # a contact with the Activ enclosure of Cnt.c on both sides
 
 # gates start 0.30 um above the tie's pSD (pSD.j); PFET gates end 0.30 um inside the pSD top (pSD.i)
@@ -197,6 +200,7 @@ class Plan:
     pmos: tuple  # (bottom, top) of the PMOS
     step: int  # x where the outer latch NMOS diffusion steps up to the gate's height, or 0
     needed: int  # width before rounding up to whole sites
+    least: int  # least x of the first column, and least margin at the right
 
     @property
     def contact_y(self):
@@ -256,6 +260,9 @@ def arrange(sizes, counts):
     if 2 * (start + counts[3]) > columns - 1:
         return None
     least, stepped = outer_column(NMOS_BOTTOM + heights[2], link)
+    if start == 0:
+        # a PMOS island in the outer column keeps pSD.c inside the template's pSD
+        least = max(least, PSD_ACTIV - template.PSD_X_EXTENSION + ACTIV_END)
     span_x = (columns - 1) * PITCH
     needed = 2 * least + span_x
     while True:
@@ -266,18 +273,41 @@ def arrange(sizes, counts):
         least = first + GRID
         needed = 2 * least + span_x
     step = first + PITCH // 2 - HALF_GATE - SD_EXTENSION if stepped else 0
-    return Plan(tuple(sizes), tuple(counts), sites, columns, first, reference, span, step, needed)
+    return Plan(tuple(sizes), tuple(counts), sites, columns, first, reference, span, step, needed, least)
+
+
+def shifts(chosen):
+    """The plan with its row moved sideways within the spare width, the centred one first."""
+    if chosen.step:
+        return [chosen]
+    span_x = (chosen.columns - 1) * PITCH
+    gates = nmos_row(chosen.fingers, chosen.heights())[1]
+    firsts = range(chosen.least, chosen.width - span_x - chosen.least + 1, GRID)
+    return [dataclasses.replace(chosen, first=first) for first in sorted(firsts, key=lambda x: abs(x - chosen.first))
+            if inner_clear(first, chosen.columns, gates, chosen.width)]
 
 
 def plan(parallel, series, latch_n, latch_p, most=6):
-    """The narrowest drawing of the four widths, with the fewest fingers among equals."""
+    """The narrowest drawing of the four widths, with the fewest fingers among equals.
+
+    Each candidate is drawn once, so that one whose input pads find no Metal2 tracks gives way to the next.
+    """
     sizes = (parallel, series, latch_n, latch_p)
     found = [chosen for counts in itertools.product(range(1, most + 1), repeat=4)
              if (chosen := arrange(sizes, counts))]
-    if not found:
-        given = ", ".join(f"{key} {draw.um(size)}" for key, size in zip(KEYS, sizes))
-        raise LayoutError(f"{NAME}: no drawing fits {given} um in the row template")
-    return min(found, key=lambda item: (item.sites, not item.exact(), sum(item.fingers)))
+    refused = []
+    # a single input finger may reach a free track only with the row moved a little off centre
+    for candidate in sorted(found, key=lambda item: (item.sites, not item.exact(), sum(item.fingers))):
+        for chosen in shifts(candidate):
+            try:
+                draw_cell(chosen)
+            except LayoutError as error:
+                refused.append(str(error))
+                continue
+            return chosen
+    given = ", ".join(f"{key} {draw.um(size)}" for key, size in zip(KEYS, sizes))
+    reason = f" (the narrowest: {refused[0]})" if refused else ""
+    raise LayoutError(f"{NAME}: no drawing fits {given} um in the row template{reason}")
 
 
 OTHER_SIDE = {"Y": "Y_N", "Y_N": "Y", "PC": "PC"}
@@ -478,20 +508,22 @@ def latch(drawing, nmos_nets, pmos_nets, links):
     width = plan.width
     left_link, right_link = links[0] + LINK_SHIFT, links[1] - LINK_SHIFT
     # Y comes down at the side, Metal1 spacing away from the poly contact of the Y_N gates
-    if left_link - LINK_CLEARANCE - PAD_HALF >= template.METAL2_OFFSET:
+    reach = min(left_link, width - right_link)
+    if reach - LINK_CLEARANCE - PAD_HALF >= template.METAL2_OFFSET:
         side, half = template.METAL2_OFFSET, PAD_HALF
     else:
-        side, half = left_link - LINK_CLEARANCE - METAL1_HALF, METAL1_HALF
+        side, half = reach - LINK_CLEARANCE - METAL1_HALF, METAL1_HALF
     middle = plan.columns // 2
     inner_y = max(drawing.x(column) for column, net in enumerate(nmos_nets) if net == "Y")
     inner_y_n = min(drawing.x(column) for column, net in enumerate(nmos_nets) if net == "Y_N")
     inner_p = max(drawing.x(column) for column, net in pmos_nets.items() if net == "Y" and column <= middle)
+    inner_p_n = min(drawing.x(column) for column, net in pmos_nets.items() if net == "Y_N" and column >= middle)
 
-    # side runs and PMOS straps, drawn for Y and mirrored for Y_N, then the NMOS straps
-    for left, bottom, right, top in ((side - half, hc - STRAP[1], side + half, hc + STRAP[1]),
-                                     (side - half, hc + STRAP[0], inner_p + METAL1_HALF, hc + STRAP[1])):
-        drawing.metal("Y", left, bottom, right, top)
-        drawing.metal("Y_N", width - right, bottom, width - left, top)
+    # side runs, then the straps of both rows
+    drawing.metal("Y", side - half, hc - STRAP[1], side + half, hc + STRAP[1])
+    drawing.metal("Y_N", width - side - half, hc - STRAP[1], width - side + half, hc + STRAP[1])
+    drawing.metal("Y", side - half, hc + STRAP[0], inner_p + METAL1_HALF, hc + STRAP[1])
+    drawing.metal("Y_N", inner_p_n - METAL1_HALF, hc + STRAP[0], width - side + half, hc + STRAP[1])
     drawing.metal("Y", side - half, hc - STRAP[1], inner_y + METAL1_HALF, hc - STRAP[0])
     drawing.metal("Y_N", inner_y_n - METAL1_HALF, hc - STRAP[1], width - side + half, hc - STRAP[0])
 
@@ -527,23 +559,36 @@ def tracks(plan, pads, buses, neighbours):
         return box.left <= x - via and x + via <= box.right
 
     def widened(box, track):
-        return db.Box(min(box.left, xs[track] - via), box.bottom, max(box.right, xs[track] + via), box.top)
+        """The pad grown to hold the Via1 and to the area of M1.d, grown left, right or both ways."""
+        grown = db.Box(min(box.left, xs[track] - via), box.bottom, max(box.right, xs[track] + via), box.top)
+        extra = max(0, ceil_grid(METAL1_AREA / grown.height()) - grown.width())
+        return [db.Box(grown.left - extra + shift, grown.bottom, grown.right + shift, grown.top)
+                for shift in sorted({0, extra, extra // GRID // 2 * GRID})]
 
+    def clear(boxes):
+        row = sorted(boxes, key=lambda box: box.left)
+        return all(right.left - left.right >= METAL1_SPACE for left, right in zip(row, row[1:]))
+
+    # each pad's nearest few tracks that it reaches clear of the row as drawn
     outputs = {0, plan.sites - 1}
     names = sorted(pads, key=lambda name: pads[name].left)
-    options = [sorted((track for track in range(plan.sites) if track not in outputs),
-                      key=lambda track: abs(xs[track] - pads[name].center().x)) for name in names]
+    options = []
+    for name in names:
+        fixed = [box for other, box in pads.items() if other != name] + neighbours
+        reached = [(track, box) for track in range(plan.sites) if track not in outputs
+                   for box in widened(pads[name], track) if clear(fixed + [box])]
+        options.append(sorted(reached, key=lambda option: abs(xs[option[0]] - pads[name].center().x))[:6])
     strip = [track for track in range(plan.sites)
              if track not in outputs and all(inside(bus, xs[track]) for bus in buses)]
     centre = plan.width // 2
     for track in sorted(strip, key=lambda track: abs(xs[track] - centre)):
         best = None
-        for chosen in itertools.product(*options):
+        for picked in itertools.product(*options):
+            chosen = [other for other, _ in picked]
             if track in chosen or len(set(chosen)) < len(chosen):
                 continue
-            boxes = [widened(pads[name], other) for name, other in zip(names, chosen)]
-            row = sorted(boxes + neighbours, key=lambda box: box.left)
-            if any(right.left - left.right < METAL1_SPACE for left, right in zip(row, row[1:])):
+            boxes = [box for _, box in picked]
+            if not clear(boxes + neighbours):
                 continue
             growth = sum(box.width() for box in boxes)
             if best is None or growth < best[0]:
@@ -565,7 +610,10 @@ def notch(cell, plan):
 
 
 def build(sizes=None):
-    chosen = plan(*(sizes or widths()))
+    return draw_cell(plan(*(sizes or widths())))
+
+
+def draw_cell(chosen):
     layout = db.Layout()
     layout.dbu = template.DBU_UM
     cell = layout.create_cell(NAME)
