@@ -16,6 +16,11 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 9
      - 4.32
      - 16.33
+   * - pfal_nand2_1
+     - klayout.db, cells/pfal_nand2_1/pfal_nand2_1_layout.py
+     - 15
+     - 7.20
+     - 27.22
    * - pfal_ha_1
      - klayout.db, cells/pfal_ha_1/pfal_ha_1_layout.py
      - 50
@@ -197,6 +202,113 @@ The PMOS bodies are tied to VDD only through the n-well tie, and the NMOS bodies
 Near the sides the template's NWell still limits N+ Activ to y = 1.44 um. A latch NMOS finger wider than 0.96 um is moved in from the side until it keeps 0.31 um (NW.d) from that NWell and its gate keeps 0.30 um (pSD.j) from the pSD. Its outer diffusion stays at y = 1.44 um and steps up 0.23 um (Act.c) away from the gate.
 
 The NMOS row sets the width of the cell. Its eight diffusion columns, around six gates and the break between the two function halves, span 3.57 um. A latch NMOS of 0.96 um or less needs 0.305 um at each side, so at the chosen widths the row needs 4.18 um (the figure that ``--plan`` prints) and the cell is 9 sites wide. A latch NMOS of 1.0 um puts the outer VSS diffusions 0.575 um in from each side, and the same function width then gives 10 sites.
+
+pfal_nand2_1
+------------
+
+pfal_nand2_1 is drawn with klayout.db by cells/pfal_nand2_1/pfal_nand2_1_layout.py, on the plan of pfal_buf_1. lclayout was tried first and did not give a cell. At the chosen widths the runner stops before lclayout starts, because 2.5 um in three fingers of at most 0.96 um is off the 5 nm grid (``device XMF1: 2500 nm in 3 fingers is off the 5 nm grid``). With XMF1 and XMF2 set to 2.4 um for the trial, the netlist held 28 fingers, and lclayout had not finished its first attempt after 14 minutes, when it was stopped. No GDS was written, so there is no DRC result or width to report.
+
+The script reads table [chosen] of benches/sizing/pfal_nand2_1.toml, in um. All devices have L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Devices
+   * - w_parallel
+     - XMF1 (gate A_N), XMF2 (gate B_N), PC to Y
+   * - w_series
+     - XMF3 (gate A), PC to n1, and XMF4 (gate B), n1 to Y_N
+   * - w_latch_n
+     - XMN1, XMN2
+   * - w_latch_p
+     - XMP1, XMP2
+
+Fingers are chosen as for pfal_buf_1, with up to six per device, and the narrowest cell in whole sites is kept. Each candidate is drawn before it is accepted, so one whose input pads find no Metal2 track gives way to the next. Its plan is printed by:
+
+.. code-block:: none
+
+    .venv/bin/python cells/pfal_nand2_1/pfal_nand2_1_layout.py --plan
+
+The PMOS islands, the latch NMOS at both ends, the links, the crossings, the side runs of Y and Y_N, the PC buses and the raised NWell are those of pfal_buf_1. The NMOS row between the latches holds the parallel pair on the Y side and the series pair on the Y_N side. At the chosen widths it reads, left to right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Diffusions and gates
+   * - PMOS, y from 2.55 to 3.30 um
+     - PC, gate Y_N (XMP1), Y, gate Y_N (XMP1), PC, then eight empty columns, then PC, gate Y (XMP2), Y_N, gate Y (XMP2), PC
+   * - NMOS, y from 0.48 to at most 1.815 um
+     - VSS, gate Y_N (XMN1), Y, gate A_N (XMF1), PC, gate A_N (XMF1), Y, gate B_N (XMF2), PC, gate B_N (XMF2), Y, break, PC, gate A (XMF3), n1, gate A (XMF3), PC, gate A (XMF3), n1, gate B (XMF4), Y_N, gate B (XMF4), n1, gate B (XMF4), Y_N, gate Y (XMN2), VSS
+
+The fingers are 1.25 um (XMF1, XMF2), 1.335 um (XMF3, XMF4, 4.005 um per device), 0.75 um (latch NMOS) and 0.75 um (latch PMOS, two per device). A break in the Activ is placed wherever two sections would meet on different nets, and it costs one column.
+
+Each series device is drawn as parallel fingers of itself, so n1 is one node. The n1 diffusions of XMF3 rise to an n1 strap at the height of the Y strap. The n1 diffusions of XMF4 drop to an n1 bus beside the VSS rail, at the height of the PC bus, and the Y_N diffusions between them start 0.18 um (M1.b) above that bus. The first n1 diffusion of XMF4 reaches both the strap and the bus. At the chosen widths the PC strip is on the track at x = 3.60 um. Every input has a Metal1 pad 0.21 um high over its fingers in the row of poly contacts. A pad is grown along that row until it holds a Via1 on a free Metal2 track and has the area of rule M1.d (0.09 um2), and it keeps 0.18 um from the pads and link contacts beside it. The row may be moved sideways within the spare width of the cell to let a pad reach a track. The poly contact of each link sits 0.03 um in from its gate, the most that Gat.b to the next input pad allows, which brings the outer columns 0.03 um closer to the sides. At the chosen widths this makes the row 7.18 um wide, which fits 15 sites. Beside a shorter finger, a taller one steps its Activ down 0.23 um (Act.c) from its own gate, so that the function fingers next to a latch NMOS keep 0.31 um (NW.d) from the template's NWell at the sides. Where a PMOS island reaches the outer column, that column is at least 0.265 um from the side, so that the Activ keeps 0.18 um (pSD.c) inside the template's pSD.
+
+The following width sets passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them and then restored. The first row is the chosen sizing. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_nand2_1.area_um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - w_parallel (um)
+     - w_series (um)
+     - w_latch_n (um)
+     - w_latch_p (um)
+     - Fingers: parallel, series, latch NMOS, latch PMOS
+     - Width (sites)
+     - Area (um2)
+   * - 2.5
+     - 4.0
+     - 0.75
+     - 1.5
+     - 2, 3, 1, 2
+     - 15
+     - 27.22
+   * - 1.5
+     - 3.0
+     - 0.5
+     - 0.5
+     - 2, 3, 1, 1
+     - 15
+     - 27.22
+   * - 2.5
+     - 5.0
+     - 1.0
+     - 1.0
+     - 2, 4, 1, 2
+     - 21
+     - 38.10
+   * - 2.0
+     - 4.0
+     - 0.75
+     - 1.0
+     - 2, 4, 1, 1
+     - 20
+     - 36.29
+   * - 1.5
+     - 5.0
+     - 0.5
+     - 1.5
+     - 2, 4, 1, 2
+     - 20
+     - 36.29
+   * - 1.5
+     - 2.0
+     - 1.5
+     - 2.0
+     - 2, 2, 2, 2
+     - 18
+     - 32.66
+   * - 4.0
+     - 6.0
+     - 1.5
+     - 2.0
+     - 3, 5, 2, 3
+     - 24
+     - 43.55
+
+A w_parallel of 1.0 um cannot be drawn. One finger per device gives adjacent pads for A_N and B_N that cannot both reach the area of M1.d, and two fingers of 0.5 um leave no room for the Y contacts above the PC bus. The script then stops with a message, and the eight corners of the width range with w_parallel = 1.0 um fail in tests/test_finish.py. An even number of series fingers costs a break on each side of the series section, which is why four fingers of 1.0 um take 20 sites where three fingers of 1.335 um take 15.
 
 pfal_ha_1
 ---------

@@ -197,6 +197,66 @@ def test_pfal_buf_1_plan_report():
     assert "width: 10 sites, 4.8 um, area 18.14 um2" in text
 
 
+def pfal_nand2_1():
+    return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_nand2_1" / "pfal_nand2_1_layout.py"))
+
+
+# (w_parallel, w_series, w_latch_n, w_latch_p) in nm
+@pytest.mark.parametrize("sizes, sites", [
+    ((2500, 4000, 750, 1500), 15),
+    ((1500, 3000, 500, 500), 15),
+    ((2500, 5000, 1000, 1000), 21),
+    ((2000, 4000, 750, 1000), 20),
+    ((1500, 2000, 1500, 2000), 18),
+    ((4000, 6000, 1500, 2000), 24),
+])
+def test_pfal_nand2_1_layout(sizes, sites):
+    layout, cell = pfal_nand2_1()["build"](sizes)
+    assert draw.boundary(cell) == db.Box(0, 0, sites * template.SITE_WIDTH, template.ROW_HEIGHT)
+    assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == [
+        "A", "A_N", "B", "B_N", "VDD", "VSS", "Y", "Y_N"]
+    strip, = boxes(cell, "Metal2")
+    assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
+
+
+@pytest.mark.parametrize("parallel", [1000, 4000])
+@pytest.mark.parametrize("series", [2000, 6000])
+@pytest.mark.parametrize("latch_n", [500, 1500])
+@pytest.mark.parametrize("latch_p", [500, 2000])
+def test_pfal_nand2_1_corners_of_the_width_range(parallel, series, latch_n, latch_p):
+    layout, cell = pfal_nand2_1()["build"]((parallel, series, latch_n, latch_p))
+    assert draw.boundary(cell).width() % template.SITE_WIDTH == 0
+
+
+def test_pfal_nand2_1_series_node_is_shared():
+    module = pfal_nand2_1()
+    nets, gates = module["nmos_row"]((2, 3, 1, 2), (1250, 1335, 750, 750))
+    assert " ".join(nets) == "VSS Y PC Y PC Y PC n1 PC n1 Y_N n1 Y_N VSS"
+    strap, bus = module["series_node"](nets, gates)
+    assert (strap, bus) == ([7, 9], [9, 11])
+
+
+def test_pfal_nand2_1_widths_come_from_the_sizing_study(tmp_path):
+    sizing = tmp_path / "pfal_nand2_1.toml"
+    sizing.write_text("[chosen]\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_series = 4.0\nw_parallel = 2.5\n")
+    assert pfal_nand2_1()["widths"](sizing) == (2500, 4000, 750, 1500)
+    sizing.write_text("[chosen]\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_parallel = 2.5\n")
+    with pytest.raises(LayoutError, match=r"no w_parallel, w_series, w_latch_n and w_latch_p in \[chosen\]"):
+        pfal_nand2_1()["widths"](sizing)
+
+
+def test_pfal_nand2_1_too_narrow_to_contact():
+    with pytest.raises(LayoutError, match="no drawing fits w_parallel 2.5, w_series 4, w_latch_n 0.2, w_latch_p 1.5 um"):
+        pfal_nand2_1()["plan"](2500, 4000, 200, 1500)
+
+
+def test_pfal_nand2_1_plan_report():
+    module = pfal_nand2_1()
+    text = module["report"](module["plan"](2500, 4000, 750, 1500))
+    assert "fingers (um): parallel NMOS 2 x 1.25, series NMOS 3 x 1.335, latch NMOS 1 x 0.75, latch PMOS 2 x 0.75" in text
+    assert "width: 15 sites, 7.2 um, area 27.22 um2" in text
+
+
 def pfal_ha_1():
     return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_ha_1" / "pfal_ha_1_layout.py"))
 
