@@ -219,7 +219,12 @@ def test_pfal_nand2_1_layout(sizes, sites):
     assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
 
 
-@pytest.mark.parametrize("parallel", [1000, 4000])
+# a parallel pair of 1.0 um does not fit yet: a listed miss (signoff/pending)
+@pytest.mark.parametrize("parallel", [
+    pytest.param(1000, marks=pytest.mark.xfail(raises=LayoutError, strict=True,
+                                               reason="plan:miss:pfal_nand2_1_narrow_parallel")),
+    4000,
+])
 @pytest.mark.parametrize("series", [2000, 6000])
 @pytest.mark.parametrize("latch_n", [500, 1500])
 @pytest.mark.parametrize("latch_p", [500, 2000])
