@@ -238,3 +238,49 @@ While the sizing study was built, the energy of the stage under test read from i
      - A wrong sign of the VDD tie term would not show in the energy, because the term is under 0.01 fJ.
      - low
      - tests/test_sizing.py::test_chain_deck holds the expression and the orientation of the tie source.
+
+Review of the counter's chains
+------------------------------
+
+To size pfal_nand2_1 and pfal_ha_1, the study's chain became a slice of the counter's ring (each cell's sizing file names its driver and its receiver, every neighbour at its own chosen widths), side inputs were held, and outputs besides the chained pair were judged, forced and read for the residue. The sweep also stopped simulating the energy of refused sizings. These changes were given to one fresh reviewer with the requirements of the logic-cell issue and the plan. The reviewer ran chains of both cells at their first trial widths and reported eight cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - C1
+     - The held input B was driven by an ideal source outside the pin reading, so energy that the DUT returned through B counted as lost. With a probe at B the NAND2 at its trial widths read 2.85 fJ instead of 10.40 fJ (constant data), and the half adder 7.02 fJ instead of 16.96 fJ. The ring of the second simulation refused held inputs, so it could not catch this.
+     - high
+     - Fixed before the sweeps. Held pins of the DUT have probes that join the pin reading, the ring counts the power of its held sources, and tests/test_sizing.py::test_pin_energy_matches_a_ring now also holds the NAND2's pin reading to its ring (constant data) within 2%.
+   * - C2
+     - In the counter the NAND2's A comes from the half adder's S, not from a buffer, and pfal_buf_1 drives a buffer on one phase and the half adder on the next, which one driver and one receiver per cell cannot describe. With the ring's real order the NAND2's forced high rail changed from 1.023 V to 1.032 V.
+     - high
+     - The issue names pfal_buf_1 as the driver of both cells, and the NAND2 is sized so. Sizing the three cells in their ring positions, in turn until their widths settle, is pending (row ``plan:sizing:ring``).
+   * - C3
+     - The half adder's A input is three series gates and its B input likewise, about 13 fF at series devices of 4 um, more at the widths the rule needs. A pfal_buf_1 drives A and a half adder's CO drives the next B, so both nets exceed the 10 fF max_capacitance of their drivers.
+     - high
+     - Open. The rule's checks load every output with max_capacitance as the plan states, and the carry gets its receiver in the energy runs only. The counter cannot pass its max_capacitance check until a stronger driver or a lighter half adder exists (row ``plan:case:ha_input_load``).
+   * - C4
+     - The first grid of the half adder lay below every sizing that could pass, so the sweep would refuse all and the CI check would fail.
+     - medium
+     - The grid was moved after probes, and doc/sizing.rst gives the result.
+   * - C5
+     - An ideal held B at full VDD, with B_N at 0 V, is stronger than the carry of the bit before, which it stands for in the half adder.
+     - medium
+     - Reasoning only, not run. Pending with C2 (row ``plan:sizing:ring``).
+   * - C6
+     - The carry's energy receiver is driven on A, while in the counter the carry drives B. Bit 3's carry drives nothing. With B held high the carry toggles in every cycle of alternating data, while in the counter it is mostly 0.
+     - medium
+     - A and B present the same gate widths, so the load is the same. The carry's activity and bit 3's missing receiver are left as they are, which overstates the half adder's energy. Pending with C2.
+   * - C7
+     - The last stage's extra receiver is a copy of itself, and every stage's low rail is judged against the DUT's residue, not its own.
+     - low
+     - Kept. Low rails stayed under 0.08 V in every probe, far from any residue.
+   * - C8
+     - doc/sizing.rst quotes the energy of a refused buffer sizing, which a sweep no longer computes.
+     - low
+     - The buffer's table was made before the change, and doc/sizing.rst says so.

@@ -20,22 +20,44 @@ tests/test_sizing.py holds the cell's schematic to the parameterised one at the 
 Chain
 -----
 
-The chain has six stages of the cell on consecutive phases, each stage passing its output pair to the input pair of the next. The first stage takes ideal dual-rail data, trapezoids on the phase before it. The third stage is the stage under test (the DUT). It has its own power-clock source, with the same waveform as its phase, and a 0 V source in its VDD tie. Data are a constant pattern (1 in every cycle) and an alternating one.
+The chain is a slice of the counter's ring: six stages on consecutive phases, each passing its chained output pair to the input pair of the next. The third stage is the stage under test (the DUT), at the widths under test. The two stages before it are its driver and its driver's driver, and the three after it are its receiver and the receivers that follow, each at the widths chosen for its own cell. The sizing file of each cell names its driver and its receiver. The first stage takes ideal dual-rail data, trapezoids on the phase before it. The DUT has its own power-clock source, with the same waveform as its phase, and a 0 V source in its VDD tie. Data are a constant pattern (1 in every cycle) and an alternating one.
 
-Every output carries an explicit capacitance to ground besides its receivers. The energy runs put 2 fF of wire on each output, and each output drives as many receivers as the cell's instance drives in the counter: the next stage, and copies of the next stage on the same phase for the rest. The checks of the rule put max_capacitance on each output with the next stage as its only receiver. That load is about 1 fF above max_capacitance, which is on the safe side.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Stages 1 to 6
+     - Chained pins
+     - Held inputs
+   * - pfal_buf_1
+     - six pfal_buf_1
+     - A, A_N to Y, Y_N
+     -
+   * - pfal_nand2_1
+     - pfal_buf_1, pfal_buf_1, DUT, pfal_buf_1, pfal_buf_1, pfal_buf_1
+     - A, A_N to Y, Y_N (inverting)
+     - B high
+   * - pfal_ha_1
+     - pfal_buf_1, pfal_buf_1, DUT, pfal_nand2_1, pfal_buf_1, pfal_buf_1
+     - A, A_N to S, S_N (inverting)
+     - B high
+
+The second input pair of the NAND2 and the half adder is held. B follows a trapezoid of the phase before its stage and B_N stays at 0 V, so with alternating data the NAND2's flip to Y_N goes through its series pair and its flip to Y through A_N, and both flips of the half adder's sum go through a series pair of its XOR. The half adder's carry then follows A, through the series pair of its AND to CO and through A_N to CO_N. Outputs other than the chained pair are judged, forced and read for the residue like the chained pair, and the sizing file gives the sense of each (key other_inverting).
+
+Every output carries an explicit capacitance to ground besides its receivers. The energy runs put 2 fF of wire on each output, and the chained output drives as many receivers as the cell's instance drives in the counter: the next stage, and copies of the next stage on the same phase for the rest. The other outputs carry their fanout in copies of the cell at the DUT only, driven on A and A_N, and the explicit load alone at the other stages. The checks of the rule put max_capacitance on each output, with the next stage as the only receiver of the chained pair and no receiver on the other outputs. The chained pair's load is therefore above max_capacitance, which is on the safe side.
 
 Every run is one ngspice session in its own folder under build/sizing/CELL, with a copy of the kit's .spiceinit, one thread, a maximum step of T/500, `.option trtol=1 reltol=1e-4`, 12 cycles and an energy window of the last eight.
 
 Energy reading
 --------------
 
-The energy of the DUT is the power into all its pins, integrated by a behavioural current source into a 1 F capacitor over the eight cycles of the window. Besides its own power-clock and VDD tie sources, 0 V sources in series with each of its input pins, and with the input pin of each of its receivers, carry the energy that crosses its boundary. The integrator sums v i of the power clock and the tie, adds v i at the inputs and subtracts v i into the receivers. Over whole cycles the energy stored in the DUT and its wire returns, so the integral is what the DUT dissipates.
+The energy of the DUT is the power into all its pins, integrated by a behavioural current source into a 1 F capacitor over the eight cycles of the window. Besides its own power-clock and VDD tie sources, 0 V sources in series with each of its input pins (the held ones too), and with the input pin of each of its receivers, carry the energy that crosses its boundary. The integrator sums v i of the power clock and the tie, adds v i at the inputs and subtracts v i into the receivers. Over whole cycles the energy stored in the DUT and its wire returns, so the integral is what the DUT dissipates.
 
 The DUT's own sources alone do not give its energy. A receiver's function NMOS has the DUT's output on its gate. While the DUT holds, the receiver evaluates, and the channel that rises with the receiver's power clock pushes the gate charge back through the DUT's PMOS into the DUT's power clock at full VDD. That energy comes from the receiver's power clock and is not dissipated. The DUT pays the same to its own driver, so the two cancel only when the DUT has exactly one driver and one receiver of its own size. With two receivers the own-source reading of pfal_buf_1 (latch devices 0.15 um, function NMOS 0.5 um, typical corner, 10 MHz, 2 fF) was -0.408 fJ per cycle with constant data and -0.589 fJ with alternating data, against 0.399 fJ and 0.186 fJ from the pins. With one receiver the two readings were 0.388 fJ and 0.388 fJ (constant) and 0.273 fJ and 0.262 fJ (alternating). Both readings are printed by every run (``sources`` and ``pins`` in run.log), and only the pin reading is used.
 
-The pin reading is compared at one point with a second simulation. A ring of four stages of the cell, one on each phase, with 2 fF on each output and no probes, gives the total energy drawn from all its sources divided by four. tests/test_sizing.py::test_pin_energy_matches_a_ring requires the chain's pin reading at the chosen widths (typical corner, 10 MHz, alternating data) to lie within 2% of it.
+The pin reading is compared at one point with a second simulation. A ring of four stages of the cell, one on each phase, with 2 fF on each output and no probes, gives the total energy drawn from all its sources (the held inputs' sources too) divided by four. tests/test_sizing.py::test_pin_energy_matches_a_ring requires the pin reading of a chain of the cell alone, at the chosen widths, typical corner and 10 MHz, to lie within 2% of it, for pfal_buf_1 with alternating data and for pfal_nand2_1 with constant data. The NAND2 is not compared with alternating data, because the ring swaps the rails on its last link, which drives the NAND2's unequal inputs A and A_N the other way round at one stage, so the four stages of that ring differ. The half adder has no ring, because its carry has no place in one.
 
-The receivers change the reading, because a PFAL receiver on the next phase couples part of the DUT's residue back into its own falling power clock during the DUT's wait. Until the counter's other cells exist, every receiver in the study is a copy of the cell under study. pfal_buf_1 drives a pfal_ha_1, a pfal_nand2_1 or a pfal2cmos_dlat_1 in several places of the counter, so its sweep is run again with those receivers once they are built.
+The receivers change the reading, because a PFAL receiver on the next phase couples part of the DUT's residue back into its own falling power clock during the DUT's wait. pfal_buf_1 is still studied with copies of itself as receivers, although it drives a pfal_ha_1, a pfal_nand2_1 or a pfal2cmos_dlat_1 in several places of the counter, so its sweep is to be run again with its real neighbours.
 
 Rule
 ----
@@ -91,7 +113,7 @@ The grid of ``make sizing-sweep CELL=pfal_buf_1`` is every combination of these 
    * - w_latch_p (XMP1, XMP2)
      - 0.15, 0.5, 1.0, 1.5, 2.0
 
-Twenty sizings pass the rule. The chosen one is w_function = 2.5 um, w_latch_n = 0.75 um and w_latch_p = 1.5 um, because it has the least energy of the allowed sizings at 10 MHz and activity 0.5: 0.707 fJ per cycle, against 0.725 fJ for the next (2.0, 1.0 and 1.5 um). The forced-residue case sets the widths. With its low rail at the residue plus 0.2 V, the rail that must rise has its PMOS held off until the latch NMOS clears the other rail, so it follows PC only through the function NMOS, and with 10 fF at the slow corner it reaches 90% of VDD by the start of hold only when the function NMOS are 2 um or wider and the latch devices are large enough to finish the flip within the ramp. Every refused sizing failed the forced-residue case, and 41 of the 130 also failed the slow check, where a narrow latch PMOS cannot charge 10 fF within the ramp. No sizing with function NMOS of 1.5 um or less was allowed. The rule costs energy: the smallest sizing of the grid (0.5, 0.15 and 0.15 um) loses 0.311 fJ per cycle at activity 0.5, less than half of the chosen one.
+Twenty sizings pass the rule. The chosen one is w_function = 2.5 um, w_latch_n = 0.75 um and w_latch_p = 1.5 um, because it has the least energy of the allowed sizings at 10 MHz and activity 0.5: 0.707 fJ per cycle, against 0.725 fJ for the next (2.0, 1.0 and 1.5 um). The forced-residue case sets the widths. With its low rail at the residue plus 0.2 V, the rail that must rise has its PMOS held off until the latch NMOS clears the other rail, so it follows PC only through the function NMOS, and with 10 fF at the slow corner it reaches 90% of VDD by the start of hold only when the function NMOS are 2 um or wider and the latch devices are large enough to finish the flip within the ramp. Every refused sizing failed the forced-residue case, and 41 of the 130 also failed the slow check, where a narrow latch PMOS cannot charge 10 fF within the ramp. No sizing with function NMOS of 1.5 um or less was allowed. The rule costs energy: the smallest sizing of the grid (0.5, 0.15 and 0.15 um) loses 0.311 fJ per cycle at activity 0.5, less than half of the chosen one. The buffer's sweep simulated the energy of every sizing, and later sweeps simulate it for allowed sizings only, so a figure of this kind exists for the buffer alone.
 
 ``make sizing-check`` at the chosen widths printed:
 
@@ -190,6 +212,86 @@ With constant data the two agree within 3%. With alternating data the extracted 
 Limits of the study
 ~~~~~~~~~~~~~~~~~~~
 
-- The receivers are copies of pfal_buf_1, and the buffer's real receivers in the counter will change its energy (pending row ``plan:sizing:pfal_buf_1_receivers``).
+- The receivers are copies of pfal_buf_1, and the buffer's real receivers in the counter will change its energy (pending row ``plan:sizing:ring``).
 - The grid steps are coarse near the pick, and the next allowed sizing is 2.5% above it.
 - In the design review's runs on a smaller sizing (doc/design_review.rst, E4), stages at odd and even positions of the chain differed in energy by about 20% at the slow corner with 10 fF, and by under 1% at the typical corner with 2 fF. Energy is therefore reported only at the typical corner with 2 fF.
+
+pfal_nand2_1
+------------
+
+The grid of ``make sizing-sweep CELL=pfal_nand2_1`` is every combination of these widths, 81 sizings in all. It was placed after probes of single sizings, in which latch NMOS of 1.0 um or less and series devices of 4 um with 0.75 um latch NMOS failed the forced case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Values (um)
+   * - w_series (XMF3, XMF4)
+     - 4.0, 5.0, 6.0
+   * - w_parallel (XMF1, XMF2)
+     - 3.0, 4.0, 5.0
+   * - w_latch_n (XMN1, XMN2)
+     - 1.25, 1.5, 2.0
+   * - w_latch_p (XMP1, XMP2)
+     - 1.25, 1.5, 2.0
+
+Thirty-three sizings pass the rule, and every refused one fails the forced case only. No sizing with series devices of 4 um passes. The chosen sizing is w_series = 5.0 um, w_parallel = 3.0 um, w_latch_n = 1.25 um and w_latch_p = 2.0 um: 3.412 fJ per cycle at 10 MHz and activity 0.5 (2.370 fJ with constant data, 4.454 fJ with alternating data). The next allowed sizing (latch PMOS 1.5 um, parallel devices 4.0 um) gives 3.434 fJ. The pick lies on the edge of the grid in three widths (the narrowest latch NMOS and parallel pair, the widest latch PMOS), so a sizing outside the grid may cost less. Unlike the buffer, the NAND2 loses more with alternating data than with constant data.
+
+``make sizing-check`` at the chosen widths printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Lowest high rail in hold (V)
+     - Highest low rail in hold (V)
+     - Limit
+   * - slow
+     - pass
+     - 1.057
+     - 0.003
+     - 0.972 and 0.459
+   * - typical
+     - pass
+     - 1.198
+     - 0.000
+     - 1.080 and 0.459
+   * - forced (low rail held at 0.659 V)
+     - pass
+     - 0.987
+     - 0.071
+     - 0.972 and 0.459
+
+The residue at the slow corner and 100 MHz was 0.429, 0.433, 0.445 and 0.459 V with 1, 2, 5 and 10 fF on the outputs. Energies are weighted over the counter's four NAND2, three with one receiver and one (bit 3, which also feeds a sense latch) with two.
+
+.. include:: sizing/pfal_nand2_1_sweep.rst
+
+``make sizing-fmax CELL=pfal_nand2_1`` judges every stage of the chain, buffers included. In every failing run the NAND2 itself fails too, from its first checked wave, so the frequencies below are its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load on each output
+     - Highest frequency that works
+     - First frequency that fails
+   * - typical
+     - 2 fF
+     - 200 MHz
+     - 500 MHz
+   * - typical
+     - 10 fF
+     - 200 MHz
+     - 500 MHz
+   * - slow
+     - 2 fF
+     - 200 MHz
+     - 500 MHz
+   * - slow
+     - 10 fF
+     - 100 MHz
+     - 200 MHz
+
+At 500 MHz and the typical corner with 2 fF, Y starts hold at 0.913 V. pfal_nand2_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
+

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import itertools
+import math
 import os
 import re
 import sys
@@ -72,6 +73,10 @@ class Cell:
     widths: dict
     chosen: dict
     held: dict = field(default_factory=dict)
+    # {output: inverting} of each output pair besides the chained one, against the chained input
+    others: dict = field(default_factory=dict)
+    # the cell that the chained output drives in the counter
+    receiver: str = ""
 
     def text(self):
         return self.schematic.read_text()
@@ -89,6 +94,12 @@ class Cell:
             if port + "_N" in self.ports and port not in inputs
         ]
 
+    def judged_outputs(self):
+        """(high, low, inverting) of every output pair, the chained one first."""
+        return [(*self.output, self.inverting)] + [
+            (high, low, self.others[high]) for high, low in self.other_outputs()
+        ]
+
 
 @dataclass(frozen=True)
 class Run:
@@ -98,11 +109,14 @@ class Run:
     mhz: float
     load_ff: float
     pattern: str
-    fanout: int = 1
+    # receivers of each output in an energy run; a check (None) gives the chained output the next
+    # stage alone and the other outputs their explicit load alone
+    fanout: int = None
     force: float = None
 
     def tag(self):
-        tag = f"{self.corner}_{self.mhz:g}mhz_{self.load_ff:g}ff_{self.pattern}_fo{self.fanout}"
+        receivers = f"fo{self.fanout}" if self.fanout else "check"
+        tag = f"{self.corner}_{self.mhz:g}mhz_{self.load_ff:g}ff_{self.pattern}_{receivers}"
         return tag + (f"_force{self.force:.3f}" if self.force is not None else "")
 
 
@@ -136,7 +150,7 @@ def load(path, root=ROOT):
     missing = [key for key in required if key not in data]
     if missing:
         raise SizingError(f"{path}: missing {', '.join(missing)}")
-    known = set(required) | {"inverting", "chosen", "held"}
+    known = set(required) | {"inverting", "chosen", "held", "other_inverting", "receiver"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise SizingError(f"{path}: unknown key {', '.join(unknown)}")
@@ -179,7 +193,8 @@ def load(path, root=ROOT):
     for pin, level in held.items():
         if pin not in ports or pin + "_N" not in ports or level not in ("high", "low"):
             raise SizingError(f"{path}: held input {pin} must be a port pair held 'high' or 'low'")
-    return Cell(
+    others = dict(data.get("other_inverting", {}))
+    cell = Cell(
         name=name,
         schematic=schematic,
         ports=ports,
@@ -193,17 +208,37 @@ def load(path, root=ROOT):
         widths=widths,
         chosen=chosen,
         held=held,
+        others=others,
+        receiver=data.get("receiver", name),
     )
+    # every other output pair is judged, so each needs its sense
+    pairs = [high for high, _ in cell.other_outputs()]
+    if sorted(others) != sorted(pairs) or not all(isinstance(value, bool) for value in others.values()):
+        raise SizingError(f"{path}: other_inverting must give true or false for each of the other outputs "
+                          f"{pairs or 'none'}, and nothing else")
+    return cell
 
 
-def driver_of(cell, widths, root=ROOT):
-    """(driver cell, its widths): the sizing under test when a cell drives itself, else the driver's chosen one."""
-    if cell.driver == cell.name:
+def neighbour(cell, widths, name, root=ROOT):
+    """(cell, widths) of a driver or receiver: the sizing under test for the cell itself, else the chosen one."""
+    if name == cell.name:
         return cell, widths
-    driver = load(root / "benches" / "sizing" / f"{cell.driver}.toml", root)
-    if not driver.chosen:
-        raise SizingError(f"{cell.driver} has no chosen widths, so it cannot drive {cell.name}")
-    return driver, driver.chosen
+    other = load(root / "benches" / "sizing" / f"{name}.toml", root)
+    if not other.chosen:
+        raise SizingError(f"{name} has no chosen widths, so it cannot be a neighbour of {cell.name} in its chain")
+    return other, other.chosen
+
+
+def chain_of(cell, widths, root=ROOT):
+    """(cell, widths) of each stage, as in the counter: drivers before the DUT, receivers after it."""
+    stages = [(cell, widths)]
+    for _ in range(DUT):
+        before = stages[0][0]
+        stages.insert(0, neighbour(cell, widths, before.driver, root))
+    while len(stages) < STAGES:
+        after = stages[-1][0]
+        stages.append(neighbour(cell, widths, after.receiver, root))
+    return stages
 
 
 # decks
@@ -226,15 +261,31 @@ def chain_bits(pattern, stages):
     return held
 
 
-def stage_cells(cell, widths, driver=None):
-    """(cell, widths) of each stage: the driver before the DUT, the cell from the DUT on."""
-    driver_cell, driver_widths = driver or (cell, widths)
-    return [(driver_cell, driver_widths) if stage < DUT else (cell, widths) for stage in range(STAGES)]
+def output_bits(pattern, stages):
+    """{(stage, high rail port): bits} of every output pair of every stage."""
+    chained = chain_bits(pattern, stages)
+    found = {}
+    for stage, (stage_cell, _) in enumerate(stages):
+        inputs = chained[stage - 1] if stage else data_bits(pattern)
+        for high, _, inverting in stage_cell.judged_outputs():
+            found[(stage, high)] = [1 - bit for bit in inputs] if inverting else list(inputs)
+    return found
+
+
+def stage_cells(cell, widths):
+    """(cell, widths) of each stage of a chain of the cell alone."""
+    return [(cell, widths)] * STAGES
 
 
 def rails(stage, stage_cell):
     """Waveform names of a stage's chained output pair."""
     return tuple(f"v(s{stage}_{pin.lower()})" for pin in stage_cell.output)
+
+
+def output_rails(stage, stage_cell):
+    """(high rail port, its waveform, the low rail's waveform) of every output pair of a stage."""
+    return [(high, f"v(s{stage}_{high.lower()})", f"v(s{stage}_{low.lower()})")
+            for high, low, _ in stage_cell.judged_outputs()]
 
 
 def rail_points(bits, period, vdd, low_rail=False):
@@ -258,6 +309,14 @@ def pwl(points):
 def pulse(phase, period, vdd):
     quarter = period / 4
     return f"pulse(0 {vdd:g} {phase * quarter:.6e} {quarter:.6e} {quarter:.6e} {quarter:.6e} {period:.6e})"
+
+
+def held_pulse(phase, period, vdd):
+    """The power clock of the phase before, for a held input; on phase 0 it starts high, as if running before 0."""
+    if phase % 4:
+        return pulse(phase - 1, period, vdd)
+    quarter = period / 4
+    return f"pulse({vdd:g} 0 {quarter:.6e} {quarter:.6e} {quarter:.6e} {quarter:.6e} {period:.6e})"
 
 
 def subckt_text(cell):
@@ -320,27 +379,28 @@ def control(period, integrators, saved):
     return lines + ["wrdata waves.txt " + " ".join(saved), ".endc", ".end"]
 
 
-def chain_deck(cell, widths, run, driver=None, netlist=None):
+def chain_deck(cell, widths, run, stages=None, netlist=None):
     """A deck of six stages; the DUT (stage 3) has its own PC source and a 0 V source in its VDD tie.
 
-    driver is (cell, widths) of stages 1 and 2, the cell itself by default. netlist replaces the
-    cell's parameterised schematic with an extracted .subckt of the same name and ports.
+    stages holds (cell, widths) of each stage, the chain of chain_of by default. netlist replaces
+    the cell's parameterised schematic with an extracted .subckt of the same name and ports.
     """
     corner = CORNERS[run.corner]
     period = 1e-6 / run.mhz
     vdd = corner.vdd
+    stages = stages or chain_of(cell, widths)
+    if stages[DUT][0].name != cell.name:
+        raise SizingError(f"the DUT of a chain of {cell.name} is {stages[DUT][0].name}")
     if netlist is not None:
-        if driver is not None:
-            raise SizingError("an extracted chain is built of the cell alone")
-        widths = {}
-    stages = stage_cells(cell, widths, driver)
+        stages = [(stage_cell, {} if stage_cell.name == cell.name else stage_widths)
+                  for stage_cell, stage_widths in stages]
     bits = data_bits(run.pattern)
     load = f"{run.load_ff:g}f"
     lines = head(f"sizing chain of {cell.name}: {run.tag()}", corner) + [
         f".include {Path(netlist).resolve()}" if netlist is not None else subckt_text(cell),
     ]
-    if stages[0][0].name != cell.name:
-        lines.append(subckt_text(stages[0][0]))
+    others = {stage_cell.name: stage_cell for stage_cell, _ in stages if stage_cell.name != cell.name}
+    lines += [subckt_text(other) for _, other in sorted(others.items())]
     lines += [
         "",
         f"Vvdd vdd 0 {vdd:g}",
@@ -352,7 +412,16 @@ def chain_deck(cell, widths, run, driver=None, netlist=None):
     ]
     # held inputs follow the power clock of the phase before their stage
     for phase in range(4 if any(stage_cell.held for stage_cell, _ in stages) else 0):
-        lines.append(f"Vheld{phase} held{phase} 0 {pulse((phase - 1) % 4, period, vdd)}")
+        lines.append(f"Vheld{phase} held{phase} 0 {held_pulse(phase, period, vdd)}")
+
+    # 0 V probes at the DUT's inputs, held ones too, and at its receivers' inputs carry the energy
+    # that crosses its pins
+    probes = []
+
+    def probe(net, name, into_dut):
+        lines.append(f"Vprobe_{name} {net} probe_{name} 0")
+        probes.append((f"probe_{name}", f"Vprobe_{name}", into_dut))
+        return f"probe_{name}"
 
     def connect(stage_cell, stage, inputs, prefix, dut=False):
         phase = stage % 4
@@ -361,20 +430,15 @@ def chain_deck(cell, widths, run, driver=None, netlist=None):
         for pin, level in stage_cell.held.items():
             high, low = (f"held{phase}", "0") if level == "high" else ("0", f"held{phase}")
             nets[pin], nets[pin + "_N"] = high, low
+            if dut:
+                nets[pin] = probe(high, f"held_{pin.lower()}", True)
+                nets[pin + "_N"] = probe(low, f"held_{pin.lower()}_n", True)
         for port in stage_cell.ports:
             if port not in nets and port not in ("VDD", "VSS"):
                 nets[port] = f"{prefix}_{port.lower()}"
         if dut:
             nets["VDD"] = "vdd_dut"
         return nets
-
-    # 0 V probes at the DUT's inputs and at its receivers' inputs carry the energy that crosses its pins
-    probes = []
-
-    def probe(net, name, into_dut):
-        lines.append(f"Vprobe_{name} {net} probe_{name} 0")
-        probes.append((f"probe_{name}", f"Vprobe_{name}", into_dut))
-        return f"probe_{name}"
 
     chained = ("data", "data_n")
     for stage, (stage_cell, stage_widths) in enumerate(stages):
@@ -384,13 +448,18 @@ def chain_deck(cell, widths, run, driver=None, netlist=None):
             chained = tuple(probe(net, f"{side}{index}", stage == DUT) for index, net in enumerate(chained))
         nets = connect(stage_cell, stage, chained, prefix, dut=stage == DUT)
         lines.append(instance(prefix, stage_cell, nets, stage_widths))
-        receiver, receiver_widths = stages[min(stage + 1, STAGES - 1)]
         for high, low in [tuple(stage_cell.output)] + stage_cell.other_outputs():
             for pin in (high, low):
                 lines.append(f"C{prefix}_{pin.lower()} {nets[pin]} 0 {load}")
-            # the next stage is one receiver of the chained pair; dummies make up the fanout
-            next_stage = (high, low) == tuple(stage_cell.output) and stage < STAGES - 1
-            for index in range(run.fanout - next_stage):
+            # the next stage is one receiver of the chained pair, and dummies make up the fanout;
+            # the other outputs have receivers at the DUT only, where the energy is read
+            chained_pair = (high, low) == tuple(stage_cell.output)
+            if not chained_pair and (stage != DUT or not run.fanout):
+                continue
+            next_stage = chained_pair and stage < STAGES - 1
+            # receivers of the other outputs are copies of the cell
+            receiver, receiver_widths = stages[min(stage + 1, STAGES - 1)] if chained_pair else (stage_cell, stage_widths)
+            for index in range((run.fanout or 1) - next_stage):
                 dummy = f"{prefix}_{high.lower()}_fo{index}"
                 inputs = (nets[high], nets[low])
                 if stage == DUT:
@@ -402,11 +471,19 @@ def chain_deck(cell, widths, run, driver=None, netlist=None):
         chained = (nets[stage_cell.output[0]], nets[stage_cell.output[1]])
 
     if run.force is not None:
-        expected = chain_bits(run.pattern, stages)[DUT]
-        dut_nets = tuple(f"s{DUT}_{pin.lower()}" for pin in cell.output)
-        lines += force_lines(expected, period, run.force, dut_nets)
+        expected = output_bits(run.pattern, stages)
+        pairs = [
+            (expected[(DUT, high)], (f"s{DUT}_{high.lower()}", f"s{DUT}_{low.lower()}"))
+            for high, low, _ in cell.judged_outputs()
+        ]
+        lines += force_lines(pairs, period, run.force)
 
-    saved = [name for stage, (stage_cell, _) in enumerate(stages) for name in rails(stage, stage_cell)]
+    saved = [
+        wave
+        for stage, (stage_cell, _) in enumerate(stages)
+        for _, high, low in output_rails(stage, stage_cell)
+        for wave in (high, low)
+    ]
     # power into the DUT's pins: its own sources, plus what its inputs take from the driver, less
     # what its outputs give its receivers; the pins' probe nets hold the pins' voltages
     crossing = " ".join(
@@ -430,8 +507,11 @@ def recover_end(wave, period):
     return wave * period + (DUT + 3) * period / 4
 
 
-def force_lines(expected, period, level, dut_nets):
-    """Switches that hold the DUT's expected-low rail at level until each evaluate of the window starts."""
+def force_lines(pairs, period, level):
+    """Switches that hold each expected-low rail of the DUT at level until each evaluate of the window starts.
+
+    pairs holds (expected bits, (high rail net, low rail net)) of each output pair.
+    """
     quarter = period / 4
     edge = 1e-12
     lines = [
@@ -440,16 +520,18 @@ def force_lines(expected, period, level, dut_nets):
         f"Vforce force 0 {level:.4g}",
         ".model force_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
     ]
-    for net, high_bit in ((dut_nets[0], 1), (dut_nets[1], 0)):
-        points = [(0.0, 0.0)]
-        for wave in range(SETTLE, CYCLES):
-            if expected[wave] == high_bit:
-                continue
-            start = wave * period + DUT * quarter
-            points += [(start - quarter / 2 - edge, 0.0), (start - quarter / 2, 1.0), (start - edge, 1.0), (start, 0.0)]
-        name = net.replace("_", "")
-        lines.append(f"Vforce_{name} force_{name} 0 {pwl(points)}")
-        lines.append(f"Sforce_{name} {net} force force_{name} 0 force_switch")
+    for expected, dut_nets in pairs:
+        for net, high_bit in ((dut_nets[0], 1), (dut_nets[1], 0)):
+            points = [(0.0, 0.0)]
+            for wave in range(SETTLE, CYCLES):
+                if expected[wave] == high_bit:
+                    continue
+                start = wave * period + DUT * quarter
+                points += [(start - quarter / 2 - edge, 0.0), (start - quarter / 2, 1.0), (start - edge, 1.0),
+                           (start, 0.0)]
+            name = net.replace("_", "")
+            lines.append(f"Vforce_{name} force_{name} 0 {pwl(points)}")
+            lines.append(f"Sforce_{name} {net} force force_{name} 0 force_switch")
     return lines
 
 
@@ -457,12 +539,13 @@ def ring_deck(cell, widths, run):
     """Four stages of the cell in a ring, one per phase, with no probes: the second reading of the energy.
 
     The ring's first input is set from ideal rails through switches until its second stage evaluates.
-    Alternating data swap the rails on the link from the last stage back to the first.
+    Alternating data swap the rails on the link from the last stage back to the first. Held inputs
+    follow the power clock of the phase before their stage, and their sources count in the total.
     """
-    if run.fanout != 1 or run.force is not None:
+    if run.fanout not in (None, 1) or run.force is not None:
         raise SizingError("the ring has one receiver per stage and no forced rail")
-    if cell.held:
-        raise SizingError(f"{cell.name}: the ring takes no held inputs")
+    if cell.other_outputs():
+        raise SizingError(f"{cell.name}: the ring carries one output pair per stage")
     corner = CORNERS[run.corner]
     period = 1e-6 / run.mhz
     vdd = corner.vdd
@@ -483,19 +566,24 @@ def ring_deck(cell, widths, run):
     if run.pattern == "alt":
         last.reverse()
     lines += [f"Sstart_y {last[0]} data start 0 start_switch", f"Sstart_y_n {last[1]} data_n start 0 start_switch"]
+    held_phases = range(4) if cell.held else range(0)
+    lines += [f"Vheld{phase} held{phase} 0 {held_pulse(phase, period, vdd)}" for phase in held_phases]
     chained = tuple(last)
     for stage in range(4):
         nets = {"PC": f"pc{stage}", cell.input[0]: chained[0], cell.input[1]: chained[1]}
+        for pin, level in cell.held.items():
+            high, low = (f"held{stage}", "0") if level == "high" else ("0", f"held{stage}")
+            nets[pin], nets[pin + "_N"] = high, low
         for port in cell.ports:
             if port not in nets and port not in ("VDD", "VSS"):
                 nets[port] = f"s{stage}_{port.lower()}"
         lines.append(instance(f"s{stage}", cell, nets, widths))
-        for port in cell.ports:
-            if port not in ("VDD", "VSS", "PC") and port not in (cell.input[0], cell.input[1]):
-                lines.append(f"Cs{stage}_{port.lower()} {nets[port]} 0 {run.load_ff:g}f")
+        for port in cell.output:
+            lines.append(f"Cs{stage}_{port.lower()} {nets[port]} 0 {run.load_ff:g}f")
         chained = (nets[cell.output[0]], nets[cell.output[1]])
     saved = [name for stage in range(4) for name in rails(stage, cell)]
     total = " ".join(f"- v(pc{phase})*i(Vpc{phase})" for phase in range(4))
+    total += "".join(f" - v(held{phase})*i(Vheld{phase})" for phase in held_phases)
     lines += [
         "",
         "* energy of the whole ring",
@@ -567,30 +655,35 @@ def residue(waves, rail, pc, instant):
 
 
 def dut_residue(waves, cells, pattern, period, checked=range(SETTLE, CYCLES - 1)):
-    """Worst residue of the DUT's falling rail over the window."""
-    expected = chain_bits(pattern, cells)[DUT]
-    high, low = rails(DUT, cells[DUT][0])
+    """Worst residue of the DUT's falling rails, of every output pair, over the window."""
+    expected = output_bits(pattern, cells)
     worst = None
-    for wave in checked:
-        value = residue(waves, high if expected[wave] else low, "v(pc_dut)", recover_end(wave, period))
-        worst = value if worst is None else max(worst, value)
+    for port, high, low in output_rails(DUT, cells[DUT][0]):
+        for wave in checked:
+            rail = high if expected[(DUT, port)][wave] else low
+            value = residue(waves, rail, "v(pc_dut)", recover_end(wave, period))
+            worst = value if worst is None else max(worst, value)
     return worst
 
 
 def hold_levels(waves, cells, pattern, period, stages=range(STAGES), checked=CHECKED_WAVES):
-    """(stage, wave, high rail, low rail, lowest high, highest low) of every judged hold."""
-    expected = chain_bits(pattern, cells)
+    """(stage, wave, high rail, low rail, lowest high, highest low) of every judged hold of every output pair."""
+    expected = output_bits(pattern, cells)
     for stage in stages:
-        high, low = rails(stage, cells[stage][0])
-        if high not in waves or low not in waves:
-            raise SizingError(f"waveform lacks the outputs of stage {stage + 1}")
-        for wave in checked:
-            start = wave * period + (stage + 1) * period / 4
-            end = start + period / 4
-            up, down = (high, low) if expected[stage][wave] else (low, high)
-            lowest_high = float(span(waves, waves[up], start, end).min())
-            highest_low = float(span(waves, waves[down], start, end).max())
-            yield stage, wave, up, down, lowest_high, highest_low
+        for port, high, low in output_rails(stage, cells[stage][0]):
+            yield from pair_levels(waves, stage, expected[(stage, port)], high, low, period, checked)
+
+
+def pair_levels(waves, stage, expected, high, low, period, checked):
+    if high not in waves or low not in waves:
+        raise SizingError(f"waveform lacks {high} or {low} of stage {stage + 1}")
+    for wave in checked:
+        start = wave * period + (stage + 1) * period / 4
+        end = start + period / 4
+        up, down = (high, low) if expected[wave] else (low, high)
+        lowest_high = float(span(waves, waves[up], start, end).min())
+        highest_low = float(span(waves, waves[down], start, end).max())
+        yield stage, wave, up, down, lowest_high, highest_low
 
 
 def hold_failures(waves, cells, pattern, period, vdd, residue_limit, stages=range(STAGES), checked=CHECKED_WAVES):
@@ -614,8 +707,8 @@ class Result:
     waves: dict
 
 
-def simulate(cell, widths, run, folder, driver=None, netlist=None, spiceinit=None):
-    deck = chain_deck(cell, widths, run, driver=driver, netlist=netlist)
+def simulate(cell, widths, run, folder, stages=None, netlist=None, spiceinit=None):
+    deck = chain_deck(cell, widths, run, stages=stages, netlist=netlist)
     names = ["sources_start", "sources_end", "pins_start", "pins_end"]
     found = ngspice.run(deck, folder, names, spiceinit=spiceinit)
     waves = read_waves(Path(folder) / "waves.txt")
@@ -636,30 +729,34 @@ class Study:
         self.slots = threading.BoundedSemaphore(self.jobs)
 
     def simulate_all(self, jobs):
-        """Results of [(widths, run, driver)] in the same order, run in parallel, one folder each."""
+        """Results of [(widths, run)] in the same order, run in parallel, one folder each."""
         def one(job):
-            widths, run, driver = job
+            widths, run = job
             name = "extracted" if self.netlist else sizing_tag(widths)
             folder = self.out / self.cell.name / name / run.tag()
             with self.slots:
                 return simulate(
-                    self.cell, widths, run, folder, driver=driver, netlist=self.netlist, spiceinit=self.spiceinit
+                    self.cell, widths, run, folder, stages=self.stages(widths), netlist=self.netlist,
+                    spiceinit=self.spiceinit,
                 )
 
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             return list(pool.map(one, jobs))
+
+    def stages(self, widths):
+        return chain_of(self.cell, widths)
 
     def rule(self, widths):
         """The sizing rule's runs at these widths, judged."""
         cap = self.cell.max_capacitance_ff
         runs = [Run("slow", RULE_SLOW_MHZ, cap, "alt"), Run("typical", RULE_TYPICAL_MHZ, cap, "alt")]
         runs += [Run("slow", RULE_SLOW_MHZ, load, "alt") for load in RESIDUE_LOADS_FF if load < cap]
-        results = self.simulate_all([(widths, run, None) for run in runs])
-        driver = driver_of(self.cell, widths)
-        residues = residue_table(results, stage_cells(self.cell, widths))
+        results = self.simulate_all([(widths, run) for run in runs])
+        stages = self.stages(widths)
+        residues = residue_table(results, stages)
         run = Run("slow", RULE_SLOW_MHZ, cap, "alt", force=max(residues.values()) + FORCE_MARGIN)
-        forced = self.simulate_all([(widths, run, driver)])[0]
-        return judge(self.cell, widths, results, forced, driver)
+        forced = self.simulate_all([(widths, run)])[0]
+        return judge(self.cell, widths, results, forced, stages)
 
     def energy(self, widths, frequencies=ENERGY_MHZ):
         """{(mhz, pattern): fJ per cycle} at the typical corner with 2 fF of wire, weighted over the counter's fanouts."""
@@ -670,7 +767,7 @@ class Study:
             for pattern in ("const", "alt")
             for fanout in weights
         ]
-        results = self.simulate_all([(widths, run, None) for run in runs])
+        results = self.simulate_all([(widths, run) for run in runs])
         energy = {}
         for result in results:
             key = (result.run.mhz, result.run.pattern)
@@ -688,10 +785,9 @@ def residue_table(results, cells):
     return table
 
 
-def judge(cell, widths, results, forced, driver):
+def judge(cell, widths, results, forced, cells):
     """Verdict from the rule's chain runs at max_capacitance and the forced-residue run."""
     cap = cell.max_capacitance_ff
-    cells = stage_cells(cell, widths)
     residues = residue_table(results, cells)
     worst = max(residues.values())
     by_name = {}
@@ -714,7 +810,7 @@ def judge(cell, widths, results, forced, driver):
     judged = {
         "slow": (by_name["slow"], cells, range(STAGES), CHECKED_WAVES),
         "typical": (by_name["typical"], cells, range(STAGES), CHECKED_WAVES),
-        "forced": (forced, stage_cells(cell, widths, driver), [DUT], range(SETTLE, CYCLES - 1)),
+        "forced": (forced, cells, [DUT], range(SETTLE, CYCLES - 1)),
     }
     failures = {}
     levels = {}
@@ -774,16 +870,17 @@ COLUMNS = ["e10_const", "e10_alt", "e100_const", "e100_alt", "residue"]
 
 
 def sweep(study, out_csv):
-    """The rule and the energy of every sizing of the grid, written to out_csv."""
+    """The rule of every sizing of the grid, and the energy of the allowed ones, written to out_csv."""
     def one(widths):
         verdict = study.rule(widths)
-        energy = study.energy(widths)
+        # a refused sizing cannot be picked, so its energy is not simulated
+        energy = study.energy(widths) if verdict.allowed else {}
         row = {
             "widths": widths,
-            "e10_const": energy[(10, "const")],
-            "e10_alt": energy[(10, "alt")],
-            "e100_const": energy[(100, "const")],
-            "e100_alt": energy[(100, "alt")],
+            "e10_const": energy.get((10, "const"), math.nan),
+            "e10_alt": energy.get((10, "alt"), math.nan),
+            "e100_const": energy.get((100, "const"), math.nan),
+            "e100_alt": energy.get((100, "alt"), math.nan),
             "residue": verdict.residue,
             "allowed": verdict.allowed,
             "reason": verdict.reason(),
@@ -825,9 +922,13 @@ def table_cells(row, names, chosen):
         verdict = "chosen" if chosen else "allowed"
     else:
         verdict = "refused (" + ", ".join(part.split(":")[0] for part in row["reason"].split(" | ")) + ")"
-    return [f"{row['widths'][name]:g}" for name in names] + [f"{value:.3f}" for value in figures] + [
+    return [f"{row['widths'][name]:g}" for name in names] + [figure_text(value) for value in figures] + [
         f"{row['residue']:.3f}", verdict
     ]
+
+
+def figure_text(value):
+    return f"{value:.3f}" if math.isfinite(value) else "not run"
 
 
 def format_row(row):
@@ -905,8 +1006,8 @@ def fmax(study):
         for load in (WIRE_FF, study.cell.max_capacitance_ff)
         for mhz in (RULE_TYPICAL_MHZ, RULE_SLOW_MHZ) + FMAX_MHZ
     ]
-    results = study.simulate_all([(widths, run, None) for run in runs])
-    cells = stage_cells(study.cell, widths)
+    results = study.simulate_all([(widths, run) for run in runs])
+    cells = study.stages(widths)
     table = {}
     for result in results:
         run = result.run

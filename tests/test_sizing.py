@@ -81,26 +81,16 @@ def test_bad_configuration(tmp_path, replace, message):
         sizing.load(variant(tmp_path, replace=[replace]), tmp_path)
 
 
-def test_schematic_matches_the_chosen_sizing():
-    """The cell's own schematic is the parameterised one at the chosen widths, device by device."""
-    cell = buffer()
-    assert cell.chosen, "the buffer has no chosen widths"
-    chosen = {}
-    for _, line in spice.lines(cell.text()):
-        words = line.split()
-        if words[0].upper().startswith("XM"):
-            fields = dict(word.split("=") for word in words[6:])
-            width = fields.pop("w").strip("{}")
-            chosen[words[0]] = (words[1:6], cell.chosen[width], fields)
-    drawn = {}
-    for _, line in spice.lines((ROOT / "cells" / "pfal_buf_1" / "pfal_buf_1.spice").read_text()):
-        words = line.split()
-        if words[0].upper().startswith("XM"):
-            fields = dict(word.split("=") for word in words[6:])
-            width = sizing.parse_um(fields.pop("w"), "schematic")
-            drawn[words[0]] = (words[1:6], width, fields)
-    assert drawn == chosen
-    assert spice.ports(ROOT / "cells" / "pfal_buf_1" / "pfal_buf_1.spice", "pfal_buf_1") == list(cell.ports)
+SIZED = sorted(path.stem for path in (ROOT / "benches" / "sizing").glob("*.toml"))
+
+
+def sized(name, root=ROOT):
+    return sizing.load(root / "benches" / "sizing" / f"{name}.toml", root)
+
+
+def copy_benches(tmp_path):
+    shutil.copytree(ROOT / "benches" / "sizing", tmp_path / "benches" / "sizing")
+    return tmp_path / "benches" / "sizing"
 
 
 # decks
@@ -322,35 +312,38 @@ def trapezoid(times, phase, period, vdd):
     return vdd * np.select([local < 1, local < 2, local < 3], [local, 1.0, 3.0 - local], 0.0)
 
 
-def drawn(cell, pattern, run, residue=0.45, edits=()):
+def drawn(cell, pattern, run, residue=0.45, edits=(), stages=None):
     """Ideal rails of the six stages: the high rail follows PC down to the residue, which the next evaluate clears.
 
-    edits are (stage, wave, rail, level): that rail sits at level through the hold of that wave.
+    residue is a level, or {output: level}. edits are (stage, wave, rail, level) of the chained
+    output or (stage, wave, rail, level, output): that rail sits at level through the hold of that wave.
     """
     period = 1e-6 / run.mhz
     vdd = sizing.CORNERS[run.corner].vdd
     times = np.linspace(0, sizing.CYCLES * period, sizing.CYCLES * 400 + 1)
-    stages = sizing.stage_cells(cell, cell.chosen)
-    expected = sizing.chain_bits(pattern, stages)
+    stages = stages or sizing.stage_cells(cell, cell.chosen)
+    expected = sizing.output_bits(pattern, stages)
     waves = {"time": times}
-    for stage in range(sizing.STAGES):
+    for stage, (stage_cell, _) in enumerate(stages):
         pc = trapezoid(times, stage % 4, period, vdd)
-        rails = {0: np.zeros_like(times), 1: np.zeros_like(times)}
-        for wave in range(-1, sizing.CYCLES):
-            start = wave * period + stage * period / 4
-            bit = expected[stage][max(wave, 0)]
-            live = (times >= start) & (times < start + 3 * period / 4)
-            rails[bit][live] = np.maximum(pc[live], residue)
-            rest = (times >= start + 3 * period / 4) & (times < start + period)
-            rails[bit][rest] = residue
-            rails[bit][(times >= start) & (times < start + period / 4) & (pc < residue)] = residue
-            rails[1 - bit][live & (times >= start)] = 0.0
-        for edit_stage, wave, rail, level in edits:
-            if edit_stage == stage:
-                hold = (times >= wave * period + (stage + 1) * period / 4) & (times <= wave * period + (stage + 2) * period / 4)
-                rails[rail][hold] = level
-        high, low = sizing.rails(stage, cell)
-        waves[high], waves[low] = rails[1], rails[0]
+        for port, high, low in sizing.output_rails(stage, stage_cell):
+            level = residue[port] if isinstance(residue, dict) else residue
+            rails = {0: np.zeros_like(times), 1: np.zeros_like(times)}
+            for wave in range(-1, sizing.CYCLES):
+                start = wave * period + stage * period / 4
+                bit = expected[(stage, port)][max(wave, 0)]
+                live = (times >= start) & (times < start + 3 * period / 4)
+                rails[bit][live] = np.maximum(pc[live], level)
+                rest = (times >= start + 3 * period / 4) & (times < start + period)
+                rails[bit][rest] = level
+                rails[bit][(times >= start) & (times < start + period / 4) & (pc < level)] = level
+                rails[1 - bit][live & (times >= start)] = 0.0
+            for edit in edits:
+                edit_stage, wave, rail, value = edit[:4]
+                if edit_stage == stage and (edit[4:] or (stage_cell.output[0],))[0] == port:
+                    hold = (times >= wave * period + (stage + 1) * period / 4) & (times <= wave * period + (stage + 2) * period / 4)
+                    rails[rail][hold] = value
+            waves[high], waves[low] = rails[1], rails[0]
         if stage == sizing.DUT:
             waves["v(pc_dut)"] = pc
     return waves
@@ -375,7 +368,7 @@ def forced_run(cell, edits=(), residue=0.45):
 
 
 def judge(cell, results, forced):
-    return sizing.judge(cell, cell.chosen, results, forced, (cell, cell.chosen))
+    return sizing.judge(cell, cell.chosen, results, forced, sizing.stage_cells(cell, cell.chosen))
 
 
 def test_drawn_chain_passes():
@@ -432,17 +425,20 @@ def test_worst_residue_over_loads_in_both_orders():
 
 # the energy reading against a second simulation
 
-def test_pin_energy_matches_a_ring(tmp_path, monkeypatch):
+# The NAND2 takes constant data, because the swapped link of an alternating ring drives its
+# asymmetric inputs the other way round at one stage only, so that the stages differ.
+@pytest.mark.parametrize("name, pattern", [("pfal_buf_1", "alt"), ("pfal_nand2_1", "const")])
+def test_pin_energy_matches_a_ring(tmp_path, monkeypatch, name, pattern):
     """At one point the DUT's pin reading equals a four-stage ring's total energy per stage.
 
     The ring has no probes and no own sources, so a wrong sign, term or window in the
-    chain's reading shows up here.
+    chain's reading shows up here. The NAND2's held input B counts in both.
     """
     monkeypatch.setenv("PDK", "ihp-sg13g2")
-    cell = buffer()
-    run = sizing.Run("typical", 10, sizing.WIRE_FF, "alt")
+    cell = sized(name)
+    run = sizing.Run("typical", 10, sizing.WIRE_FF, pattern)
     ring = sizing.ring_energy(cell, cell.chosen, run, tmp_path / "ring")
-    chain = sizing.simulate(cell, cell.chosen, run, tmp_path / "chain")
+    chain = sizing.simulate(cell, cell.chosen, run, tmp_path / "chain", stages=sizing.stage_cells(cell, cell.chosen))
     assert ring > 0.05
     assert chain.energy_fj == pytest.approx(ring, rel=0.02)
 
@@ -467,6 +463,19 @@ def test_ring_takes_one_receiver():
         sizing.ring_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "alt", fanout=2))
 
 
+def test_ring_takes_one_output_pair():
+    cell = sized("pfal_ha_1")
+    with pytest.raises(sizing.SizingError, match="one output pair"):
+        sizing.ring_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "alt"))
+
+
+def test_ring_counts_the_held_sources():
+    cell = sized("pfal_nand2_1")
+    deck, _ = sizing.ring_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "alt"))
+    assert "- v(held3)*i(Vheld3)" in deck
+    assert "Xs1 s0_y s0_y_n held1 0 pc1 s1_y s1_y_n vdd 0 pfal_nand2_1" in deck
+
+
 def test_sweep_table_marks_the_pick(tmp_path):
     cell = buffer()
     rows = [
@@ -486,3 +495,198 @@ def test_chosen_widths_are_the_sweeps_pick():
     rows = sizing.read_rows(ROOT / "doc" / "sizing" / "pfal_buf_1_sweep.csv", cell)
     assert sizing.all_sizings(cell) == [entry["widths"] for entry in rows]
     assert sizing.pick(rows)["widths"] == cell.chosen
+
+
+# the counter's logic cells in their chains
+
+@pytest.mark.parametrize("name", SIZED)
+def test_schematic_matches_the_chosen_sizing_of_every_cell(name):
+    """Each cell's own schematic is its parameterised one at the chosen widths, device by device."""
+    cell = sized(name)
+    assert cell.chosen, f"{name} has no chosen widths"
+    chosen = {}
+    for _, line in spice.lines(sizing.subckt_text(cell)):
+        words = line.split()
+        if words[0].upper().startswith("XM"):
+            fields = dict(word.split("=") for word in words[6:])
+            chosen[words[0]] = (words[1:6], cell.chosen[fields.pop("w").strip("{}")], fields)
+    drawn_devices = {}
+    schematic = ROOT / "cells" / name / f"{name}.spice"
+    for _, line in spice.lines(schematic.read_text()):
+        words = line.split()
+        if words[0].upper().startswith("XM"):
+            fields = dict(word.split("=") for word in words[6:])
+            drawn_devices[words[0]] = (words[1:6], sizing.parse_um(fields.pop("w"), "schematic"), fields)
+    assert drawn_devices == chosen
+    assert spice.ports(schematic, name) == list(cell.ports)
+
+
+def test_chains_follow_the_counter():
+    names = {name: [stage.name for stage, _ in sizing.chain_of(sized(name), sized(name).chosen)] for name in SIZED}
+    assert names["pfal_buf_1"] == ["pfal_buf_1"] * 6
+    assert names["pfal_nand2_1"] == ["pfal_buf_1", "pfal_buf_1", "pfal_nand2_1", "pfal_buf_1", "pfal_buf_1", "pfal_buf_1"]
+    assert names["pfal_ha_1"] == ["pfal_buf_1", "pfal_buf_1", "pfal_ha_1", "pfal_nand2_1", "pfal_buf_1", "pfal_buf_1"]
+
+
+def test_chain_puts_the_widths_under_test_on_the_dut_only():
+    cell = sized("pfal_ha_1")
+    trial = {key: 9.0 for key in cell.parameters}
+    stages = sizing.chain_of(cell, trial)
+    assert stages[sizing.DUT] == (cell, trial)
+    assert stages[sizing.DUT + 1][1] == sized("pfal_nand2_1").chosen
+
+
+def test_neighbour_without_chosen_widths_fails(tmp_path):
+    benches = copy_benches(tmp_path)
+    text = (benches / "pfal_nand2_1.toml").read_text()
+    (benches / "pfal_nand2_1.toml").write_text(text[:text.index("[chosen]")])
+    cell = sized("pfal_ha_1", tmp_path)
+    with pytest.raises(sizing.SizingError, match="pfal_nand2_1 has no chosen widths"):
+        sizing.chain_of(cell, cell.chosen, tmp_path)
+
+
+def test_missing_neighbour_fails(tmp_path):
+    benches = copy_benches(tmp_path)
+    (benches / "pfal_nand2_1.toml").unlink()
+    cell = sized("pfal_ha_1", tmp_path)
+    with pytest.raises(sizing.SizingError, match="no sizing configuration"):
+        sizing.chain_of(cell, cell.chosen, tmp_path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("other_inverting = { CO = false }\n", "", "other_inverting must give true or false for each of the other outputs"),
+    ("other_inverting = { CO = false }", "other_inverting = { CO = false, S = true }", "and nothing else"),
+    ("other_inverting = { CO = false }", 'other_inverting = { CO = "no" }', "true or false"),
+    ('held = { B = "high" }', 'held = { B = "up" }', "held input B must be"),
+])
+def test_bad_half_adder_configuration(tmp_path, old, new, message):
+    benches = copy_benches(tmp_path)
+    path = benches / "pfal_ha_1.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load(path, tmp_path)
+
+
+def test_half_adder_outputs_and_senses():
+    cell = sized("pfal_ha_1")
+    assert cell.other_outputs() == [("CO", "CO_N")]
+    assert cell.judged_outputs() == [("S", "S_N", True), ("CO", "CO_N", False)]
+    stages = sizing.chain_of(cell, cell.chosen)
+    bits = sizing.output_bits("alt", stages)
+    chained = sizing.chain_bits("alt", stages)
+    # with B held high, S = !A and CO = A, where A is the bit of the stage before
+    assert bits[(sizing.DUT, "CO")] == chained[sizing.DUT - 1]
+    assert bits[(sizing.DUT, "S")] == [1 - bit for bit in chained[sizing.DUT - 1]]
+    assert bits[(sizing.DUT + 1, "Y")] == [1 - bit for bit in chained[sizing.DUT]]
+
+
+def test_half_adder_deck():
+    cell = sized("pfal_ha_1")
+    deck = sizing.chain_deck(cell, cell.chosen, sizing.Run("slow", 100, 10, "alt", force=0.8))
+    lines = deck.splitlines()
+    assert sum(line.startswith(".subckt") for line in lines) == 3
+    assert sum(line.startswith("Vforce ") for line in lines) == 1
+    switches = sorted(line.split()[1] for line in lines if line.startswith("Sforce_"))
+    assert switches == ["s2_co", "s2_co_n", "s2_s", "s2_s_n"]
+    # in a check the carry carries max_capacitance alone
+    assert not [line for line in lines if line.startswith("Xs") and "_co_fo" in line.split()[0]]
+    assert "Cs2_co s2_co 0 10f" in lines and "Cs2_co_n s2_co_n 0 10f" in lines
+    # in an energy run it has its fanout, at the DUT only, and 2 fF of wire
+    energy = sizing.chain_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "alt", fanout=1)).splitlines()
+    dummies = [line.split()[0] for line in energy if line.startswith("Xs") and "_co_fo" in line.split()[0]]
+    assert dummies == ["Xs2_co_fo0"]
+    assert "Cs2_co s2_co 0 2f" in energy
+    dut = next(line for line in lines if line.startswith("Xs2 "))
+    # B is held high by the trapezoid of the phase before, B_N at 0 V, both through probes
+    assert dut.split()[1:7] == ["probe_in0", "probe_in1", "probe_held_b", "probe_held_b_n", "s2_co", "s2_co_n"]
+    assert "Vprobe_held_b held2 probe_held_b 0" in lines and "Vprobe_held_b_n 0 probe_held_b_n 0" in lines
+    assert "+ v(probe_held_b)*i(Vprobe_held_b) + v(probe_held_b_n)*i(Vprobe_held_b_n)" in deck
+    assert "v(s2_co) v(s2_co_n)" in deck
+
+
+def test_nand2_deck_holds_b_high():
+    cell = sized("pfal_nand2_1")
+    deck = sizing.chain_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "const", fanout=2))
+    dut = next(line for line in deck.splitlines() if line.startswith("Xs2 ")).split()
+    assert dut[1:8] == ["probe_in0", "probe_in1", "probe_held_b", "probe_held_b_n", "pc_dut", "s2_y", "s2_y_n"]
+    assert "Vheld2 held2 0 pulse(0 1.2 2.500000e-08 " in deck
+    receivers = [next(word for word in line.split() if word.startswith("pfal_"))
+                 for line in deck.splitlines() if line.startswith("Xs2_y_fo")]
+    assert receivers == ["pfal_buf_1"]
+
+
+def half_adder_runs(residue=0.45, slow_edits=(), forced_edits=()):
+    cell = sized("pfal_ha_1")
+    stages = sizing.chain_of(cell, cell.chosen)
+    cap = cell.max_capacitance_ff
+    runs = [
+        result(cell, sizing.Run("slow", 100, cap, "alt"), residue=residue, edits=slow_edits, stages=stages),
+        result(cell, sizing.Run("typical", 10, cap, "alt"), residue=residue, stages=stages),
+    ]
+    worst = max(residue.values()) if isinstance(residue, dict) else residue
+    forced = result(cell, sizing.Run("slow", 100, cap, "alt", force=worst + sizing.FORCE_MARGIN), residue=residue,
+                    edits=forced_edits, stages=stages)
+    return sizing.judge(cell, cell.chosen, runs, forced, stages)
+
+
+def test_drawn_half_adder_chain_passes():
+    verdict = half_adder_runs()
+    assert verdict.allowed, verdict.reason()
+
+
+# wave 6 holds a 1 on the DUT's carry, whose high rail is CO
+@pytest.mark.parametrize("rail, level, allowed", [
+    (1, 0.9 * 1.08 - 0.003, False),
+    (1, 0.9 * 1.08 + 0.003, True),
+    (0, 0.45 + 0.003, False),
+    (0, 0.45 - 0.003, True),
+])
+def test_forced_carry_either_side_of_its_margin(rail, level, allowed):
+    cell = sized("pfal_ha_1")
+    stages = sizing.chain_of(cell, cell.chosen)
+    assert sizing.output_bits("alt", stages)[(sizing.DUT, "CO")][6] == 1
+    verdict = half_adder_runs(forced_edits=[(sizing.DUT, 6, rail, level, "CO")])
+    assert verdict.allowed is allowed
+    if not allowed:
+        assert verdict.reason().startswith("forced: stage 3 wave 6: v(s2_co")
+
+
+def test_carry_of_a_receiving_stage_is_not_judged_but_the_nand2_is():
+    verdict = half_adder_runs(slow_edits=[(sizing.DUT + 1, 5, 1, 0.5, "Y"), (sizing.DUT + 1, 5, 0, 0.5, "Y")])
+    assert not verdict.allowed
+    assert verdict.reason().startswith("slow: stage 4 wave 5: v(s3_y")
+
+
+@pytest.mark.parametrize("sum_residue, carry_residue", [(0.52, 0.47), (0.47, 0.52)])
+def test_worst_residue_over_outputs_in_both_orders(sum_residue, carry_residue):
+    verdict = half_adder_runs(residue={"S": sum_residue, "CO": carry_residue, "Y": 0.3})
+    assert verdict.residue == pytest.approx(0.52)
+
+
+def test_sweep_skips_the_energy_of_refused_sizings(tmp_path):
+    cell = buffer()
+    rows = [
+        {"widths": dict(cell.chosen), "e10_const": 1.0, "e10_alt": 0.5, "e100_const": 2.0, "e100_alt": 1.5,
+         "residue": 0.46, "allowed": True, "reason": ""},
+        {"widths": {**cell.chosen, "w_function": 0.5}, "e10_const": float("nan"), "e10_alt": float("nan"),
+         "e100_const": float("nan"), "e100_alt": float("nan"), "residue": 0.5, "allowed": False,
+         "reason": "forced: stage 3 wave 4: v(s2_y) fell to 0.100 V in hold"},
+    ]
+    path = tmp_path / "sweep.csv"
+    sizing.write_rows(rows, path, cell)
+    back = sizing.read_rows(path, cell)
+    assert np.isnan(back[1]["e10_const"]) and sizing.pick(back)["widths"] == cell.chosen
+    sizing.write_table(back, tmp_path / "sweep.rst", cell)
+    assert "     - not run\n" in (tmp_path / "sweep.rst").read_text()
+    back[0]["allowed"] = False
+    back[1]["allowed"] = True
+    with pytest.raises(sizing.SizingError, match="has no figure e10_const"):
+        sizing.pick(back)
+
+
+def test_held_input_follows_the_phase_before():
+    assert sizing.held_pulse(2, 1e-7, 1.2) == sizing.pulse(1, 1e-7, 1.2)
+    # on phase 0 the trapezoid of phase 3 is high from the start, as if it had run before 0
+    assert sizing.held_pulse(0, 1e-7, 1.2) == "pulse(1.2 0 2.500000e-08 2.500000e-08 2.500000e-08 2.500000e-08 1.000000e-07)"
