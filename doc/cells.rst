@@ -20,12 +20,12 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
      - Y = !(A & B)
      - A, A_N, B, B_N, PC, Y, Y_N
      - 8
-     - not built
+     - built
    * - pfal_ha_1
      - S = A ^ B, CO = A & B
      - A, A_N, B, B_N, PC, S, S_N, CO, CO_N
      - 20
-     - not built
+     - built
    * - cmos2pfal_1
      - Y = A, A is static CMOS
      - A, PC, Y, Y_N

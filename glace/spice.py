@@ -74,3 +74,54 @@ def ports(path, cell):
     if cell not in found:
         raise SpiceError(f"{path} has no .subckt {cell}")
     return found[cell]
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def devices(path, cell):
+    """[(name, [drain, gate, source, body], model, {parameter: value})] of the MOS devices of cell.
+
+    Fails on a line inside the .subckt that is not a kit MOS instance with w and l, and on an
+    internal net that fewer than two device terminals touch.
+    """
+    path = Path(path)
+    pins = ports(path, cell)
+    found = []
+    inside = False
+    for number, line in lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1:2] == [cell]:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            break
+        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS_MODELS:
+            raise SpiceError(f"{path}:{number}: '{line}' is not an instance of {' or '.join(MOS_MODELS)}")
+        try:
+            parameters = dict(word.split("=", 1) for word in words[6:])
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: unreadable parameter in '{line}'") from None
+        missing = [key for key in ("w", "l") if key not in parameters]
+        if missing:
+            raise SpiceError(f"{path}:{number}: {words[0]} has no {' or '.join(missing)}")
+        found.append((words[0], words[1:5], words[5], parameters))
+    if not found:
+        raise SpiceError(f"{path}: {cell} has no devices")
+    names = [name for name, *_ in found]
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{path}: {cell} names a device twice")
+    touches = {}
+    for _, nets, _, _ in found:
+        for net in nets:
+            touches[net] = touches.get(net, 0) + 1
+    dangling = sorted(net for net, count in touches.items() if count < 2 and net not in pins)
+    if dangling:
+        raise SpiceError(f"{path}: net {', '.join(dangling)} of {cell} reaches only one device terminal")
+    unused = [pin for pin in pins if pin not in touches]
+    if unused:
+        raise SpiceError(f"{path}: port {', '.join(unused)} of {cell} reaches no device")
+    return found

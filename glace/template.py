@@ -21,6 +21,9 @@ NWELL_X_EXTENSION = 240
 PSD_PMOS_Y = (1760, 3600)
 PSD_TIE_Y = (-180, 180)
 PSD_X_EXTENSION = 65
+# a cell may reshape NWell and pSD inside, but keeps the template's edges this far in from each
+# side, the NWell width of NW.a, so that it abuts any cell of the row
+WELL_SIDE = 380
 
 # well and substrate ties under the rails
 TIE_ACTIV_HALF_HEIGHT = 150

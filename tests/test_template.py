@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from glace import template
+from layouts import built, library
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "template"
@@ -91,6 +92,41 @@ def test_kit_cells_match_template():
     # the template takes the least pSD extension of the kit's cells
     assert result.range("psd_x")[0] == template.PSD_X_EXTENSION
     assert all(counts["VDD"] > 0 and counts["VSS"] > 0 for counts in result.ties.values())
+
+
+def side_edges(path, cell, layer):
+    """(bottom, top) of a layer's shapes in each side band of a cell, where the template's edges must hold."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    width = top.bbox_per_layer(layout.layer(189, 4)).width()
+    shapes = db.Region(top.begin_shapes_rec(layout.layer(*template.LAYERS[layer])))
+    edges = []
+    for left, right in ((-1000, template.WELL_SIDE), (width - template.WELL_SIDE, width + 1000)):
+        band = shapes & db.Region(db.Box(left, template.ROW_HEIGHT // 3, right, 2 * template.ROW_HEIGHT))
+        edges.append((band.bbox().bottom, band.bbox().top))
+    return edges
+
+
+# Inside its side bands a cell may reshape NWell and pSD, so their edges are held to the
+# template in the bands alone.
+@pytest.mark.parametrize("cell", library()[0])
+def test_library_cell_matches_template(cell):
+    result = measure(built(cell), [cell])
+    expected = measure_template.template_values()
+    for key in result.items:
+        if key in ("psd_x", "nwell_y", "psd_pmos_y"):
+            continue
+        assert result.value(key) == expected[key], key
+    assert result.range("psd_x")[0] >= template.PSD_X_EXTENSION
+    assert result.widths[cell] % template.SITE_WIDTH == 0
+    assert side_edges(built(cell), cell, "NWell") == [template.NWELL_Y] * 2
+    assert side_edges(built(cell), cell, "pSD") == [template.PSD_PMOS_Y] * 2
+
+
+def test_side_edges_see_a_lowered_well(tmp_path):
+    path = write_library(tmp_path, [("low", {"nwell": (-240, 1590, 1200, 4170)})])
+    assert side_edges(path, "low", "NWell") == [(1590, 4170)] * 2
 
 
 def test_cli_prints_table(capsys):

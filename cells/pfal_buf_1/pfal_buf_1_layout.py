@@ -48,8 +48,6 @@ PMOS_TOP = 3300
 NMOS_TOP_AT_SIDES = template.NWELL_Y[0] - 310
 NWELL_SPACE = 310  # NW.c, NW.d
 PSD_GATE_SPACE = 300  # pSD.i, pSD.j
-# the template's NWell and pSD stay at the cell's sides over the NWell width of NW.a
-WELL_SIDE = 380
 
 # Metal1 rows from the poly contacts at y = hc: the pads, then the latch crossings, then the
 # straps that join the diffusions of each row
@@ -157,8 +155,8 @@ def outer_column(latch_top, link):
         return first, False
     # A latch NMOS taller than the template allows keeps NW.d and pSD.j from the NWell and pSD
     # at the side. Its outer diffusion stays low, and the step keeps Act.c from the gate.
-    step = WELL_SIDE + side_clearance(latch_top, NWELL_SPACE, template.NWELL_Y[0])
-    gate_left = WELL_SIDE + side_clearance(latch_top, PSD_GATE_SPACE, template.PSD_PMOS_Y[0])
+    step = template.WELL_SIDE + side_clearance(latch_top, NWELL_SPACE, template.NWELL_Y[0])
+    gate_left = template.WELL_SIDE + side_clearance(latch_top, PSD_GATE_SPACE, template.PSD_PMOS_Y[0])
     gate = max(step + SD_EXTENSION + HALF_GATE, gate_left + HALF_GATE)
     return max(first, gate - PITCH // 2), True
 
@@ -474,7 +472,7 @@ def notch(cell, plan):
     raised = plan.reference + NWELL_SPACE
     if raised <= template.NWELL_Y[0]:
         return
-    box = db.Box(WELL_SIDE, template.NWELL_Y[0] - 50, plan.width - WELL_SIDE, raised)
+    box = db.Box(template.WELL_SIDE, template.NWELL_Y[0] - 50, plan.width - template.WELL_SIDE, raised)
     for name in ("NWell", "pSD"):
         draw.replace(cell, name, draw.region(cell, name) - db.Region(box))
 

@@ -89,8 +89,6 @@ OUTER_RUN = (90, 250)
 OUTER_NMOS = 350
 PMOS_LEFT = 690  # NW.c and pSD.c from the template's well step 0.38 um in from the side
 POLY_PAD_X = (320, 620)
-# the template's NWell and pSD stay at the cell's sides over the NWell width of NW.a
-WELL_SIDE = 380
 # the PMOS straps start clear of the outer gate contact
 PMOS_STRAP = 780
 
@@ -524,9 +522,9 @@ def wells(cell, chosen):
     nwell = draw.region(cell, "NWell") - db.Region(db.Box(low + NWELL_SPACE, 0, high - NWELL_SPACE, WELL_HIGH))
     psd = draw.region(cell, "pSD") - db.Region(db.Box(low + PSD_GATE, template.PSD_PMOS_Y[0] - 10,
                                                       high - PSD_GATE, template.PSD_PMOS_Y[1] + 10))
-    for left, right in ((WELL_SIDE, low + NWELL_SPACE), (high - NWELL_SPACE, width - WELL_SIDE)):
+    for left, right in ((template.WELL_SIDE, low + NWELL_SPACE), (high - NWELL_SPACE, width - template.WELL_SIDE)):
         nwell += db.Region(db.Box(left, WELL_LOW, right, template.NWELL_Y[0] + 10))
-    for left, right in ((WELL_SIDE, low + PSD_GATE), (high - PSD_GATE, width - WELL_SIDE)):
+    for left, right in ((template.WELL_SIDE, low + PSD_GATE), (high - PSD_GATE, width - template.WELL_SIDE)):
         psd += db.Region(db.Box(left, WELL_LOW, right, template.PSD_PMOS_Y[0] + 10))
     draw.replace(cell, "NWell", nwell.merged())
     draw.replace(cell, "pSD", psd.merged())

@@ -53,8 +53,6 @@ PMOS_TOP = 3300
 NMOS_TOP_AT_SIDES = template.NWELL_Y[0] - 310
 NWELL_SPACE = 310  # NW.c, NW.d
 PSD_GATE_SPACE = 300  # pSD.i, pSD.j
-# the template's NWell and pSD stay at the cell's sides over the NWell width of NW.a
-WELL_SIDE = 380
 
 # Metal1 rows from the poly contacts at y = hc: the pads, then the latch crossings, then the
 # straps that join the diffusions of each row
@@ -181,8 +179,8 @@ def inner_clear(first, columns, gates, width):
     for gate, (left, right, top) in zip(gates, spans):
         if gate.slot in (0, columns - 2):
             continue
-        activ = WELL_SIDE + side_clearance(top, NWELL_SPACE, template.NWELL_Y[0])
-        poly = WELL_SIDE + side_clearance(top, PSD_GATE_SPACE, template.PSD_PMOS_Y[0]) + HALF_GATE
+        activ = template.WELL_SIDE + side_clearance(top, NWELL_SPACE, template.NWELL_Y[0])
+        poly = template.WELL_SIDE + side_clearance(top, PSD_GATE_SPACE, template.PSD_PMOS_Y[0]) + HALF_GATE
         centre = first + gate.slot * PITCH + PITCH // 2
         if min(left, width - right) < activ or min(centre, width - centre) < poly:
             return False
@@ -237,8 +235,8 @@ def outer_column(latch_top, link):
         return first, False
     # A latch NMOS taller than the template allows keeps NW.d and pSD.j from the NWell and pSD
     # at the side. Its outer diffusion stays low, and the step keeps Act.c from the gate.
-    step = WELL_SIDE + side_clearance(latch_top, NWELL_SPACE, template.NWELL_Y[0])
-    gate_left = WELL_SIDE + side_clearance(latch_top, PSD_GATE_SPACE, template.PSD_PMOS_Y[0])
+    step = template.WELL_SIDE + side_clearance(latch_top, NWELL_SPACE, template.NWELL_Y[0])
+    gate_left = template.WELL_SIDE + side_clearance(latch_top, PSD_GATE_SPACE, template.PSD_PMOS_Y[0])
     gate = max(step + SD_EXTENSION + HALF_GATE, gate_left + HALF_GATE)
     return max(first, gate - PITCH // 2), True
 
@@ -604,7 +602,7 @@ def notch(cell, plan):
     raised = plan.reference + NWELL_SPACE
     if raised <= template.NWELL_Y[0]:
         return
-    box = db.Box(WELL_SIDE, template.NWELL_Y[0] - 50, plan.width - WELL_SIDE, raised)
+    box = db.Box(template.WELL_SIDE, template.NWELL_Y[0] - 50, plan.width - template.WELL_SIDE, raised)
     for name in ("NWell", "pSD"):
         draw.replace(cell, name, draw.region(cell, name) - db.Region(box))
 
