@@ -94,7 +94,7 @@ The writer stops with a message for a missing or unreadable GDS, a cell that the
 pfal_buf_1
 ----------
 
-The device widths of pfal_buf_1 come from the sizing study of doc/sizing.rst, which picks the allowed sizing of least energy per cycle. They replace the widths of the earlier trial on the schematic buffer. The drawing script reads them from table [chosen] of benches/sizing/pfal_buf_1.toml, in um, and the schematic cells/pfal_buf_1/pfal_buf_1.spice carries the same widths. All devices have L = 0.13 um.
+The device widths of pfal_buf_1 come from the sizing study of doc/sizing.rst, which picks the allowed sizing of least energy per cycle. They replace the widths of the earlier trial on the schematic buffer. The cell is drawn by glace/layout/pfal.py, which pfal_nand2_1 shares, and its script cells/pfal_buf_1/pfal_buf_1_layout.py holds only its NMOS row, its sizing keys and its inputs. The widths are read from table [chosen] of benches/sizing/pfal_buf_1.toml, in um, and the schematic cells/pfal_buf_1/pfal_buf_1.spice carries the same widths. All devices have L = 0.13 um.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The NMOS row sets the width of the cell. Its eight diffusion columns, around six
 pfal_nand2_1
 ------------
 
-pfal_nand2_1 is drawn with klayout.db by cells/pfal_nand2_1/pfal_nand2_1_layout.py, on the plan of pfal_buf_1. lclayout was tried first and did not give a cell. At the chosen widths the runner stops before lclayout starts, because 2.5 um in three fingers of at most 0.96 um is off the 5 nm grid (``device XMF1: 2500 nm in 3 fingers is off the 5 nm grid``). With XMF1 and XMF2 set to 2.4 um for the trial, the netlist held 28 fingers, and lclayout had not finished its first attempt after 14 minutes, when it was stopped. No GDS was written, so there is no DRC result or width to report.
+pfal_nand2_1 is drawn with klayout.db by glace/layout/pfal.py, the drawing of pfal_buf_1, and its script cells/pfal_nand2_1/pfal_nand2_1_layout.py holds its own NMOS row and the joining of the series node n1. lclayout was tried first and did not give a cell. At the chosen widths the runner stops before lclayout starts, because 2.5 um in three fingers of at most 0.96 um is off the 5 nm grid (``device XMF1: 2500 nm in 3 fingers is off the 5 nm grid``). With XMF1 and XMF2 set to 2.4 um for the trial, the netlist held 28 fingers, and lclayout had not finished its first attempt after 14 minutes, when it was stopped. No GDS was written, so there is no DRC result or width to report.
 
 The script reads table [chosen] of benches/sizing/pfal_nand2_1.toml, in um. All devices have L = 0.13 um.
 
@@ -245,6 +245,8 @@ The PMOS islands, the latch NMOS at both ends, the links, the crossings, the sid
 The fingers are 1.25 um (XMF1, XMF2), 1.335 um (XMF3, XMF4, 4.005 um per device), 0.75 um (latch NMOS) and 0.75 um (latch PMOS, two per device). A break in the Activ is placed wherever two sections would meet on different nets, and it costs one column.
 
 Each series device is drawn as parallel fingers of itself, so n1 is one node. The n1 diffusions of XMF3 rise to an n1 strap at the height of the Y strap. The n1 diffusions of XMF4 drop to an n1 bus beside the VSS rail, at the height of the PC bus, and the Y_N diffusions between them start 0.18 um (M1.b) above that bus. The first n1 diffusion of XMF4 reaches both the strap and the bus. At the chosen widths the PC strip is on the track at x = 3.60 um. Every input has a Metal1 pad 0.21 um high over its fingers in the row of poly contacts. A pad is grown along that row until it holds a Via1 on a free Metal2 track and has the area of rule M1.d (0.09 um2), and it keeps 0.18 um from the pads and link contacts beside it. The row may be moved sideways within the spare width of the cell to let a pad reach a track. The poly contact of each link sits 0.03 um in from its gate, the most that Gat.b to the next input pad allows, which brings the outer columns 0.03 um closer to the sides. At the chosen widths this makes the row 7.18 um wide, which fits 15 sites. Beside a shorter finger, a taller one steps its Activ down 0.23 um (Act.c) from its own gate, so that the function fingers next to a latch NMOS keep 0.31 um (NW.d) from the template's NWell at the sides. Where a PMOS island reaches the outer column, that column is at least 0.265 um from the side, so that the Activ keeps 0.18 um (pSD.c) inside the template's pSD.
+
+The growth of the input pads, the sideways move of the row, the check of the inner fingers against the NWell at the sides and the bound of 0.265 um are part of the shared drawing and apply to pfal_buf_1 as well. At the widths of its table above they change nothing. The inward link contacts and the Activ step of 0.23 um are chosen by the pfal_nand2_1 script. pfal_buf_1 keeps its link contacts on the gates and steps its Activ 0.07 um (Gat.d) from the poly of the shorter finger, as it was drawn and signed off.
 
 The following width sets passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them and then restored. The first row is the chosen sizing. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_nand2_1.area_um2.
 

@@ -186,7 +186,7 @@ def test_pfal_buf_1_widths_come_from_the_sizing_study(tmp_path):
 
 
 def test_pfal_buf_1_too_narrow_to_contact():
-    with pytest.raises(LayoutError, match="no drawing fits w_function 2, w_latch_n 0.2 and w_latch_p 1 um"):
+    with pytest.raises(LayoutError, match="no drawing fits w_function 2, w_latch_n 0.2, w_latch_p 1 um"):
         pfal_buf_1()["plan"](2000, 200, 1000)
 
 

@@ -1,7 +1,6 @@
 """Layout of pfal_ha_1, drawn with klayout.db in nm at the widths chosen by the sizing study."""
 
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,11 +11,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from glace import template  # noqa: E402
-from glace.layout import draw, finish  # noqa: E402
+from glace.layout import draw, finish, pfal  # noqa: E402
 from glace.layout.draw import LayoutError  # noqa: E402
 
 NAME = "pfal_ha_1"
-SIZING = ROOT / "benches" / "sizing" / f"{NAME}.toml"
+SIZING = pfal.sizing(NAME)
 KEYS = ("w_series", "w_parallel", "w_latch_n", "w_latch_p")
 GRID = 5
 
@@ -109,17 +108,9 @@ A_CONTACT = 200
 B_JOG = (550, 850)
 
 
-def nm(um):
-    return int(round(um * 1000 / GRID)) * GRID
-
-
 def widths(path=SIZING):
     """(series, parallel, latch NMOS, latch PMOS) widths in nm from the [chosen] table of the sizing study."""
-    try:
-        chosen = tomllib.loads(Path(path).read_text())["chosen"]
-        return tuple(nm(chosen[key]) for key in KEYS)
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise LayoutError(f"{path}: no {', '.join(KEYS[:-1])} and {KEYS[-1]} in [chosen] ({error})") from None
+    return pfal.widths(path, KEYS, GRID)
 
 
 @dataclass
@@ -543,20 +534,5 @@ def report(chosen):
     ])
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit(f"usage: {argv[0]} OUT.gds | --plan")
-    try:
-        if argv[1] == "--plan":
-            print(report(plan(*widths())))
-            return
-        layout, cell = build()
-    except LayoutError as error:
-        sys.exit(str(error))
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    pfal.main(sys.argv, build, lambda: report(plan(*widths())))
