@@ -18,16 +18,16 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 16.33
    * - pfal_nand2_1
      - klayout.db, cells/pfal_nand2_1/pfal_nand2_1_layout.py
-     - 15
-     - 7.20
-     - 27.22
+     - 24
+     - 11.52
+     - 43.55
    * - pfal_ha_1
      - klayout.db, cells/pfal_ha_1/pfal_ha_1_layout.py
-     - 50
-     - 24.00
-     - 90.72
+     - 80
+     - 38.40
+     - 145.15
 
-The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose (for pfal_ha_1, the provisional [chosen] widths 4.0, 2.5, 0.75 and 1.5 um). For comparison, sg13g2_buf_1 is 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_ha_1 has twenty, with 48 um of NMOS and 6 um of PMOS gate width at those widths.
+The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst).
 
 lclayout
 --------
@@ -237,18 +237,18 @@ The PMOS islands, the latch NMOS at both ends, the links, the crossings, the sid
 
    * - Row
      - Diffusions and gates
-   * - PMOS, y from 2.55 to 3.30 um
-     - PC, gate Y_N (XMP1), Y, gate Y_N (XMP1), PC, then eight empty columns, then PC, gate Y (XMP2), Y_N, gate Y (XMP2), PC
-   * - NMOS, y from 0.48 to at most 1.815 um
-     - VSS, gate Y_N (XMN1), Y, gate A_N (XMF1), PC, gate A_N (XMF1), Y, gate B_N (XMF2), PC, gate B_N (XMF2), Y, break, PC, gate A (XMF3), n1, gate A (XMF3), PC, gate A (XMF3), n1, gate B (XMF4), Y_N, gate B (XMF4), n1, gate B (XMF4), Y_N, gate Y (XMN2), VSS
+   * - PMOS, y from 2.72 to 3.22 um
+     - PC, then four fingers of XMP1 (gate Y_N) alternating Y and PC, then one empty column, then PC and four fingers of XMP2 (gate Y) alternating Y_N and PC
+   * - NMOS, y from 0.48 to at most 1.73 um
+     - VSS, gate Y_N (XMN1), Y, three fingers of XMF1 (gate A_N) and three of XMF2 (gate B_N) alternating PC and Y, break, PC, four fingers of XMF3 (gate A) alternating n1 and PC, break, n1, four fingers of XMF4 (gate B) alternating Y_N and n1, break, Y_N, gate Y (XMN2), VSS
 
-The fingers are 1.25 um (XMF1, XMF2), 1.335 um (XMF3, XMF4, 4.005 um per device), 0.75 um (latch NMOS) and 0.75 um (latch PMOS, two per device). A break in the Activ is placed wherever two sections would meet on different nets, and it costs one column.
+The fingers are 1.0 um (XMF1, XMF2), 1.25 um (XMF3, XMF4), 1.25 um (latch NMOS) and 0.5 um (latch PMOS, four per device). A break in the Activ is placed wherever two sections would meet on different nets, and it costs one column.
 
-Each series device is drawn as parallel fingers of itself, so n1 is one node. The n1 diffusions of XMF3 rise to an n1 strap at the height of the Y strap. The n1 diffusions of XMF4 drop to an n1 bus beside the VSS rail, at the height of the PC bus, and the Y_N diffusions between them start 0.18 um (M1.b) above that bus. The first n1 diffusion of XMF4 reaches both the strap and the bus. At the chosen widths the PC strip is on the track at x = 3.60 um. Every input has a Metal1 pad 0.21 um high over its fingers in the row of poly contacts. A pad is grown along that row until it holds a Via1 on a free Metal2 track and has the area of rule M1.d (0.09 um2), and it keeps 0.18 um from the pads and link contacts beside it. The row may be moved sideways within the spare width of the cell to let a pad reach a track. The poly contact of each link sits 0.03 um in from its gate, the most that Gat.b to the next input pad allows, which brings the outer columns 0.03 um closer to the sides. At the chosen widths this makes the row 7.18 um wide, which fits 15 sites. Beside a shorter finger, a taller one steps its Activ down 0.23 um (Act.c) from its own gate, so that the function fingers next to a latch NMOS keep 0.31 um (NW.d) from the template's NWell at the sides. Where a PMOS island reaches the outer column, that column is at least 0.265 um from the side, so that the Activ keeps 0.18 um (pSD.c) inside the template's pSD.
+Each series device is drawn as parallel fingers of itself, so n1 is one node. The n1 diffusions of XMF3 rise to an n1 strap at the height of the Y strap. The n1 diffusions of XMF4 drop to an n1 bus beside the VSS rail, at the height of the PC bus, and the Y_N diffusions between them start 0.18 um (M1.b) above that bus. The first n1 diffusion of XMF4 reaches both the strap and the bus. At the chosen widths the PC strip is on the track at x = 5.52 um. Every input has a Metal1 pad 0.21 um high over its fingers in the row of poly contacts. A pad is grown along that row until it holds a Via1 on a free Metal2 track and has the area of rule M1.d (0.09 um2), and it keeps 0.18 um from the pads and link contacts beside it. The row may be moved sideways within the spare width of the cell to let a pad reach a track. The poly contact of each link sits 0.03 um in from its gate, the most that Gat.b to the next input pad allows, which brings the outer columns 0.03 um closer to the sides. At the chosen widths the row needs 11.15 um, which fits 24 sites. Beside a shorter finger, a taller one steps its Activ down 0.23 um (Act.c) from its own gate, so that the function fingers next to a latch NMOS keep 0.31 um (NW.d) from the template's NWell at the sides. Where a PMOS island reaches the outer column, that column is at least 0.265 um from the side, so that the Activ keeps 0.18 um (pSD.c) inside the template's pSD.
 
 The growth of the input pads, the sideways move of the row, the check of the inner fingers against the NWell at the sides and the bound of 0.265 um are part of the shared drawing and apply to pfal_buf_1 as well. At the widths of its table above they change nothing. The inward link contacts and the Activ step of 0.23 um are chosen by the pfal_nand2_1 script. pfal_buf_1 keeps its link contacts on the gates and steps its Activ 0.07 um (Gat.d) from the poly of the shorter finger, as it was drawn and signed off.
 
-The following width sets passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them and then restored. The first row is the chosen sizing. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_nand2_1.area_um2.
+The following width sets passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them. The first row is the chosen sizing, and the others were drawn while the sweep ran, with provisional widths in [chosen]. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_nand2_1.area_um2.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +260,13 @@ The following width sets passed the drawn checks of ``signoff run signoff/glace.
      - Fingers: parallel, series, latch NMOS, latch PMOS
      - Width (sites)
      - Area (um2)
+   * - 3.0
+     - 5.0
+     - 1.25
+     - 2.0
+     - 3, 4, 1, 4
+     - 24
+     - 43.55
    * - 2.5
      - 4.0
      - 0.75
@@ -389,7 +396,7 @@ In each latch the inner output, next to the stacks, has the inner NMOS island an
 
 The NWell and pSD are opened over the stacks. Under each latch PMOS, which starts at y = 1.93 um, both are lowered to y = 1.59 um from 0.38 um in from the side, so that the template's edges stay at the sides of the cell. Over the stacks the NWell starts at y = 3.00 um, higher than the 2.62 um that NW.d alone needs. The kit's DRC derives nBuLay from the NWell of two rows that meet, wherever that NWell is thicker than 2.99 um. With the NWell at 2.62 um, signoff's abutment check found a latch facing the stacks of the next row, which left two pieces of nBuLay offset in y and 1.32 um apart (NBL.b, 1.5 um). From 3.00 um the NWell over the stacks never takes part in nBuLay, whatever the neighbouring cell.
 
-The width in sites follows from the four widths. At the chosen widths the stacks take 14.5 um, the gaps between them 2.45 um and the two latches 6.93 um. The following widths were drawn and passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them. The first row is the present [chosen] sizing. The area is signoff's figure pfal_ha_1.area_um2.
+The width in sites follows from the four widths. At the chosen widths the stacks take 24.0 um, the gaps between them 2.45 um and the two latches 11.95 um. The following widths were drawn and passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them. The first row is the chosen sizing, and the others were drawn while the sweep ran. The area is signoff's figure pfal_ha_1.area_um2.
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +407,18 @@ The width in sites follows from the four widths. At the chosen widths the stacks
      - w_latch_p (um)
      - Width (sites)
      - Area (um2)
+   * - 7.0
+     - 3.0
+     - 2.0
+     - 3.0
+     - 80
+     - 145.15
+   * - 8.0
+     - 4.0
+     - 2.0
+     - 3.0
+     - 89
+     - 161.48
    * - 4.0
      - 2.5
      - 0.75

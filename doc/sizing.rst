@@ -11,7 +11,7 @@ The widths of every PFAL cell are chosen by a sizing study on its schematic. The
    * - benches/sizing/CELL.spice
      - the cell's .subckt, each device width a parameter of the .subckt line
    * - benches/sizing/CELL.toml
-     - the chained pins, the fanouts of the cell's instances in pfal_counter4, max_capacitance, the driver of the forced-residue case, the grid and the chosen widths
+     - the chained pins, the held inputs and the senses of the other outputs, the fanouts of the cell's instances in pfal_counter4, max_capacitance, the cell's driver and receiver in the counter, the grid and the chosen widths
    * - cells/CELL/CELL.spice
      - the schematic that LVS reads, the same devices at the chosen widths
 
@@ -88,7 +88,7 @@ A sizing is allowed when it passes all three checks below. The residue is the fa
      - max_capacitance
      - the DUT, driven by the cell's driver in the counter and with its low rail held at the residue plus 0.2 V until each evaluate of the window starts, holds the right rail in hold as above
 
-Each output of a drive-1 cell has a max_capacitance of 10 fF. In the forced run a switch holds the rail that must stay low at the forced level during the second half of each wait interval of the window, and opens at the start of evaluate. For pfal_buf_1 the driver is a pfal_buf_1 at the same sizing and the flip goes through one function NMOS, which is its only function path.
+Each output of a drive-1 cell has a max_capacitance of 10 fF. In the forced run a switch holds each rail of the DUT that must stay low at the forced level during the second half of each wait interval of the window, and opens at the start of evaluate. For pfal_buf_1 the driver is a pfal_buf_1 at the same sizing and the flip goes through one function NMOS, which is its only function path. pfal_nand2_1 and pfal_ha_1 are driven by pfal_buf_1 at its chosen widths, and their flips go through the paths given under Chain.
 
 Among the allowed sizings the study picks the least energy per cycle at 10 MHz, typical corner, activity 0.5 (the mean of the constant and alternating figures). The energy of each pattern is the mean over the cell's instances in pfal_counter4, each at its fanout. The 12 buffers of the counter drive one gate (7 buffers) or two (5 buffers).
 
@@ -295,3 +295,84 @@ The residue at the slow corner and 100 MHz was 0.429, 0.433, 0.445 and 0.459 V w
 
 At 500 MHz and the typical corner with 2 fF, Y starts hold at 0.913 V. pfal_nand2_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
 
+
+pfal_ha_1
+---------
+
+The half adder's grid was placed after probes of single sizings. Its sum failed the forced case with series devices of 6 um or less at every latch tried, and with latch NMOS of 1.5 um or less at series devices of 8 um. The grid of ``make sizing-sweep CELL=pfal_ha_1`` is every combination of these widths, 54 sizings in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Values (um)
+   * - w_series (XMF1 to XMF10)
+     - 7.0, 8.0, 9.0
+   * - w_parallel (XMF11, XMF12)
+     - 2.0, 3.0, 4.0
+   * - w_latch_n (XMN1 to XMN4)
+     - 2.0, 2.5, 3.0
+   * - w_latch_p (XMP1 to XMP4)
+     - 2.5, 3.0
+
+Thirty-six sizings pass the rule. Every refused one has a parallel pair of 2.0 um, and fails the forced case because CO_N, which rises through A_N alone, does not reach 90% of VDD in hold. The chosen sizing is w_series = 7.0 um, w_parallel = 3.0 um, w_latch_n = 2.0 um and w_latch_p = 3.0 um: 16.973 fJ per cycle at 10 MHz and activity 0.5 (12.912 fJ with constant data, 21.034 fJ with alternating data). The next allowed sizing, with latch PMOS of 2.5 um, gives 16.978 fJ, so the two are equal within the accuracy of the reading. The pick lies on the edge of the grid in the series devices and the latch NMOS. Series devices of 6 um failed in the probes, but latch NMOS under 2.0 um were tried only with series devices of 8 um.
+
+``make sizing-check`` at the chosen widths printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Lowest high rail in hold (V)
+     - Highest low rail in hold (V)
+     - Limit
+   * - slow
+     - pass
+     - 1.015
+     - 0.009
+     - 0.972 and 0.459
+   * - typical
+     - pass
+     - 1.196
+     - 0.001
+     - 1.080 and 0.459
+   * - forced (low rails held at 0.659 V)
+     - pass
+     - 1.014
+     - 0.035
+     - 0.972 and 0.459
+
+The residue, the worst of the sum and the carry, was 0.442, 0.444, 0.450 and 0.459 V with 1, 2, 5 and 10 fF on the outputs at the slow corner and 100 MHz.
+
+The half adder costs about five times the NAND2 and 24 times the buffer. Its inputs are heavy: A, A_N, B and B_N each drive three function NMOS, so the cell's receivers load its outputs with about three series devices each, and the rule's forced case then needs wide devices throughout. With B held high the carry toggles in every cycle of alternating data, and bit 3's carry drives nothing in the counter, so the figure overstates the half adder's share of the counter's energy (design review C6).
+
+.. include:: sizing/pfal_ha_1_sweep.rst
+
+``make sizing-fmax CELL=pfal_ha_1`` gives the frequencies below. As for the NAND2, the half adder fails in every failing run, from its first checked wave, so they are its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load on each output
+     - Highest frequency that works
+     - First frequency that fails
+   * - typical
+     - 2 fF
+     - 200 MHz
+     - 500 MHz
+   * - typical
+     - 10 fF
+     - 200 MHz
+     - 500 MHz
+   * - slow
+     - 2 fF
+     - 100 MHz
+     - 200 MHz
+   * - slow
+     - 10 fF
+     - 100 MHz
+     - 200 MHz
+
+At 500 MHz and the typical corner with 2 fF, S starts hold at 0.811 V. pfal_ha_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.

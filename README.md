@@ -24,7 +24,7 @@ Each PFAL cell is sized by the study of doc/sizing.rst. Its parameterised schema
 | Target | Runs | In CI |
 | --- | --- | --- |
 | `make sizing-check` | the sizing rule at the chosen widths of every sized cell | yes |
-| `make sizing-sweep CELL=pfal_buf_1` | the rule and the energy of every sizing of the grid, written to doc/sizing/ | no |
+| `make sizing-sweep CELL=pfal_buf_1` | the rule of every sizing of the grid and the energy of the allowed ones, written to doc/sizing/ | no |
 | `make sizing-fmax CELL=pfal_buf_1` | the highest working frequency of the chosen widths | no |
 | `make sizing-extracted CELL=pfal_buf_1` | the chosen widths' energy from the schematic and from the extracted cell | no |
 
