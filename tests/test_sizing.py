@@ -490,9 +490,10 @@ def test_sweep_table_marks_the_pick(tmp_path):
     assert "refused (slow, forced)" in text
 
 
-def test_chosen_widths_are_the_sweeps_pick():
-    cell = buffer()
-    rows = sizing.read_rows(ROOT / "doc" / "sizing" / "pfal_buf_1_sweep.csv", cell)
+@pytest.mark.parametrize("name", SIZED)
+def test_chosen_widths_are_the_sweeps_pick(name):
+    cell = sized(name)
+    rows = sizing.read_rows(ROOT / "doc" / "sizing" / f"{name}_sweep.csv", cell)
     assert sizing.all_sizings(cell) == [entry["widths"] for entry in rows]
     assert sizing.pick(rows)["widths"] == cell.chosen
 
