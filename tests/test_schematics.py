@@ -97,3 +97,8 @@ def test_good_case_passes():
 def test_missing_schematic(tmp_path):
     with pytest.raises(spice.SpiceError, match="no schematic at"):
         check(tmp_path / "absent.spice", "pfal_nand2_1", *NAND2)
+
+
+def test_every_cell_folder_is_signed_off():
+    folders = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+    assert folders == sorted(library()[0])
