@@ -13,7 +13,7 @@ SIZED := $(basename $(notdir $(wildcard benches/sizing/*.toml)))
 CELL ?= pfal_buf_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells lef test pytest signoff update-lef clean sizing-check sizing-sweep sizing-fmax sizing-extracted
+.PHONY: all cells lef test pytest signoff update-lef clean sizing-check sizing-sweep sizing-fmax sizing-extracted sizing-check-extracted
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -67,6 +67,12 @@ sizing-fmax:
 sizing-extracted: build/gds/$(CELL).gds
 	$(SIGNOFF) extract signoff/glace.toml $(CELL)
 	$(PYTHON) -m glace.sizing energy benches/sizing/$(CELL).toml --jobs $(JOBS) \
+	  --netlist build/extracted/$(CELL).spice
+
+# the rule on the extracted cell; not run in CI, where two cells fail it (signoff/pending)
+sizing-check-extracted: build/gds/$(CELL).gds
+	$(SIGNOFF) extract signoff/glace.toml $(CELL)
+	$(PYTHON) -m glace.sizing check benches/sizing/$(CELL).toml --jobs $(JOBS) \
 	  --netlist build/extracted/$(CELL).spice
 
 test: pytest sizing-check signoff

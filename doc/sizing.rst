@@ -96,6 +96,41 @@ The rule runs in CI at the chosen widths of every sized cell::
 
     make sizing-check
 
+The rule after extraction
+-------------------------
+
+The study sizes schematics, which carry no wiring. ``make sizing-check-extracted CELL=...`` extracts the drawn cell with ``signoff extract`` (RC) and runs the rule's checks on a chain in which every instance of the cell is the extracted one, while its neighbours stay schematics. Two of the three cells fail the forced case after extraction. Each failure stands as a row of signoff/pending, and the check is not run in CI until the cells pass it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Wiring (fF, signoff's pex)
+     - slow
+     - typical
+     - forced
+     - Lowest high rail in the forced case (V)
+   * - pfal_buf_1
+     - 5.5
+     - pass
+     - pass
+     - fail
+     - 0.745
+   * - pfal_nand2_1
+     - 14.4
+     - pass
+     - pass
+     - fail, the wrong rail rises
+     - -0.001
+   * - pfal_ha_1
+     - 36.8
+     - pass
+     - pass
+     - pass
+     - 1.047
+
+The buffer's high rail starts hold at 0.745 V against 0.972 V. In the NAND2's first forced wave Y_N, which rises through the series pair, stays at 0 V while Y rises to 1.082 V. On the schematics the same cases passed at 0.997 V and 0.987 V. Both cells were sized close to the edge of the forced case, and the wiring of the drawn cell loads the rails that must flip. The half adder, whose pick lies further inside the allowed region, passes. A study that adds each cell's wiring to its chain, or sizes the extracted cell, is needed before the rule holds for the drawn buffer and NAND2.
+
 pfal_buf_1
 ----------
 
@@ -181,7 +216,7 @@ Up to 500 MHz every failure is a high rail that lags its power clock at the end 
 Schematic and extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make sizing-extracted CELL=pfal_buf_1`` extracts the drawn cell with ``signoff extract`` (RC) and builds the same chain of it, every stage and receiver extracted, with the same loads and fanouts. Energies at the typical corner, in fJ per cycle:
+``make sizing-extracted CELL=pfal_buf_1`` extracts the drawn cell with ``signoff extract`` (RC) and builds the same chain of it, every instance of the cell extracted (for the buffer every stage and receiver), with the same loads and fanouts. Energies at the typical corner, in fJ per cycle:
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +330,8 @@ The residue at the slow corner and 100 MHz was 0.429, 0.433, 0.445 and 0.459 V w
 
 At 500 MHz and the typical corner with 2 fF, Y starts hold at 0.913 V. pfal_nand2_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
 
+``make sizing-extracted CELL=pfal_nand2_1`` gave 2.308 fJ (constant) and 4.850 fJ (alternating) at 10 MHz from the extracted cell, against 2.370 fJ and 4.454 fJ from the schematic, and 3.777 fJ and 6.243 fJ at 100 MHz, against 3.676 fJ and 5.263 fJ.
+
 
 pfal_ha_1
 ---------
@@ -376,3 +413,5 @@ The half adder costs about five times the NAND2 and 24 times the buffer. Its inp
      - 200 MHz
 
 At 500 MHz and the typical corner with 2 fF, S starts hold at 0.811 V. pfal_ha_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
+
+``make sizing-extracted CELL=pfal_ha_1`` gave 11.956 fJ (constant) and 17.666 fJ (alternating) at 10 MHz from the extracted cell, against 12.912 fJ and 21.034 fJ from the schematic, and 18.603 fJ and 23.436 fJ at 100 MHz, against 19.106 fJ and 25.929 fJ. The extracted cell loses less with alternating data. Its devices lie on their side with uncontacted midpoints, so their drawn diffusions are smaller than the areas that the kit's model assumes for a schematic device (as and ad of w times 0.34 um). This was read from the extracted netlist and not checked by a run.

@@ -1024,7 +1024,7 @@ def main(argv=None):
     parser.add_argument("config")
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--results", help="sweep results (csv) for pick, or to write for sweep")
-    parser.add_argument("--netlist", help="an extracted netlist for energy")
+    parser.add_argument("--netlist", help="an extracted netlist for energy, or for check in place of the schematic")
     parser.add_argument("--jobs", type=int)
     args = parser.parse_args(argv)
 
@@ -1035,6 +1035,8 @@ def main(argv=None):
         # a folder per command, so that two commands can run at once
         study = Study(cell, Path(args.out) / args.command, args.jobs)
         if args.command == "check":
+            if args.netlist:
+                study = Study(cell, Path(args.out) / "check_extracted", args.jobs, netlist=extracted(args.netlist))
             return 0 if check(study).allowed else 1
         if args.command == "sweep":
             sweep(study, args.results or Path(args.out) / f"{cell.name}.csv")
@@ -1071,12 +1073,16 @@ def format_energy(energy, label):
     )
 
 
-def extracted_energy(study, netlist):
+def extracted(netlist):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SizingError(f"no extracted netlist at {netlist}")
-    extracted = Study(study.cell, study.out, study.jobs, study.spiceinit, netlist=netlist)
-    return extracted.energy(study.cell.chosen)
+    return netlist.resolve()
+
+
+def extracted_energy(study, netlist):
+    extracted_study = Study(study.cell, study.out, study.jobs, study.spiceinit, netlist=extracted(netlist))
+    return extracted_study.energy(study.cell.chosen)
 
 
 if __name__ == "__main__":

@@ -157,6 +157,24 @@ def test_study_stops_on_another_kit(monkeypatch, tmp_path, capsys):
     assert "PDK is 'nokit'" in capsys.readouterr().err
 
 
+def test_extracted_check_needs_its_netlist(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    absent = tmp_path / "absent.spice"
+    assert sizing.main(["check", str(CONFIG), "--out", str(tmp_path), "--netlist", str(absent)]) == 1
+    assert f"no extracted netlist at {absent}" in capsys.readouterr().err
+
+
+def test_extracted_chain_includes_the_netlist_and_the_neighbours(tmp_path):
+    netlist = tmp_path / "pfal_nand2_1.spice"
+    netlist.write_text(".subckt pfal_nand2_1 A A_N B B_N PC Y Y_N VDD VSS\n.ends\n")
+    cell = sized("pfal_nand2_1")
+    deck = sizing.chain_deck(cell, cell.chosen, sizing.Run("slow", 100, 10, "alt"), netlist=netlist)
+    assert f".include {netlist.resolve()}" in deck
+    assert ".subckt pfal_buf_1 " in deck and ".subckt pfal_nand2_1 " not in deck
+    dut = next(line for line in deck.splitlines() if line.startswith("Xs2 "))
+    assert dut.split()[-1] == "pfal_nand2_1"
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("meas tran pins_end find v(pins) at=", "meas tran pins_end find v(pins) at=1+", "failed"),
     ("meas tran pins_end", "* meas tran pins_end", "printed no value for pins_end"),

@@ -27,6 +27,7 @@ Each PFAL cell is sized by the study of doc/sizing.rst. Its parameterised schema
 | `make sizing-sweep CELL=pfal_buf_1` | the rule of every sizing of the grid and the energy of the allowed ones, written to doc/sizing/ | no |
 | `make sizing-fmax CELL=pfal_buf_1` | the highest working frequency of the chosen widths | no |
 | `make sizing-extracted CELL=pfal_buf_1` | the chosen widths' energy from the schematic and from the extracted cell | no |
+| `make sizing-check-extracted CELL=pfal_buf_1` | the sizing rule on the extracted cell; pfal_buf_1 and pfal_nand2_1 fail it (signoff/pending) | no |
 
 `JOBS` sets the number of ngspice runs at once (default: the number of cores). Every run has its own folder under build/sizing/ with its own copy of the kit's .spiceinit.
 
