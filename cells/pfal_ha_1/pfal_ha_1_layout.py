@@ -17,27 +17,27 @@ from glace.layout.draw import LayoutError  # noqa: E402
 NAME = "pfal_ha_1"
 SIZING = pfal.sizing(NAME)
 KEYS = ("w_series", "w_parallel", "w_latch_n", "w_latch_p")
-GRID = 5
+GRID = pfal.GRID
 
-CONT = 160  # Cnt.a
-CONT_SPACE = 180  # Cnt.b
-HALF_CONT = CONT // 2
-CONT_ACTIV = 70  # Cnt.c
+CONT = pfal.CONT
+CONT_SPACE = pfal.CONT_SPACE
+HALF_CONT = pfal.CONT_HALF
+CONT_ACTIV = pfal.CONT_ACTIV
 CONT_POLY = 70  # Cnt.d
-GATE_END = 180  # Gat.c
-POLY_SPACE = 180  # Gat.b
-POLY_ACTIV = 70  # Gat.d
+GATE_END = pfal.GATE_END
+POLY_SPACE = pfal.GATE_SPACE
+POLY_ACTIV = pfal.POLY_SPACE_ACTIV
 PAD = CONT + 2 * CONT_POLY
 HALF_PAD = PAD // 2
-HALF_GATE = 65
-ENDCAP = 50  # M1.c1
-METAL1_SPACE = 180  # M1.b
+HALF_GATE = pfal.HALF_GATE
+ENDCAP = pfal.ENDCAP
+METAL1_SPACE = pfal.METAL1_SPACE
 VIA_HALF = finish.VIA1_SIZE // 2
 VIA_REACH = VIA_HALF + finish.VIA1_ENDCAP
 METAL2_HALF = 100  # Mn.a
 METAL2_END = 50  # Mn.c1
-NWELL_SPACE = 310  # NW.c, NW.d
-PSD_GATE = 300  # pSD.i
+NWELL_SPACE = pfal.NWELL_SPACE
+PSD_GATE = pfal.PSD_GATE_SPACE
 
 # Every device lies on its side: its gate is a horizontal poly line across an Activ
 # island, and its width is the island's width in x. The series pairs of the XOR and
@@ -51,7 +51,7 @@ ROW2 = 1260  # output contacts
 GATE3 = (1530, 1660)
 GATE4 = (1840, 1970)
 ROW4 = 2080  # PC contacts under the top bus
-BOTTOM_BUS = (440, 650)
+BOTTOM_BUS = pfal.NMOS_BUS
 OUTPUT = (1260, 1470)
 TOP_BUS = (2080, 2290)
 # Metal1 tracks over the undrawn midpoints and above the top bus
