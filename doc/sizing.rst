@@ -41,8 +41,14 @@ The chain is a slice of the counter's ring: six stages on consecutive phases, ea
      - pfal_buf_1, pfal_buf_1, DUT, pfal_nand2_1, pfal_buf_1, pfal_buf_1
      - A, A_N to S, S_N (inverting)
      - B high
+   * - cmos2pfal_1
+     - cmos2pfal_1, cmos2pfal_1, DUT, pfal_buf_1, pfal_buf_1, pfal_buf_1
+     - A (CMOS) to Y, Y_N
+     -
 
 The second input pair of the NAND2 and the half adder is held. B follows a trapezoid of the phase before its stage and B_N stays at 0 V, so with alternating data the NAND2's flip to Y_N goes through its series pair and its flip to Y through A_N, and both flips of the half adder's sum go through a series pair of its XOR. The half adder's carry then follows A, through the series pair of its AND to CO and through A_N to CO_N. Outputs other than the chained pair are judged, forced and read for the residue like the chained pair, and the sizing file gives the sense of each (key other_inverting).
+
+The converter cmos2pfal_1 has a static CMOS input, so no PFAL stage can drive it (sizing file key driver = "cmos"). Each converter stage of its chain takes A from a source of its own that changes in the middle of the wait interval of that stage's phase, with an edge of 50 ps, which is the timing of the block's input windows. The two stages before the DUT are copies of the converter at the widths under test, each driving the DUT's receivers (pfal_buf_1) in its place.
 
 Every output carries an explicit capacitance to ground besides its receivers. The energy runs put 2 fF of wire on each output, and the chained output drives as many receivers as the cell's instance drives in the counter: the next stage, and copies of the next stage on the same phase for the rest. The other outputs carry their fanout in copies of the cell at the DUT only, driven on A and A_N, and the explicit load alone at the other stages. The checks of the rule put max_capacitance on each output, with the next stage as the only receiver of the chained pair and no receiver on the other outputs. The chained pair's load is therefore above max_capacitance, which is on the safe side.
 
@@ -52,6 +58,8 @@ Energy reading
 --------------
 
 The energy of the DUT is the power into all its pins, integrated by a behavioural current source into a 1 F capacitor over the eight cycles of the window. Besides its own power-clock and VDD tie sources, 0 V sources in series with each of its input pins (the held ones too), and with the input pin of each of its receivers, carry the energy that crosses its boundary. The integrator sums v i of the power clock and the tie, adds v i at the inputs and subtracts v i into the receivers. Over whole cycles the energy stored in the DUT and its wire returns, so the integral is what the DUT dissipates.
+
+A CMOS input is not read as v i. Its gate charge returns to the source over each cycle, so v i nets to almost nothing, while a CMOS driver on VDD pays C V² for each rise and gets nothing back on the fall. The reading adds instead VDD times the current into the pin while the pin's source rises and for T/16 after, which is the charge that a driver on VDD would deliver. The window lies in the wait interval of the converter's phase, when its power clock is flat, so no coupling from PC enters it. tests/test_sizing.py::test_driver_share_of_a_capacitor holds this term to C V² per rise within 2% for a 10 fF capacitor behind 1 kOhm, with two rises and two falls. The charge that the static inverter draws from VDD is read at the DUT's VDD tie like any other.
 
 The DUT's own sources alone do not give its energy. A receiver's function NMOS has the DUT's output on its gate. While the DUT holds, the receiver evaluates, and the channel that rises with the receiver's power clock pushes the gate charge back through the DUT's PMOS into the DUT's power clock at full VDD. That energy comes from the receiver's power clock and is not dissipated. The DUT pays the same to its own driver, so the two cancel only when the DUT has exactly one driver and one receiver of its own size. With two receivers the own-source reading of pfal_buf_1 (latch devices 0.15 um, function NMOS 0.5 um, typical corner, 10 MHz, 2 fF) was -0.408 fJ per cycle with constant data and -0.589 fJ with alternating data, against 0.399 fJ and 0.186 fJ from the pins. With one receiver the two readings were 0.388 fJ and 0.388 fJ (constant) and 0.273 fJ and 0.262 fJ (alternating). Both readings are printed by every run (``sources`` and ``pins`` in run.log), and only the pin reading is used.
 

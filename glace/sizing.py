@@ -39,6 +39,13 @@ RESIDUE_LOADS_FF = (1, 2, 5)
 ENERGY_MHZ = (10, 100)
 FMAX_MHZ = (200, 500, 1000)
 
+# a static CMOS input changes in the middle of the wait interval of its stage, with the edge of a
+# kit buffer; "cmos" as a driver names such a source
+CMOS = "cmos"
+CMOS_EDGE = 50e-12
+# the driver's share of a CMOS input is read while its edge rises and settles
+CMOS_RISE_WINDOW = 1 / 16
+
 
 class SizingError(Exception):
     pass
@@ -80,6 +87,10 @@ class Cell:
 
     def text(self):
         return self.schematic.read_text()
+
+    @property
+    def cmos_input(self):
+        return self.driver == CMOS
 
     def fanout_weights(self):
         """{fanout: share} of the cell's instances in the counter."""
@@ -186,6 +197,8 @@ def load(path, root=ROOT):
     for pin in list(data["input"]) + list(data["output"]):
         if pin not in ports:
             raise SizingError(f"{path}: {pin} is not a port of {name}")
+    if len(data["input"]) != (1 if data["driver"] == CMOS else 2):
+        raise SizingError(f"{path}: input must name one pin for a {CMOS} driver and a rail pair otherwise")
     fanouts = tuple(data["fanouts"])
     if not fanouts or not all(isinstance(fanout, int) and fanout >= 1 for fanout in fanouts):
         raise SizingError(f"{path}: fanouts must list the fanout, at least 1, of each instance in the counter")
@@ -234,6 +247,10 @@ def chain_of(cell, widths, root=ROOT):
     stages = [(cell, widths)]
     for _ in range(DUT):
         before = stages[0][0]
+        # stages before a CMOS-driven cell are copies of it, each with its own source
+        if before.cmos_input:
+            stages.insert(0, stages[0])
+            continue
         stages.insert(0, neighbour(cell, widths, before.driver, root))
     while len(stages) < STAGES:
         after = stages[-1][0]
@@ -256,6 +273,8 @@ def chain_bits(pattern, stages):
     bits = data_bits(pattern)
     held = []
     for stage_cell, _ in stages:
+        if stage_cell.cmos_input:
+            bits = data_bits(pattern)
         bits = [1 - bit for bit in bits] if stage_cell.inverting else list(bits)
         held.append(bits)
     return held
@@ -266,7 +285,7 @@ def output_bits(pattern, stages):
     chained = chain_bits(pattern, stages)
     found = {}
     for stage, (stage_cell, _) in enumerate(stages):
-        inputs = chained[stage - 1] if stage else data_bits(pattern)
+        inputs = chained[stage - 1] if stage and not stage_cell.cmos_input else data_bits(pattern)
         for high, _, inverting in stage_cell.judged_outputs():
             found[(stage, high)] = [1 - bit for bit in inputs] if inverting else list(inputs)
     return found
@@ -299,6 +318,29 @@ def rail_points(bits, period, vdd, low_rail=False):
         for time, value in ((start - quarter, 0.0), (start, vdd), (start + quarter, vdd), (start + 2 * quarter, 0.0)):
             if time > points[-1][0]:
                 points.append((time, value))
+    return points
+
+
+def cmos_points(bits, stage, period, vdd):
+    """PWL points of a CMOS input that presents bit w to its stage from the middle of the wait before wave w."""
+    points = [(0.0, vdd * bits[0])]
+    for wave in range(1, len(bits)):
+        if bits[wave] == bits[wave - 1]:
+            continue
+        start = wave * period + stage * period / 4 - period / 8
+        points += [(start, vdd * bits[wave - 1]), (start + CMOS_EDGE, vdd * bits[wave])]
+    return points
+
+
+def rise_window(bits, stage, period):
+    """PWL points of a 0/1 window that is 1 while the stage's CMOS input rises and settles."""
+    points = [(0.0, 0.0)]
+    edge = 1e-12
+    for wave in range(1, len(bits)):
+        if bits[wave] and not bits[wave - 1]:
+            start = wave * period + stage * period / 4 - period / 8
+            end = start + CMOS_RISE_WINDOW * period
+            points += [(start - edge, 0.0), (start, 1.0), (end, 1.0), (end + edge, 0.0)]
     return points
 
 
@@ -426,7 +468,7 @@ def chain_deck(cell, widths, run, stages=None, netlist=None):
     def connect(stage_cell, stage, inputs, prefix, dut=False):
         phase = stage % 4
         nets = {"PC": "pc_dut" if dut else f"pc{phase}"}
-        nets[stage_cell.input[0]], nets[stage_cell.input[1]] = inputs
+        nets.update(zip(stage_cell.input, inputs))
         for pin, level in stage_cell.held.items():
             high, low = (f"held{phase}", "0") if level == "high" else ("0", f"held{phase}")
             nets[pin], nets[pin + "_N"] = high, low
@@ -441,9 +483,19 @@ def chain_deck(cell, widths, run, stages=None, netlist=None):
         return nets
 
     chained = ("data", "data_n")
+    driven = []
     for stage, (stage_cell, stage_widths) in enumerate(stages):
         prefix = f"s{stage}"
-        if stage in (DUT, DUT + 1):
+        if stage_cell.cmos_input:
+            lines.append(f"Vcmos{stage} cmos{stage} 0 {pwl(cmos_points(bits, stage, period, vdd))}")
+            chained = (f"cmos{stage}",)
+        if stage == DUT and stage_cell.cmos_input:
+            # a CMOS driver pays for the charge that enters the pin while it rises, and only then
+            lines.append(f"Vrise rise 0 {pwl(rise_window(bits, stage, period))}")
+            lines.append(f"Vprobe_in0 {chained[0]} probe_in0 0")
+            driven.append(("probe_in0", "Vprobe_in0"))
+            chained = ("probe_in0",)
+        elif stage in (DUT, DUT + 1):
             side = "in" if stage == DUT else "out"
             chained = tuple(probe(net, f"{side}{index}", stage == DUT) for index, net in enumerate(chained))
         nets = connect(stage_cell, stage, chained, prefix, dut=stage == DUT)
@@ -456,9 +508,15 @@ def chain_deck(cell, widths, run, stages=None, netlist=None):
             chained_pair = (high, low) == tuple(stage_cell.output)
             if not chained_pair and (stage != DUT or not run.fanout):
                 continue
-            next_stage = chained_pair and stage < STAGES - 1
+            # a stage with a CMOS input takes nothing from the stage before, which then drives the
+            # receivers of the DUT
+            next_stage = chained_pair and stage < STAGES - 1 and not stages[stage + 1][0].cmos_input
+            receiver, receiver_widths = stages[min(stage + 1, STAGES - 1)]
+            if chained_pair and stage < DUT and stages[stage + 1][0].cmos_input:
+                receiver, receiver_widths = stages[DUT + 1]
             # receivers of the other outputs are copies of the cell
-            receiver, receiver_widths = stages[min(stage + 1, STAGES - 1)] if chained_pair else (stage_cell, stage_widths)
+            if not chained_pair:
+                receiver, receiver_widths = stage_cell, stage_widths
             for index in range((run.fanout or 1) - next_stage):
                 dummy = f"{prefix}_{high.lower()}_fo{index}"
                 inputs = (nets[high], nets[low])
@@ -489,6 +547,7 @@ def chain_deck(cell, widths, run, stages=None, netlist=None):
     crossing = " ".join(
         f"{'+' if into_dut else '-'} v({net})*i({source})" for net, source, into_dut in probes
     )
+    crossing += "".join(f" + {vdd:g}*i({source})*v(rise)" for _, source in driven)
     lines += [
         "",
         "* energy of the DUT: v i of its own sources into 1 F, and of all its pins into another",
@@ -546,6 +605,8 @@ def ring_deck(cell, widths, run):
         raise SizingError("the ring has one receiver per stage and no forced rail")
     if cell.other_outputs():
         raise SizingError(f"{cell.name}: the ring carries one output pair per stage")
+    if cell.cmos_input:
+        raise SizingError(f"{cell.name}: a cell with a CMOS input cannot be a ring")
     corner = CORNERS[run.corner]
     period = 1e-6 / run.mhz
     vdd = corner.vdd

@@ -81,7 +81,9 @@ def test_bad_configuration(tmp_path, replace, message):
         sizing.load(variant(tmp_path, replace=[replace]), tmp_path)
 
 
-SIZED = sorted(path.stem for path in (ROOT / "benches" / "sizing").glob("*.toml"))
+# the sense latch has a sizing of its own, with no chain
+LATCHES = {"pfal2cmos_dlat_1"}
+SIZED = sorted(path.stem for path in (ROOT / "benches" / "sizing").glob("*.toml") if path.stem not in LATCHES)
 
 
 def sized(name, root=ROOT):
@@ -545,6 +547,7 @@ def test_chains_follow_the_counter():
     assert names["pfal_buf_1"] == ["pfal_buf_1"] * 6
     assert names["pfal_nand2_1"] == ["pfal_buf_1", "pfal_buf_1", "pfal_nand2_1", "pfal_buf_1", "pfal_buf_1", "pfal_buf_1"]
     assert names["pfal_ha_1"] == ["pfal_buf_1", "pfal_buf_1", "pfal_ha_1", "pfal_nand2_1", "pfal_buf_1", "pfal_buf_1"]
+    assert names["cmos2pfal_1"] == ["cmos2pfal_1"] * 3 + ["pfal_buf_1"] * 3
 
 
 def test_chain_puts_the_widths_under_test_on_the_dut_only():
@@ -709,3 +712,96 @@ def test_held_input_follows_the_phase_before():
     assert sizing.held_pulse(2, 1e-7, 1.2) == sizing.pulse(1, 1e-7, 1.2)
     # on phase 0 the trapezoid of phase 3 is high from the start, as if it had run before 0
     assert sizing.held_pulse(0, 1e-7, 1.2) == "pulse(1.2 0 2.500000e-08 2.500000e-08 2.500000e-08 2.500000e-08 1.000000e-07)"
+
+
+# a cell with a static CMOS input
+
+def converter():
+    return sized("cmos2pfal_1")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('input = ["A"]', 'input = ["A", "Y"]', "one pin for a cmos driver"),
+    ('driver = "cmos"', 'driver = "pfal_buf_1"', "a rail pair otherwise"),
+])
+def test_converter_input_matches_its_driver(tmp_path, old, new, message):
+    benches = copy_benches(tmp_path)
+    path = benches / "cmos2pfal_1.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load(path, tmp_path)
+
+
+def test_cmos_input_changes_in_the_middle_of_wait():
+    period, vdd = 1e-7, 1.2
+    points = sizing.cmos_points([1, 0, 0, 1], 2, period, vdd)
+    # pc2 waits from T/4 to T/2 of each cycle
+    assert points == [
+        (0.0, 1.2),
+        (period + 3 * period / 8, 1.2), (period + 3 * period / 8 + sizing.CMOS_EDGE, 0.0),
+        (3 * period + 3 * period / 8, 0.0), (3 * period + 3 * period / 8 + sizing.CMOS_EDGE, 1.2),
+    ]
+
+
+def test_rise_window_covers_rising_edges_only():
+    period = 1e-7
+    window = sizing.rise_window([1, 0, 0, 1, 0, 1], 2, period)
+    starts = [time for time, value in window if value == 1.0][::2]
+    assert starts == pytest.approx([3 * period + 3 * period / 8, 5 * period + 3 * period / 8])
+
+
+def test_converter_stages_hold_the_data():
+    cell = converter()
+    stages = sizing.chain_of(cell, cell.chosen)
+    bits = sizing.chain_bits("alt", stages)
+    assert bits[0] == bits[1] == bits[2] == sizing.data_bits("alt")
+    assert sizing.output_bits("alt", stages)[(sizing.DUT, "Y")] == sizing.data_bits("alt")
+
+
+def test_converter_deck():
+    cell = converter()
+    deck = sizing.chain_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "alt", fanout=2))
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.strip() and not line.startswith("*")}
+    # the DUT takes A through the probe, and copies before it take their own sources
+    assert lines["Xs2"].split()[1:3] == ["probe_in0", "pc_dut"]
+    assert lines["Xs0"].split()[1] == "cmos0" and lines["Xs1"].split()[1] == "cmos1"
+    assert lines["Vprobe_in0"].split()[1:3] == ["cmos2", "probe_in0"]
+    # receivers are buffers, also behind the copies
+    for name in ("Xs0_y_fo0", "Xs1_y_fo0", "Xs2_y_fo0", "Xs3"):
+        assert lines[name].split()[-4] == "pfal_buf_1"
+    assert "Xs2_y_fo1" not in lines
+    assert "+ 1.2*i(Vprobe_in0)*v(rise)" in lines["Bpins"]
+    assert "v(probe_in0)*i(Vprobe_in0)" not in lines["Bpins"]
+
+
+def test_ring_refuses_a_cmos_input():
+    cell = converter()
+    with pytest.raises(sizing.SizingError, match="CMOS input cannot be a ring"):
+        sizing.ring_deck(cell, cell.chosen, sizing.Run("typical", 10, 2, "alt"))
+
+
+def test_driver_share_of_a_capacitor(tmp_path, monkeypatch):
+    """The window charges a CMOS driver C V^2 for each rise of a 10 fF pin, and nothing for a fall."""
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    period, vdd = 1e-7, 1.2
+    bits = [0, 1, 0, 1, 1, 0]
+    deck = "\n".join([
+        "* driver share",
+        f"Vcmos cmos 0 {sizing.pwl(sizing.cmos_points(bits, 2, period, vdd))}",
+        f"Vrise rise 0 {sizing.pwl(sizing.rise_window(bits, 2, period))}",
+        "Vprobe cmos pin 0",
+        "Rdriver pin load 1k",
+        "Cload load 0 10f",
+        f"Bshare 0 share i = {vdd:g}*i(Vprobe)*v(rise)",
+        "Cshare share 0 1",
+        ".ic v(share)=0",
+        ".control",
+        f"tran 10p {len(bits) * period:.6e}",
+        f"meas tran share find v(share) at={len(bits) * period - 1e-9:.6e}",
+        ".endc",
+        ".end",
+    ])
+    share = ngspice.run(deck, tmp_path / "run", ["share"])["share"]
+    assert share == pytest.approx(2 * 10e-15 * vdd ** 2, rel=0.02)
