@@ -13,6 +13,10 @@ SIZED := $(basename $(notdir $(wildcard benches/sizing/*.toml)))
 CELL ?= pfal_buf_1
 JOBS ?= $(shell nproc)
 
+# the sense latch has a study of its own
+LATCHES := pfal2cmos_dlat_1
+sizer = $(if $(filter $(LATCHES),$(1)),glace.latch_sizing,glace.sizing)
+
 .PHONY: all cells lef test pytest signoff update-lef clean sizing-check sizing-sweep sizing-fmax sizing-extracted sizing-check-extracted
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -49,16 +53,14 @@ signoff: all
 
 # the sizing rule at the chosen widths of every sized cell
 sizing-check:
-	time for cell in $(SIZED); do \
-	  $(PYTHON) -m glace.sizing check benches/sizing/$$cell.toml --jobs $(JOBS) || exit 1; \
-	done
+	time { $(foreach cell,$(SIZED),$(PYTHON) -m $(call sizer,$(cell)) check benches/sizing/$(cell).toml --jobs $(JOBS) && ) true; }
 
 # the whole grid of one cell; not run in CI
 sizing-sweep:
-	$(PYTHON) -m glace.sizing sweep benches/sizing/$(CELL).toml --jobs $(JOBS) \
+	$(PYTHON) -m $(call sizer,$(CELL)) sweep benches/sizing/$(CELL).toml --jobs $(JOBS) \
 	  --results doc/sizing/$(CELL)_sweep.csv
-	$(PYTHON) -m glace.sizing table benches/sizing/$(CELL).toml --results doc/sizing/$(CELL)_sweep.csv
-	$(PYTHON) -m glace.sizing pick benches/sizing/$(CELL).toml --results doc/sizing/$(CELL)_sweep.csv
+	$(PYTHON) -m $(call sizer,$(CELL)) table benches/sizing/$(CELL).toml --results doc/sizing/$(CELL)_sweep.csv
+	$(PYTHON) -m $(call sizer,$(CELL)) pick benches/sizing/$(CELL).toml --results doc/sizing/$(CELL)_sweep.csv
 
 sizing-fmax:
 	$(PYTHON) -m glace.sizing fmax benches/sizing/$(CELL).toml --jobs $(JOBS)

@@ -15,7 +15,7 @@ The widths of every PFAL cell are chosen by a sizing study on its schematic. The
    * - cells/CELL/CELL.spice
      - the schematic that LVS reads, the same devices at the chosen widths
 
-tests/test_sizing.py holds the cell's schematic to the parameterised one at the chosen widths. All devices have L = 0.13 um, and no width is below the kit's 0.15 um.
+tests/test_sizing.py holds the cell's schematic to the parameterised one at the chosen widths. All devices have L = 0.13 um, and no width is below the kit's 0.15 um. The sense latch pfal2cmos_dlat_1 is not a PFAL cell, and its bench, rule and energy reading are given in its own section below.
 
 Chain
 -----
@@ -423,3 +423,159 @@ The half adder costs about five times the NAND2 and 24 times the buffer. Its inp
 At 500 MHz and the typical corner with 2 fF, S starts hold at 0.811 V. pfal_ha_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
 
 ``make sizing-extracted CELL=pfal_ha_1`` gave 11.956 fJ (constant) and 17.666 fJ (alternating) at 10 MHz from the extracted cell, against 12.912 fJ and 21.034 fJ from the schematic, and 18.603 fJ and 23.436 fJ at 100 MHz, against 19.106 fJ and 25.929 fJ. The extracted cell loses less with alternating data. Its devices lie on their side with uncontacted midpoints, so their drawn diffusions are smaller than the areas that the kit's model assumes for a schematic device (as and ad of w times 0.34 um). This was read from the extracted netlist and not checked by a run.
+
+pfal2cmos_dlat_1
+----------------
+
+The sense latch is a static CMOS latch on VDD, so it has a bench and a rule of its own, run by glace/latch_sizing.py. Its sizing file names the rails, the strobe and the output, the PFAL cell that drives D, D_N and the cell that the same rails feed in the ring, the max_capacitance of Q, the grid and the chosen widths. Every width of the latch is at least 0.30 um, so that each finger can hold a contact.
+
+Bench
+~~~~~
+
+D and D_N are the outputs of a pfal_buf_1 on pc0 at its chosen widths, fed by the ideal dual-rail source of the chains. The same buffer drives a pfal_buf_1 on pc1, which stands for the next stage of the ring, and each of its rails carries 2 fF of wire. This is the place of bit 2's latch in the counter. EN is driven by an ideal source with 50 ps edges in every cycle. It starts to rise at 5T/16, T/16 after pc0 reaches its top, and is back at 0 V at 7T/16, T/16 before pc0 starts to fall. Q carries an explicit capacitance to ground and nothing else. The runs have the settings of the chains (12 cycles, T/500, `.option trtol=1 reltol=1e-4`, the last eight cycles judged and integrated), except that each run goes on until the strobe after the window, so that the hold of the last cycle is judged whole.
+
+Rule
+~~~~
+
+A sizing is allowed when it passes both checks. Data alternate, so every strobe writes the opposite of the stored value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Corner
+     - Frequency
+     - Load on Q
+     - Passes when
+   * - slow
+     - slow_1p08V_125C
+     - 100 MHz
+     - 10 fF
+     - in every cycle of the window Q is at its new level (90% of VDD or more for a 1, 10% of VDD or less for a 0) when EN starts to fall, and stays within those bounds until the next strobe starts to rise
+   * - typical
+     - typ_1p20V_25C
+     - 10 MHz
+     - 10 fF
+     - the same
+
+The deadline is the start of the fall of EN, so Q must settle within T/8 - 50 ps of the start of its rise, 1200 ps at 100 MHz. The delay in the tables is the time from the start of the rise of EN until Q enters its bounds for the last time before the deadline, the worst over the window. The energy runs are judged in the same way, and a latch that fails in them is refused too (none did).
+
+Energy reading
+~~~~~~~~~~~~~~
+
+The energy of a sizing is read at the typical corner and 10 MHz with 2 fF of wire on Q, with constant and with alternating data, over the eight cycles of the window. The figure at activity 0.5 is the mean of the two. It is the sum of three parts:
+
+- v i of a 0 V source in the latch's VDD tie, which covers the latch's devices and the charge of the load on Q,
+- v i at 0 V sources in series with D and D_N, as at the inputs of the PFAL cells,
+- the strobe driver's share, VDD times the charge that enters EN during each 50 ps rise. A second integrator takes the current into EN, and it is read at the start and the end of every rise of the window.
+
+v i at EN itself is not counted, because the gate charge returns in the fall and nets to about zero over a cycle, whereas a CMOS driver on VDD pays C V^2 for every rise. The charge that enters EN while it stays high, as the latch flips under it, is left out as well. At the chosen widths it would add 0.015 fJ per cycle with constant data and 0.152 fJ with alternating data (``python -m glace.latch_sizing energy benches/sizing/pfal2cmos_dlat_1.toml``). The driver's own short-circuit and internal energy, whatever produces the strobe's timing, and the energy of the driving buffer and its power clock beyond what crosses D and D_N are not counted. VSS is at 0 V and carries none.
+
+The write is ratioed. The write stack pulls the high side of the latch down against the latch PMOS that holds it up, and both conduct from VDD to VSS until the latch has flipped. With constant data the figure is little more than the strobe's share. With alternating data the 2 fF on Q costs about 1.4 fJ per cycle (C V^2 in every second cycle), and most of the rest goes into the ratioed write. In the sweep, latch PMOS of 0.5 um raise the alternating figure of the chosen sizing from 14.523 to 24.910 fJ.
+
+Grid and pick
+~~~~~~~~~~~~~
+
+The grid of ``make sizing-sweep CELL=pfal2cmos_dlat_1`` is every combination of these widths, 192 sizings in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Values (um)
+   * - w_latch_p (XMP1, XMP2)
+     - 0.3, 0.5
+   * - w_latch_n (XMN1, XMN2)
+     - 0.3, 0.5
+   * - w_write (XMW1, XMW2)
+     - 0.3, 0.5, 0.75
+   * - w_enable (XME)
+     - 0.3, 0.4, 0.5, 0.75
+   * - w_out_p (XMQP)
+     - 0.3, 0.75
+   * - w_out_n (XMQN)
+     - 0.3, 0.5
+
+It was placed after runs of single sizings, which showed the least energy near write and enable devices of 0.5 um with every other width at 0.3 um. With the other widths of the pick, ``python -m glace.latch_sizing energy benches/sizing/pfal2cmos_dlat_1.toml --widths ...`` gave 8.404 fJ at activity 0.5 for write devices of 1.0 um, 8.932 fJ for an enable device of 1.0 um, and 10.572 fJ for output devices of 1.5 um (PMOS) and 0.75 um (NMOS), against 7.868 fJ at the pick. These widths were left out, and the sweep took 17 minutes with JOBS=3. The enable device has a step at 0.4 um because the strobe's share grows with its width.
+
+132 sizings pass the rule. Every refused sizing fails the slow check, 36 of them the typical check as well, and in each of them Q has not reached its level when EN falls. No sizing fails by a droop in hold. 56 of the 60 refused sizings have latch PMOS of 0.5 um, which the write cannot overcome in time with an enable device of 0.3 um, with an enable device of 0.4 um and write devices of 0.5 um or less, or with write devices of 0.3 um. The other four have latch NMOS of 0.5 um with write and enable devices of 0.3 um. Of the allowed sizings, the one closest to the limit settles in 1126 ps at the slow corner (every width 0.3 um but the output NMOS, 0.5 um).
+
+The chosen sizing is w_latch_p = 0.3 um, w_latch_n = 0.3 um, w_write = 0.5 um, w_enable = 0.5 um, w_out_p = 0.3 um and w_out_n = 0.3 um: 7.868 fJ per cycle at activity 0.5 (1.213 fJ with constant data, 14.523 fJ with alternating data). No width of it is set by the timing, because every neighbour in the grid is allowed and costs more:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Chosen (um)
+     - Neighbour (um)
+     - Neighbour at a = 0.5 (fJ)
+     - Reason
+   * - w_latch_p
+     - 0.3
+     - 0.5
+     - 13.062
+     - energy, and the least drawn width. A wider PMOS lengthens the fight of every write.
+   * - w_latch_n
+     - 0.3
+     - 0.5
+     - 8.786
+     - energy, and the least drawn width
+   * - w_write
+     - 0.5
+     - 0.3 and 0.75
+     - 8.471 and 8.049
+     - energy. Narrower write devices lengthen the write (695 ps at the slow corner, against 596 ps), and wider ones cost more although they write faster (570 ps).
+   * - w_enable
+     - 0.5
+     - 0.4 and 0.75
+     - 7.935 and 8.296
+     - energy. The strobe's share grows with the width (1.022, 1.284 and 1.952 fJ at 0.4, 0.5 and 0.75 um), and a narrower device lengthens the write.
+   * - w_out_p
+     - 0.3
+     - 0.75
+     - 8.587
+     - energy, and the least drawn width. Q settles in 596 ps at the slow corner, within the 1200 ps of the rule.
+   * - w_out_n
+     - 0.3
+     - 0.5
+     - 8.213
+     - energy, and the least drawn width
+
+The next allowed sizing, with an enable device of 0.4 um, is 0.067 fJ (0.9%) above the pick. The cheapest allowed sizing with latch PMOS of 0.5 um has write and enable devices of 0.75 um and costs 10.633 fJ.
+
+``python -m glace.latch_sizing check benches/sizing/pfal2cmos_dlat_1.toml``, which ``make sizing-check`` runs, printed at the chosen widths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Q settled after the rise of EN (ps)
+     - Lowest Q holding a 1 (V)
+     - Highest Q holding a 0 (V)
+     - Limits
+   * - slow
+     - pass
+     - 596
+     - 1.079
+     - 0.000
+     - 1200 ps, 0.972 and 0.108 V
+   * - typical
+     - pass
+     - 380
+     - 1.200
+     - 0.000
+     - 12450 ps, 1.080 and 0.120 V
+
+The table below is the whole sweep. Energies are in fJ per cycle at the typical corner and 10 MHz with 2 fF on Q, and the strobe's share is the mean of its constant and alternating figures. A refused sizing has no energy figure, and a delay of "late" means that Q had not reached its level when EN fell.
+
+.. include:: sizing/pfal2cmos_dlat_1_sweep.rst
+
+Limits of the latch's study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The latch is sized on its schematic, because its layout does not exist yet.
+- The bench is that of bit 2. Bit 1's buffer drives a pfal_ha_1 besides the latch, bit 3's latch is driven by a pfal_nand2_1, and bit 0's by a pfal_buf_1 that drives the latch alone.
+- EN has ideal 50 ps edges. In the block's energy runs a sg13g2_buf_1 drives it, and the edges and energy of that driver are counted there and not here.
+- Energy is read at 10 MHz only.
+- Four widths of the pick lie at the least drawn width, so the grid cannot go below them.

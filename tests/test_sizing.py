@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from glace import ngspice, sizing, spice
+from glace import latch_sizing, ngspice, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -81,9 +81,8 @@ def test_bad_configuration(tmp_path, replace, message):
         sizing.load(variant(tmp_path, replace=[replace]), tmp_path)
 
 
-# the sense latch has a sizing of its own, with no chain
-LATCHES = {"pfal2cmos_dlat_1"}
-SIZED = sorted(path.stem for path in (ROOT / "benches" / "sizing").glob("*.toml") if path.stem not in LATCHES)
+# the sense latch has a study of its own (tests/test_latch_sizing.py)
+SIZED = sorted(path.stem for path in (ROOT / "benches" / "sizing").glob("*.toml") if path.stem not in latch_sizing.LATCHES)
 
 
 def sized(name, root=ROOT):

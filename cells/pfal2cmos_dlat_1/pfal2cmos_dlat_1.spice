@@ -11,6 +11,6 @@ XMW1 M_N D T VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMW2 M D_N T VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XME T EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output
-XMQP Q M_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMQP Q M_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMQN Q M_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends pfal2cmos_dlat_1

@@ -1,0 +1,346 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from glace import latch_sizing as latch, ngspice, sizing, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "benches" / "sizing" / "pfal2cmos_dlat_1.toml"
+SLOW = latch.Run("slow", 100, 10, "alt")
+TYPICAL = latch.Run("typical", 10, 10, "alt")
+# wave 6 writes a 1 and wave 7 a 0 with alternating data
+ONE, ZERO = 6, 7
+
+
+def cell():
+    return latch.load(CONFIG)
+
+
+def variant(tmp_path, old, new):
+    benches = tmp_path / "benches" / "sizing"
+    shutil.copytree(ROOT / "benches" / "sizing", benches)
+    path = benches / "pfal2cmos_dlat_1.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# configuration
+
+def test_configuration():
+    found = cell()
+    assert found.ports == ("D", "D_N", "EN", "Q", "VDD", "VSS")
+    assert found.input == ("D", "D_N") and found.strobe == "EN" and found.output == "Q"
+    assert min(min(values) for values in found.widths.values()) == latch.MIN_WIDTH
+    assert sorted(found.chosen) == sorted(found.parameters)
+
+
+def test_missing_configuration(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sizing configuration"):
+        latch.load(tmp_path / "absent.toml")
+
+
+def test_garbled_configuration(tmp_path):
+    path = variant(tmp_path, 'strobe = "EN"', 'strobe = "EN')
+    with pytest.raises(sizing.SizingError, match="pfal2cmos_dlat_1.toml"):
+        latch.load(path, tmp_path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w_latch_n = [0.3, 0.5]", "w_latch_n = [0.29, 0.5]", "at least 0.3 um"),
+    ("w_write = 0.5", "w_write = 0.29", "at least 0.3 um"),
+    ("w_latch_n = [0.3, 0.5]", 'w_latch_n = ["0.3", 0.5]', "list of numbers"),
+    ("w_out_n = [", "w_out = [", "differ from the parameters"),
+    ('strobe = "EN"', 'strobe = "E"', "E is not a port"),
+    ('driver = "pfal_buf_1"', 'drover = "pfal_buf_1"', "missing driver"),
+    ("max_capacitance_ff = 10", "max_capacitance_ff = 10\nspeed = 3", "unknown key speed"),
+])
+def test_bad_configuration(tmp_path, old, new, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        latch.load(variant(tmp_path, old, new), tmp_path)
+
+
+def test_least_width_is_allowed(tmp_path):
+    found = latch.load(variant(tmp_path, "w_latch_n = [0.3, 0.5]", "w_latch_n = [0.3]"), tmp_path)
+    assert found.widths["w_latch_n"] == [0.3]
+
+
+@pytest.mark.parametrize("text", [
+    "w_latch_p=0.3",
+    "w_latch_p=x,w_latch_n=0.3,w_write=0.5,w_enable=0.5,w_out_p=0.3,w_out_n=0.3",
+    "w_latch_p=0.3,w_latch_p=0.3,w_latch_n=0.3,w_write=0.5,w_enable=0.5,w_out_p=0.3,w_out_n=0.3",
+    "w_latch_p=0.29,w_latch_n=0.3,w_write=0.5,w_enable=0.5,w_out_p=0.3,w_out_n=0.3",
+])
+def test_bad_given_widths(text):
+    with pytest.raises(sizing.SizingError):
+        latch.given_widths(text, cell())
+
+
+# deck
+
+def test_deck():
+    found = cell()
+    deck = latch.deck(found, found.chosen, SLOW)
+    lines = deck.splitlines()
+    assert ".option trtol=1 reltol=1e-4" in lines and ".lib cornerMOSlv.lib mos_ss" in lines
+    # EN rises T/16 into the hold of pc0 and is low again T/16 before pc0 falls
+    assert "Ven en 0 pulse(0 1.08 3.125000e-09 5.000000e-11 5.000000e-11 1.150000e-09 1.000000e-08)" in lines
+    assert "Xlatch probe_d probe_d_n probe_en q vdd_latch 0 pfal2cmos_dlat_1 " in deck
+    assert "Cq q 0 10f" in lines and "Cd d 0 2f" in lines and "Cd_n d_n 0 2f" in lines
+    assert any(line.startswith("Xdriver data data_n pc0 d d_n vdd 0 pfal_buf_1 ") for line in lines)
+    assert any(line.startswith("Xnext d d_n pc1 next next_n vdd 0 pfal_buf_1 ") for line in lines)
+    assert "Blatch 0 latch i = v(vdd)*i(Vtie) + v(probe_d)*i(Vprobe_d) + v(probe_d_n)*i(Vprobe_d_n)" in lines
+    assert "meas tran latch_start find v(latch) at=4.000000e-08" in lines
+    assert "meas tran en4_top find v(strobe) at=4.317500e-08" in lines
+    # the run lasts until the strobe after the window
+    assert "tran 2.000000e-11 1.231450e-07 0 2.000000e-11" in lines
+    assert not any("integ" in line for line in lines)
+
+
+def test_deck_that_the_runner_refuses(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    found = cell()
+    deck = latch.deck(found, found.chosen, SLOW).replace("pfal2cmos_dlat_1 w_", "no_such_latch w_")
+    with pytest.raises(ngspice.SimulationError, match="unknown subckt"):
+        ngspice.run(deck, tmp_path / "run", latch.measures())
+
+
+# the judge, on drawn waveforms
+
+def drawn(run, delay=400e-12, arrival=None, level=None, hold=None):
+    """Q of an ideal latch: the new bit delay after each strobe starts, at 0 or VDD.
+
+    arrival is (wave, samples after the fall of EN) at which Q takes that wave's bit instead, level
+    is (wave, share of VDD) at which it then sits, and hold is (wave, share of VDD) that it visits
+    halfway between the fall of EN and the next strobe.
+    """
+    period, vdd = run.period, run.vdd
+    step = period / sizing.STEPS_PER_PERIOD
+    edges = [time for wave in range(sizing.CYCLES + 1) for time in latch.strobe_times(wave, period)]
+    stop = sizing.CYCLES * period + latch.STROBE_RISE * period + step
+    times = np.union1d(np.arange(0, stop, step), edges)
+    bits = sizing.data_bits(run.pattern)
+    q = np.zeros_like(times)
+    en = np.zeros_like(times)
+    for wave in range(sizing.CYCLES + 1):
+        rise, top, fall, _ = latch.strobe_times(wave, period)
+        start = np.searchsorted(times, rise + delay)
+        if arrival and arrival[0] == wave:
+            start = np.searchsorted(times, fall) + arrival[1]
+        value = bits[wave] * vdd
+        if level and level[0] == wave:
+            value = level[1] * vdd
+        q[start:] = value
+        en[(times >= top) & (times <= fall)] = vdd
+    if hold:
+        _, _, fall, _ = latch.strobe_times(hold[0], period)
+        middle = np.searchsorted(times, (fall + latch.strobe_times(hold[0] + 1, period)[0]) / 2)
+        q[middle] = hold[1] * vdd
+    return {"time": times, "v(q)": q, "v(probe_en)": en}
+
+
+def verdict(slow=None, typical=None):
+    results = {
+        "slow": latch.Result(SLOW, 0.0, 0.0, 0.0, slow or drawn(SLOW)),
+        "typical": latch.Result(TYPICAL, 0.0, 0.0, 0.0, typical or drawn(TYPICAL)),
+    }
+    return latch.judge({}, results)
+
+
+def test_ideal_latch_passes():
+    found = verdict()
+    assert found.allowed, found.reason()
+    assert found.delays["slow"] == pytest.approx(400e-12, abs=20e-12)
+    assert found.levels["slow"] == (pytest.approx(1.08), pytest.approx(0.0))
+
+
+@pytest.mark.parametrize("wave, share, allowed", [
+    (ONE, 0.89, False), (ONE, 0.90, True), (ZERO, 0.11, False), (ZERO, 0.10, True),
+])
+def test_level_either_side_of_its_limit(wave, share, allowed):
+    found = verdict(slow=drawn(SLOW, level=(wave, share)))
+    assert found.allowed is allowed
+    if not allowed:
+        assert found.reason().startswith(f"slow: wave {wave}: Q has not reached")
+
+
+@pytest.mark.parametrize("samples, allowed", [(0, True), (1, False)])
+def test_arrival_at_the_fall_of_en(samples, allowed):
+    found = verdict(slow=drawn(SLOW, arrival=(ONE, samples)))
+    assert found.allowed is allowed
+    if allowed:
+        assert found.delays["slow"] == pytest.approx(latch.STROBE_FALL * SLOW.period - latch.EDGE
+                                                     - latch.STROBE_RISE * SLOW.period, rel=0.02)
+    else:
+        assert math.isinf(found.delays["slow"])
+        assert found.reason() == "slow: wave 6: Q has not reached 0.972 V when EN falls"
+
+
+@pytest.mark.parametrize("wave, share, allowed, message", [
+    (ONE, 0.85, False, "Q fell to 1.020 V in hold"),
+    (ONE, 0.91, True, ""),
+    (ZERO, 0.12, False, "Q rose to 0.144 V in hold"),
+    (ZERO, 0.09, True, ""),
+])
+def test_droop_in_hold(wave, share, allowed, message):
+    found = verdict(typical=drawn(TYPICAL, hold=(wave, share)))
+    assert found.allowed is allowed
+    if not allowed:
+        assert found.reason() == f"typical: wave {wave}: {message}"
+
+
+def test_judge_needs_both_runs():
+    with pytest.raises(sizing.SizingError, match="slow and typical"):
+        latch.judge({}, {"slow": latch.Result(SLOW, 0.0, 0.0, 0.0, drawn(SLOW))})
+
+
+def test_waveform_without_q_fails():
+    waves = drawn(SLOW)
+    del waves["v(q)"]
+    with pytest.raises(sizing.SizingError, match=r"lacks v\(q\)"):
+        verdict(slow=waves)
+
+
+def test_strobe_elsewhere_fails():
+    waves = drawn(SLOW)
+    waves["v(probe_en)"] = np.zeros_like(waves["time"])
+    with pytest.raises(sizing.SizingError, match="EN is not high"):
+        verdict(slow=waves)
+
+
+def test_short_waveform_fails():
+    waves = drawn(SLOW)
+    keep = waves["time"] < sizing.CYCLES * SLOW.period
+    with pytest.raises(sizing.SizingError, match="outside the waveform"):
+        verdict(slow={name: vector[keep] for name, vector in waves.items()})
+
+
+# energy reading
+
+def measured(latch_fj=4.0, rise_fc=1.0, high_fc=0.1):
+    found = {"latch_start": 1e-15, "latch_end": 1e-15 + latch_fj * sizing.WINDOW * 1e-15}
+    for wave in latch.JUDGED:
+        found[f"en{wave}_rise"] = -0.2e-15
+        found[f"en{wave}_top"] = -0.2e-15 + rise_fc * 1e-15
+        found[f"en{wave}_fall"] = -0.2e-15 + (rise_fc + high_fc) * 1e-15
+    return found
+
+
+def test_energy_reading():
+    result = latch.reading(TYPICAL, measured(), {})
+    assert result.latch_fj == pytest.approx(4.0)
+    assert result.strobe_fj == pytest.approx(1.2)
+    assert result.strobe_high_fj == pytest.approx(0.12)
+    assert result.energy_fj == pytest.approx(5.2)
+
+
+def test_missing_measure_fails():
+    found = measured()
+    del found["en9_top"]
+    with pytest.raises(sizing.SizingError, match="no value for en9_top"):
+        latch.reading(TYPICAL, found, {})
+
+
+# pick, results and table
+
+def row(widths, const, alt, reason=""):
+    names = sorted(cell().parameters)
+    return {
+        "widths": dict(zip(names, widths)), "e_const": const, "e_alt": alt, "strobe": 1.0,
+        "delay_slow_ps": 600.0, "delay_typical_ps": 400.0, "allowed": not reason, "reason": reason,
+    }
+
+
+CHEAP = row((0.5, 0.3, 0.3, 0.3, 0.3, 0.5), 1.0, 14.0)
+DEAR = row((0.5, 0.3, 0.3, 0.3, 0.3, 0.75), 1.0, 14.5)
+REFUSED = row((0.3, 0.3, 0.5, 0.3, 0.3, 0.3), 0.5, 10.0, "slow: wave 4: Q has not reached 0.972 V when EN falls")
+
+
+@pytest.mark.parametrize("rows", [[CHEAP, DEAR], [DEAR, CHEAP], [REFUSED, DEAR, CHEAP]])
+def test_pick_takes_the_least_allowed_energy(rows):
+    assert latch.pick(rows) is CHEAP
+
+
+def test_pick_without_a_figure_fails():
+    with pytest.raises(sizing.SizingError, match="has no figure e_alt"):
+        latch.pick([CHEAP, {**DEAR, "e_alt": math.nan}])
+
+
+def test_pick_without_an_allowed_sizing_fails():
+    with pytest.raises(sizing.SizingError, match="no sizing passes"):
+        latch.pick([REFUSED])
+
+
+def test_results_round_trip(tmp_path):
+    path = tmp_path / "rows.csv"
+    refused = {**REFUSED, "e_const": math.nan, "e_alt": math.nan, "strobe": math.nan, "delay_slow_ps": math.inf}
+    latch.write_rows([CHEAP, refused], path, cell())
+    assert path.read_text().startswith("# generated by glace/latch_sizing.py")
+    back = latch.read_rows(path, cell())
+    assert latch.pick(back)["widths"] == CHEAP["widths"]
+    assert math.isinf(back[1]["delay_slow_ps"]) and math.isnan(back[1]["e_alt"])
+    latch.write_table(back, tmp_path / "rows.rst", cell())
+    text = (tmp_path / "rows.rst").read_text()
+    assert text.startswith(".. generated by glace/latch_sizing.py")
+    assert "     - 7.500\n     - 1.000\n     - 600\n     - 400\n     - chosen" in text
+    assert "     - none\n     - late\n     - 400\n     - refused (slow)" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(",yes,", ",maybe,"), "allowed must be yes or no"),
+    (lambda text: text.replace(",14,", ",lots,"), "unreadable figure"),
+    (lambda text: text.replace("strobe,", "strobes,"), "columns"),
+    (lambda text: text.replace(",yes,", ",no,"), "only a refused one"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no sizings"),
+])
+def test_garbled_results(tmp_path, change, message):
+    path = tmp_path / "rows.csv"
+    latch.write_rows([CHEAP], path, cell())
+    path.write_text(change(path.read_text()))
+    with pytest.raises(sizing.SizingError, match=message):
+        latch.read_rows(path, cell())
+
+
+def test_missing_results(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sweep results"):
+        latch.read_rows(tmp_path / "absent.csv", cell())
+
+
+# the sweep's pick in the schematics
+
+def test_chosen_widths_are_the_sweeps_pick():
+    found = cell()
+    rows = latch.read_rows(ROOT / "doc" / "sizing" / "pfal2cmos_dlat_1_sweep.csv", found)
+    assert sizing.all_sizings(found) == [entry["widths"] for entry in rows]
+    assert latch.pick(rows)["widths"] == found.chosen
+
+
+def test_schematic_is_the_chosen_sizing():
+    found = cell()
+    chosen = {}
+    for _, line in spice.lines(sizing.subckt_text(found)):
+        words = line.split()
+        if words[0].upper().startswith("XM"):
+            fields = dict(word.split("=") for word in words[6:])
+            chosen[words[0]] = (words[1:6], found.chosen[fields.pop("w").strip("{}")], fields)
+    drawn_devices = {}
+    schematic = ROOT / "cells" / found.name / f"{found.name}.spice"
+    for _, line in spice.lines(schematic.read_text()):
+        words = line.split()
+        if words[0].upper().startswith("XM"):
+            fields = dict(word.split("=") for word in words[6:])
+            drawn_devices[words[0]] = (words[1:6], sizing.parse_um(fields.pop("w"), "schematic"), fields)
+    assert drawn_devices == chosen
+    assert spice.ports(schematic, found.name) == list(found.ports)
+
+
+def test_make_dispatches_the_latch():
+    dry = subprocess.run(["make", "-n", "sizing-check"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    assert "-m glace.latch_sizing check benches/sizing/pfal2cmos_dlat_1.toml" in dry
+    assert "-m glace.sizing check benches/sizing/pfal2cmos_dlat_1.toml" not in dry
+    assert "-m glace.sizing check benches/sizing/pfal_buf_1.toml" in dry

@@ -19,7 +19,7 @@ The Python packages come from PyPI: lclayout 0.0.18, klayout, numpy and pytest, 
 
 ## Sizing
 
-Each PFAL cell is sized by the study of doc/sizing.rst. Its parameterised schematic and its sizing file are under benches/sizing/.
+Each PFAL cell is sized by the study of doc/sizing.rst, and the sense latch pfal2cmos_dlat_1 by a bench of its own in the same document. Its parameterised schematic and its sizing file are under benches/sizing/.
 
 | Target | Runs | In CI |
 | --- | --- | --- |
@@ -35,7 +35,7 @@ Each PFAL cell is sized by the study of doc/sizing.rst. Its parameterised schema
 
 | Path | Contents |
 | --- | --- |
-| glace/ | the Python package: template, technology file, layout finishing, LEF writer, ngspice runner and sizing study |
+| glace/ | the Python package: template, technology file, layout finishing, LEF writer, ngspice runner, sizing study and the sense latch's sizing |
 | benches/sizing/ | parameterised schematics and sizing files of the sized cells |
 | cells/CELL/ | schematic, committed LEF, and a klayout.db script where one is needed |
 | signoff/ | glace.toml, the locked glace.limits.toml, and pending |
