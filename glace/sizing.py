@@ -557,7 +557,7 @@ def chain_deck(cell, widths, run, stages=None, netlist=None):
         "Cpins pins 0 1",
         ".ic v(sources)=0 v(pins)=0",
     ]
-    lines += control(period, ["sources", "pins"], saved + ["v(pc_dut)"])
+    lines += control(period, ["sources", "pins"], saved + ["v(pc_dut)", f"v(pc{(DUT + 1) % 4})"])
     return "\n".join(lines) + "\n"
 
 
@@ -715,14 +715,15 @@ def residue(waves, rail, pc, instant):
     return at(waves, waves[rail], instant)
 
 
-def dut_residue(waves, cells, pattern, period, checked=range(SETTLE, CYCLES - 1)):
-    """Worst residue of the DUT's falling rails, of every output pair, over the window."""
+def dut_residue(waves, cells, pattern, period, checked=range(SETTLE, CYCLES - 1), stage=DUT):
+    """Worst residue of the DUT's falling rails, of every output pair, over the window; or of another stage's."""
     expected = output_bits(pattern, cells)
+    pc = "v(pc_dut)" if stage == DUT else f"v(pc{stage % 4})"
     worst = None
-    for port, high, low in output_rails(DUT, cells[DUT][0]):
+    for port, high, low in output_rails(stage, cells[stage][0]):
         for wave in checked:
-            rail = high if expected[(DUT, port)][wave] else low
-            value = residue(waves, rail, "v(pc_dut)", recover_end(wave, period))
+            rail = high if expected[(stage, port)][wave] else low
+            value = residue(waves, rail, pc, recover_end(wave, period) + (stage - DUT) * period / 4)
             worst = value if worst is None else max(worst, value)
     return worst
 
@@ -835,15 +836,27 @@ class Study:
             energy[key] = energy.get(key, 0.0) + weights[result.run.fanout] * result.energy_fj
         return energy
 
-def residue_table(results, cells):
-    """{load in fF: worst residue} of the slow runs at the rule's frequency."""
+def residue_table(results, cells, stage=DUT):
+    """{load in fF: worst residue} of the slow runs at the rule's frequency, of the DUT or another stage."""
     table = {}
     for result in results:
         if result.run.corner == "slow" and result.run.mhz == RULE_SLOW_MHZ and result.run.force is None:
-            table[result.run.load_ff] = dut_residue(result.waves, cells, result.run.pattern, 1e-6 / RULE_SLOW_MHZ)
+            table[result.run.load_ff] = dut_residue(result.waves, cells, result.run.pattern, 1e-6 / RULE_SLOW_MHZ,
+                                                    stage=stage)
     if not table:
         raise SizingError("no slow run to read the residue from")
     return table
+
+
+def low_rail_limit(cell, results, cells):
+    """The level below which a low rail must stay in hold: the DUT's worst residue.
+
+    A converter's input NMOS stays on through recover and pulls its falling rail to a few mV, so
+    its own residue says nothing about what its receivers read as 0. Its limit is the worst residue
+    of its receiver, read in the same runs.
+    """
+    residues = residue_table(results, cells, DUT + 1 if cell.cmos_input else DUT)
+    return max(residues.values())
 
 
 def judge(cell, widths, results, forced, cells):
@@ -867,6 +880,7 @@ def judge(cell, widths, results, forced, cells):
         raise SizingError(f"the forced-residue run must be forced and at max_capacitance ({cap:g} fF)")
     if forced.run.force < worst + FORCE_MARGIN - 1e-9:
         raise SizingError(f"the rail was forced to {forced.run.force:.3f} V, below the residue plus {FORCE_MARGIN} V")
+    limit = low_rail_limit(cell, results, cells)
 
     judged = {
         "slow": (by_name["slow"], cells, range(STAGES), CHECKED_WAVES),
@@ -878,10 +892,10 @@ def judge(cell, widths, results, forced, cells):
     for name, (result, stages, judged_stages, checked) in judged.items():
         run = result.run
         period, vdd = 1e-6 / run.mhz, CORNERS[run.corner].vdd
-        failures[name] = hold_failures(result.waves, stages, run.pattern, period, vdd, worst, judged_stages, checked)
+        failures[name] = hold_failures(result.waves, stages, run.pattern, period, vdd, limit, judged_stages, checked)
         found = list(hold_levels(result.waves, stages, run.pattern, period, judged_stages, checked))
         levels[name] = (min(level[4] for level in found), max(level[5] for level in found))
-    return Verdict(widths, worst, residues, failures, levels)
+    return Verdict(widths, worst, residues, failures, levels, limit)
 
 
 @dataclass
@@ -892,6 +906,8 @@ class Verdict:
     failures: dict
     # {check: (lowest high rail, highest low rail)} over its judged holds
     levels: dict = field(default_factory=dict)
+    # the low rails' limit in hold, the residue unless the DUT is a converter
+    limit: float = None
 
     @property
     def allowed(self):
@@ -1048,6 +1064,8 @@ def check(study):
     print(f"  residue (slow, {RULE_SLOW_MHZ} MHz, loads 1 fF to max_capacitance): "
           + ", ".join(f"{load:g} fF {value:.3f} V" for load, value in sorted(verdict.residues.items()))
           + f"; worst {verdict.residue:.3f} V, forced to {verdict.residue + FORCE_MARGIN:.3f} V")
+    if verdict.limit != verdict.residue:
+        print(f"  low rails judged against the receiver's worst residue, {verdict.limit:.3f} V")
     for name, messages in verdict.failures.items():
         lowest, highest = verdict.levels[name]
         print(f"  {name}: {'pass' if not messages else 'FAIL'} (high rail at least {lowest:.3f} V, "
@@ -1072,7 +1090,7 @@ def fmax(study):
     table = {}
     for result in results:
         run = result.run
-        failures = hold_failures(result.waves, cells, "alt", 1e-6 / run.mhz, CORNERS[run.corner].vdd, verdict.residue)
+        failures = hold_failures(result.waves, cells, "alt", 1e-6 / run.mhz, CORNERS[run.corner].vdd, verdict.limit)
         table[(run.corner, run.load_ff, run.mhz)] = not failures
         state = "works" if not failures else f"fails in {len(failures)} holds, first {failures[0]}"
         print(f"{run.corner} {run.load_ff:g} fF {run.mhz:g} MHz: {state}", flush=True)

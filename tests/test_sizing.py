@@ -331,7 +331,7 @@ def trapezoid(times, phase, period, vdd):
     return vdd * np.select([local < 1, local < 2, local < 3], [local, 1.0, 3.0 - local], 0.0)
 
 
-def drawn(cell, pattern, run, residue=0.45, edits=(), stages=None):
+def drawn(cell, pattern, run, residue=0.45, edits=(), stages=None, stage_residues=None):
     """Ideal rails of the six stages: the high rail follows PC down to the residue, which the next evaluate clears.
 
     residue is a level, or {output: level}. edits are (stage, wave, rail, level) of the chained
@@ -347,6 +347,7 @@ def drawn(cell, pattern, run, residue=0.45, edits=(), stages=None):
         pc = trapezoid(times, stage % 4, period, vdd)
         for port, high, low in sizing.output_rails(stage, stage_cell):
             level = residue[port] if isinstance(residue, dict) else residue
+            level = (stage_residues or {}).get(stage, level)
             rails = {0: np.zeros_like(times), 1: np.zeros_like(times)}
             for wave in range(-1, sizing.CYCLES):
                 start = wave * period + stage * period / 4
@@ -365,6 +366,7 @@ def drawn(cell, pattern, run, residue=0.45, edits=(), stages=None):
             waves[high], waves[low] = rails[1], rails[0]
         if stage == sizing.DUT:
             waves["v(pc_dut)"] = pc
+        waves[f"v(pc{stage % 4})"] = pc
     return waves
 
 
@@ -804,3 +806,43 @@ def test_driver_share_of_a_capacitor(tmp_path, monkeypatch):
     ])
     share = ngspice.run(deck, tmp_path / "run", ["share"])["share"]
     assert share == pytest.approx(2 * 10e-15 * vdd ** 2, rel=0.02)
+
+
+def converter_rule(dut_residue, receiver_residue, slow_edits=(), cell=None):
+    """Drawn rule runs of a chain whose DUT and receiver leave the given residues."""
+    cell = cell or converter()
+    stages = sizing.chain_of(cell, cell.chosen)
+    residues = {sizing.DUT: dut_residue, sizing.DUT + 1: receiver_residue}
+    cap = cell.max_capacitance_ff
+
+    def one(run, edits=()):
+        waves = drawn(cell, run.pattern, run, edits=edits, stages=stages, stage_residues=residues)
+        return sizing.Result(run, 0.0, 0.0, waves)
+
+    runs = [one(sizing.Run("slow", 100, cap, "alt"), slow_edits), one(sizing.Run("typical", 10, cap, "alt")),
+            one(sizing.Run("slow", 100, 2, "alt"))]
+    forced = one(sizing.Run("slow", 100, cap, "alt", force=dut_residue + sizing.FORCE_MARGIN))
+    return sizing.judge(cell, cell.chosen, runs, forced, stages)
+
+
+# wave 6 holds a 1 on the DUT, so Y_N is its low rail
+@pytest.mark.parametrize("level, allowed", [(0.45 - 0.003, True), (0.45 + 0.003, False)])
+def test_converter_low_rail_against_its_receivers_residue(level, allowed):
+    verdict = converter_rule(0.01, 0.45, slow_edits=[(sizing.DUT, 6, 0, level)])
+    assert verdict.residue == pytest.approx(0.01)
+    assert verdict.limit == pytest.approx(0.45)
+    assert verdict.allowed is allowed
+
+
+def test_converter_limit_is_the_receivers_in_both_orders():
+    assert converter_rule(0.01, 0.45).limit == pytest.approx(0.45)
+    assert converter_rule(0.45, 0.30).limit == pytest.approx(0.30)
+    assert converter_rule(0.45, 0.30).residue == pytest.approx(0.45)
+
+
+def test_pfal_limit_stays_the_duts_residue():
+    cell = sized("pfal_nand2_1")
+    verdict = converter_rule(0.45, 0.30, cell=cell)
+    assert verdict.limit == pytest.approx(0.45)
+    verdict = converter_rule(0.30, 0.45, cell=cell)
+    assert verdict.limit == pytest.approx(0.30)
