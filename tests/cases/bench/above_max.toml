@@ -1,0 +1,3 @@
+[figures.half]
+min = 0.59
+max = 0.59999

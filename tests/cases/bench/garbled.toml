@@ -1,0 +1,2 @@
+[figures.half
+max = 1

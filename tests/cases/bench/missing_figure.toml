@@ -1,0 +1,5 @@
+[figures.half]
+max = 1
+
+[figures.quarter]
+max = 1

@@ -1,0 +1,2 @@
+[figures.half]
+maximum = 1

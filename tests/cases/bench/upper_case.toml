@@ -1,0 +1,2 @@
+[figures.Half]
+max = 1
