@@ -1,14 +1,17 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from glace import bench
+from glace import bench, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bench"
+BENCHES = ROOT / "benches" / "interface"
 PERIOD = 100e-9
 VDD = 1.2
+JUDGED = range(2, 10)
 
 
 @pytest.fixture(autouse=True)
@@ -83,6 +86,13 @@ def test_absolute_include_is_refused(tmp_path):
         bench.prepare(deck)
 
 
+def test_schematic_takes_the_place_of_the_extracted_cells():
+    text, cells = bench.prepare(BENCHES / "cmos2pfal_1.sp", schematic=True)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert cells
+    assert includes == [str(ROOT / "cells" / cell / f"{cell}.spice") for cell in ("cmos2pfal_1", "pfal_buf_1")]
+
+
 def test_extracted_cell_that_is_not_built_fails(tmp_path):
     deck = tmp_path / "unbuilt.sp"
     deck.write_text("* unbuilt\n.include build/extracted/nocell.spice\n.end\n")
@@ -119,3 +129,147 @@ def test_integrator_on_rc_loads(tmp_path):
     assert result.values["step_energy_fj"] == pytest.approx(step * 1e15, rel=0.005)
     assert result.values["ramp_energy_fj"] == pytest.approx(ramps * 1e15, rel=0.005)
     assert result.misses() == []
+
+
+# the interface benches, on the schematics, against a second reading of their waveforms and against
+# a second run with the data one cycle late
+
+def late(text, sources):
+    """The deck with every time of the named PWL sources but the first one period later."""
+    lines = text.splitlines()
+    out = []
+    shifting = False
+    for line in lines:
+        words = line.split()
+        if words and words[0] != "+":
+            shifting = words[0] in sources
+        if shifting:
+            line = re.sub(r"\b(\d+(?:\.\d+)?)n\b", lambda match: f"{float(match.group(1)) + PERIOD * 1e9:g}n", line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_bench(folder, name, text=None):
+    deck = BENCHES / f"{name}.sp"
+    if text is not None:
+        deck = folder / f"{name}.sp"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck.write_text(text)
+    result = bench.run(deck, BENCHES / f"{name}.toml", folder=folder / "run", schematic=True)
+    return result, sizing.read_waves(folder / "run" / "waves.txt")
+
+
+@pytest.fixture(scope="module")
+def converter(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("converter"), "cmos2pfal_1")
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("latch"), "pfal2cmos_dlat_1")
+
+
+def span(waves, vector, start, end):
+    return sizing.span(waves, waves[vector], start, end)
+
+
+def energy_fj(waves, power, start, cycles):
+    """Energy per cycle by the trapezoidal rule over the saved points."""
+    times = waves["time"]
+    end = start + cycles * PERIOD
+    inside = (times > start) & (times < end)
+    points = np.concatenate(([start], times[inside], [end]))
+    return np.trapezoid(np.interp(points, times, power), points) / cycles * 1e15
+
+
+def crossings(waves, vector, rising):
+    """Times at which vector crosses VDD/2 in one direction, interpolated."""
+    times, values = waves["time"], waves[vector] - VDD / 2
+    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0) if rising else (values[:-1] >= 0) & (values[1:] < 0))[0]
+    return times[index] - values[index] * (times[index + 1] - times[index]) / (values[index + 1] - values[index])
+
+
+def test_converter_passes_on_the_schematics(converter):
+    assert converter[0].misses() == []
+
+
+def test_converter_rail_levels_against_the_waveform(converter):
+    result, waves = converter
+    # bit of cycle n: A when pc0 starts to rise; holds of pc0 and pc1 from doc/block.rst
+    bits = [sizing.at(waves, waves["v(a)"], cycle * PERIOD) > VDD / 2 for cycle in JUDGED]
+    for stage, (high, low), hold in (("converter", ("v(y)", "v(y_n)"), PERIOD / 4), ("buffer", ("v(b)", "v(b_n)"), PERIOD / 2)):
+        highs, lows = [], []
+        for cycle, bit in zip(JUDGED, bits):
+            start = cycle * PERIOD + hold
+            up, down = (high, low) if bit else (low, high)
+            highs.append(span(waves, up, start, start + PERIOD / 4).min())
+            lows.append(span(waves, down, start, start + PERIOD / 4).max())
+        assert result.values[f"{stage}_least_high"] == pytest.approx(min(highs), abs=1e-3)
+        assert result.values[f"{stage}_greatest_low"] == pytest.approx(max(lows), abs=1e-3)
+    assert bits == [True, True, False, False, True, False, True, False]
+
+
+def test_converter_energy_against_the_waveform(converter):
+    result, waves = converter
+    start = 2 * PERIOD - PERIOD / 4
+    powers = {
+        "pc_energy_fj": -waves["v(pc_conv)"] * waves["i(vpc_conv)"],
+        "vdd_energy_fj": -VDD * waves["i(vvdd_conv)"],
+        "input_energy_fj": -waves["v(a)"] * waves["i(va)"],
+        "output_energy_fj": waves["v(y)"] * waves["i(vprobe_y)"] + waves["v(y_n)"] * waves["i(vprobe_y_n)"],
+    }
+    read = {name: energy_fj(waves, power, start, 8) for name, power in powers.items()}
+    for name, value in read.items():
+        assert result.values[name] == pytest.approx(value, abs=0.05)
+    total = read["pc_energy_fj"] + read["vdd_energy_fj"] + read["input_energy_fj"] - read["output_energy_fj"]
+    assert result.values["energy_fj"] == pytest.approx(total, abs=0.1)
+
+
+def test_converter_with_late_data_misses_every_flip(tmp_path):
+    text = late((BENCHES / "cmos2pfal_1.sp").read_text(), {"Va"})
+    result, _ = run_bench(tmp_path, "cmos2pfal_1", text)
+    # 0 0 1 1 0 0 1 0 1 0 flips into cycles 2, 4, 6, 7, 8 and 9
+    assert result.values["wrong_cycles"] == 6
+
+
+def test_latch_passes_on_the_schematics(latch):
+    assert latch[0].misses() == []
+
+
+def test_latch_levels_and_delays_against_the_waveform(latch):
+    result, waves = latch
+    strobes = crossings(waves, "v(en)", rising=True)
+    ends = crossings(waves, "v(en)", rising=False)
+    assert (len(strobes), len(ends)) == (11, 10)
+    # bit of cycle n: the ideal rail in the middle of its high
+    bits = [sizing.at(waves, waves["v(data)"], cycle * PERIOD + PERIOD / 8) > VDD / 2 for cycle in range(11)]
+    ones, zeros = [], []
+    for cycle in JUDGED:
+        held = span(waves, "v(q)", ends[cycle], strobes[cycle + 1])
+        (ones if bits[cycle] else zeros).append(held.min() if bits[cycle] else held.max())
+    assert result.values["q_least_one"] == pytest.approx(min(ones), abs=1e-3)
+    assert result.values["q_greatest_zero"] == pytest.approx(max(zeros), abs=1e-3)
+
+    delays = {True: [], False: []}
+    for cycle in JUDGED:
+        if bits[cycle] != bits[cycle - 1]:
+            edges = crossings(waves, "v(q)", rising=bits[cycle])
+            edge = edges[edges > strobes[cycle]][0]
+            delays[bits[cycle]].append((edge - strobes[cycle]) * 1e12)
+    assert len(delays[True]) == 3 and len(delays[False]) == 3
+    assert result.values["delay_rise_ps"] == pytest.approx(max(delays[True]), abs=2)
+    assert result.values["delay_fall_ps"] == pytest.approx(max(delays[False]), abs=2)
+    # far enough apart for a swap of the two to show
+    assert abs(result.values["delay_rise_ps"] - result.values["delay_fall_ps"]) > 10
+
+
+def test_latch_energy_against_the_waveform(latch):
+    result, waves = latch
+    read = energy_fj(waves, -VDD * waves["i(vvdd_latch)"], 2 * PERIOD, 8)
+    assert result.values["vdd_energy_fj"] == pytest.approx(read, abs=0.05)
+
+
+def test_latch_with_late_data_misses_every_flip(tmp_path):
+    text = late((BENCHES / "pfal2cmos_dlat_1.sp").read_text(), {"Vdata", "Vdata_n"})
+    result, _ = run_bench(tmp_path, "pfal2cmos_dlat_1", text)
+    assert result.values["wrong_cycles"] == 6
