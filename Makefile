@@ -17,7 +17,12 @@ JOBS ?= $(shell nproc)
 LATCHES := pfal2cmos_dlat_1
 sizer = $(if $(filter $(LATCHES),$(1)),glace.latch_sizing,glace.sizing)
 
-.PHONY: all cells lef test pytest signoff update-lef clean sizing-check sizing-sweep sizing-fmax sizing-extracted sizing-check-extracted
+INTERFACE := $(basename $(notdir $(wildcard benches/interface/*.sp)))
+BENCH_CELLS := cmos2pfal_1 pfal2cmos_dlat_1 pfal_buf_1
+EXTRACTED := $(BENCH_CELLS:%=build/extracted/%.spice)
+
+.PHONY: all cells lef test pytest signoff update-lef clean sizing-check sizing-sweep sizing-fmax sizing-extracted sizing-check-extracted \
+  benches bench-figures
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -77,7 +82,21 @@ sizing-check-extracted: build/gds/$(CELL).gds
 	$(PYTHON) -m glace.sizing check benches/sizing/$(CELL).toml --jobs $(JOBS) \
 	  --netlist build/extracted/$(CELL).spice
 
-test: pytest sizing-check signoff
+build/extracted/%.spice: build/gds/%.gds signoff/glace.toml
+	$(SIGNOFF) extract signoff/glace.toml $*
+
+# the interface benches on the extracted cells, all of them run before the verdict
+benches: $(EXTRACTED)
+	time ( status=0; for bench in $(INTERFACE); do \
+	  $(PYTHON) -m glace.bench benches/interface/$$bench.sp || status=1; \
+	done; exit $$status )
+
+bench-figures: $(INTERFACE:%=benches/interface/%.figures)
+
+benches/interface/%.figures: benches/interface/%.sp benches/interface/%.toml $(EXTRACTED) glace/bench.py glace/ngspice.py
+	$(PYTHON) -m glace.bench $< --figures $@ --command "make bench-figures"
+
+test: pytest sizing-check benches signoff
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make test
 
-`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest, the sizing rule at the chosen widths of every sized cell (`make sizing-check`), and then `signoff run signoff/glace.toml`, and fails when any of them fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
+`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest, the sizing rule at the chosen widths of every sized cell (`make sizing-check`), the interface benches (`make benches`), and then `signoff run signoff/glace.toml`, and fails when any of them fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
 
 ## Tools
 
@@ -31,12 +31,31 @@ Each PFAL cell is sized by the study of doc/sizing.rst, and the sense latch pfal
 
 `JOBS` sets the number of ngspice runs at once (default: the number of cores). Every run has its own folder under build/sizing/ with its own copy of the kit's .spiceinit.
 
+## Interface benches
+
+The interface cells are checked at transistor level by hand-written ngspice decks under benches/interface/, at the typical corner (mos_tt, 25 C, 1.20 V) and 10 MHz, on the cells that `signoff extract` writes to build/extracted/. Each deck prints its figures as `name = number`, and the toml file beside it lists the figures that it must print and their bounds.
+
+| Bench | Circuit | Figures |
+| --- | --- | --- |
+| cmos2pfal_1.sp | the converter on pc0, whose A changes with 50 ps edges in the middle of the wait of pc0, drives a pfal_buf_1 on pc1 (itself loaded by one on pc2), with 2 fF of wire on every rail | wrong cycles, least high and greatest low rail in hold of the converter and of the buffer, energy per cycle |
+| pfal2cmos_dlat_1.sp | the latch takes D, D_N from a pfal_buf_1 on pc0 and is strobed from T/4 + T/16 to T/2 - T/16, with 2 fF on Q | wrong cycles, least Q holding a 1 and greatest Q holding a 0 from one strobe to the next, delay from EN to Q for a rise and a fall, energy per cycle from VDD |
+
+Both run the bits 0 0 and then 1 1 0 0 1 0 1 0, and judge the last eight cycles. The converter's `energy_fj` is what it takes at its pins: from PC, VDD and the A source, less what leaves through Y and Y_N. Its `pc_energy_fj` alone is negative, because the buffer's input gates hand charge back to Y and Y_N while pc1 rises.
+
+`python -m glace.bench benches/interface/NAME.sp` runs one bench in build/benches/NAME/ and prints its figures as a table. It fails when ngspice reports an error, when a measure fails, when a figure is missing and when a figure is out of its bounds. `--schematic` takes the cells' schematics in place of the extracted cells, which is how tests/test_bench.py runs both benches.
+
+| Target | Runs | In CI |
+| --- | --- | --- |
+| `make benches` | extracts cmos2pfal_1, pfal2cmos_dlat_1 and pfal_buf_1, then runs both benches | yes, in `make test` |
+| `make bench-figures` | writes the figures of each bench to benches/interface/NAME.figures, which are committed | no |
+
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
-| glace/ | the Python package: template, technology file, layout finishing, LEF writer, ngspice runner, sizing study and the sense latch's sizing |
+| glace/ | the Python package: template, technology file, layout finishing, LEF writer, ngspice runner, sizing study, the sense latch's sizing and the bench runner |
 | benches/sizing/ | parameterised schematics and sizing files of the sized cells |
+| benches/interface/ | the interface benches, their bounds and their committed figures |
 | cells/CELL/ | schematic, committed LEF, and a klayout.db script where one is needed |
 | signoff/ | glace.toml, the locked glace.limits.toml, and pending |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/fixtures for files taken from elsewhere |
