@@ -173,7 +173,7 @@ def run(deck, figures_path=None, root=ROOT, folder=None, schematic=False, spicei
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glace.bench")
-    parser.add_argument("deck", help="benches/interface/NAME.sp; its bounds are in NAME.toml beside it")
+    parser.add_argument("deck", help="benches/interface/NAME.sp, with its bounds in NAME.toml beside it")
     parser.add_argument("--schematic", action="store_true", help="the cells' schematics in place of build/extracted")
     parser.add_argument("--figures", help="file for the figures (default: the run folder's NAME.figures)")
     parser.add_argument("--command", default="python -m glace.bench", help="the command named in the figures file")

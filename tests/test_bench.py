@@ -195,9 +195,10 @@ def test_converter_passes_on_the_schematics(converter):
 
 def test_converter_rail_levels_against_the_waveform(converter):
     result, waves = converter
-    # bit of cycle n: A when pc0 starts to rise; holds of pc0 and pc1 from doc/block.rst
+    # the bit of cycle n is A when pc0 starts to rise, and pc0 and pc1 hold from T/4 and T/2
     bits = [sizing.at(waves, waves["v(a)"], cycle * PERIOD) > VDD / 2 for cycle in JUDGED]
-    for stage, (high, low), hold in (("converter", ("v(y)", "v(y_n)"), PERIOD / 4), ("buffer", ("v(b)", "v(b_n)"), PERIOD / 2)):
+    stages = [("converter", "v(y)", "v(y_n)", PERIOD / 4), ("buffer", "v(b)", "v(b_n)", PERIOD / 2)]
+    for stage, high, low, hold in stages:
         highs, lows = [], []
         for cycle, bit in zip(JUDGED, bits):
             start = cycle * PERIOD + hold

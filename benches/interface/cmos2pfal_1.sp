@@ -1,4 +1,4 @@
-* cmos2pfal_1 on pc0 with static A, driving a pfal_buf_1 on pc1; typical corner, 10 MHz
+* cmos2pfal_1 on pc0 with static A, driving a pfal_buf_1 on pc1, at the typical corner and 10 MHz
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .option trtol=1 reltol=1e-4
@@ -12,7 +12,7 @@ Vpc_conv pc_conv 0 pulse(0 1.2 0 25n 25n 25n 100n)
 Vpc1 pc1 0 pulse(0 1.2 25n 25n 25n 25n 100n)
 Vpc2 pc2 0 pulse(0 1.2 50n 25n 25n 25n 100n)
 
-* A of cycle n changes at nT - T/8, in the middle of the wait of pc0; bits 0 0 1 1 0 0 1 0 1 0
+* A of cycle n changes at nT - T/8, in the middle of the wait of pc0, and carries 0 0 1 1 0 0 1 0 1 0
 Va a 0 pwl(0 0 187.5n 0 187.55n 1.2 387.5n 1.2 387.55n 0 587.5n 0 587.55n 1.2 687.5n 1.2 687.55n 0
 + 787.5n 0 787.55n 1.2 887.5n 1.2 887.55n 0)
 

@@ -1,4 +1,4 @@
-* pfal2cmos_dlat_1 written from a pfal_buf_1 on pc0 by a strobe in its hold; typical corner, 10 MHz
+* pfal2cmos_dlat_1 written from a pfal_buf_1 on pc0 by a strobe in its hold, at the typical corner and 10 MHz
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .option trtol=1 reltol=1e-4
@@ -10,8 +10,8 @@ Vvdd vdd 0 1.2
 Vvdd_latch vdd_latch 0 1.2
 Vpc0 pc0 0 pulse(0 1.2 0 25n 25n 25n 100n)
 
-* ideal dual-rail data on the phase before pc0, bit n held from nT to nT + T/4; bits 0 0 1 1 0 0
-* 1 0 1 0 and 0 for the strobe after the last judged cycle
+* ideal dual-rail data on the phase before pc0, with bit n held from nT to nT + T/4: 0 0 1 1 0 0 1
+* 0 1 0, and 0 for the strobe after the last judged cycle
 Vdata data 0 pwl(0 0 175n 0 200n 1.2 225n 1.2 250n 0 275n 0 300n 1.2 325n 1.2 350n 0
 + 575n 0 600n 1.2 625n 1.2 650n 0 775n 0 800n 1.2 825n 1.2 850n 0)
 Vdata_n data_n 0 pwl(0 1.2 25n 1.2 50n 0 75n 0 100n 1.2 125n 1.2 150n 0 375n 0 400n 1.2 425n 1.2
