@@ -284,3 +284,41 @@ To size pfal_nand2_1 and pfal_ha_1, the study's chain became a slice of the coun
      - doc/sizing.rst quotes the energy of a refused buffer sizing, which a sweep no longer computes.
      - low
      - The buffer's table was made before the change, and doc/sizing.rst says so.
+
+Review of the interface cells
+-----------------------------
+
+The study was extended to a cell with a static CMOS input for cmos2pfal_1, the sense latch pfal2cmos_dlat_1 got a sizing of its own, and both cells got their first benches. One fresh reviewer was given the requirements of the interface-cell issue and this plan, ran the study's own decks with changed receivers, strobes and input edges, and reported six cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - I1
+     - A converter's input NMOS stays on through recover, so its falling rail goes to 0 V with PC and its residue is 6 to 16 mV. The rule's low-rail limit then became a few millivolts, which no receiver can tell from 0 V. A sizing with 0.3 um latch NMOS failed the forced case only because its low rail reached 28 mV in hold, and the pfal_buf_1 stages behind the converter were held to the same limit.
+     - medium
+     - Fixed. A converter's low rails are judged against the worst residue of its receiver stage, read in the same slow runs, and the forced level stays at the converter's own residue plus 0.2 V. PFAL cells keep their own residue as the limit. tests/test_sizing.py holds both limits, either side of the receiver's residue.
+   * - I2
+     - The converter's chain had pfal_buf_1 receivers, while the hit converter drives B and B_N of the half adder of bit 0 (21 um and 17 um of function NMOS). A sizing that passed with the buffer (function 0.5 um, latch 0.5 um) left the high rail at 0.924 V in the slow check and 0.741 V in the forced case with the half adder behind it.
+     - high
+     - Fixed. The converter is studied with pfal_ha_1 as its receiver, driven on A, whose pair carries the same gate width as B. The clear converter's NAND2 and buffer are lighter, so the hit converter's load stands for both. The grid was moved up to function NMOS of 2 to 3 um.
+   * - I3
+     - The latch's strobe is the middle half of the hold interval, which is 125 ps at 1 GHz. The latch at its trial widths never wrote at 1 GHz, and at 100 MHz it needed a strobe of 0.5 to 0.7 ns at 10 fF.
+     - medium
+     - The strobe width that the chosen latch needs is measured in absolute time and given in doc/sizing.rst, and the latch's 1 GHz result stands in signoff/pending.
+   * - I4
+     - A strobe that starts inside evaluate still writes the right value, but through a rail that is still rising, and the latch then draws crossing current from VDD. At the typical corner and 10 MHz the trial latch drew 50 fJ a cycle with EN T/8 early and 178 fJ with EN 3T/16 early, against 12.7 fJ. A late strobe cost nothing up to 3T/16 into recover.
+     - low
+     - doc/layout.rst states that EN must not start before the driving phase holds. The cost of an early strobe at the chosen widths is measured in doc/sizing.rst.
+   * - I5
+     - A bench whose figures come from measures at fixed instants prints a value and exits with 0 for a cell that does not work, and a strobe in every cycle does not show that Q holds.
+     - high
+     - The benches' figures have bounds in their TOML files, which the runner enforces, and the number of wrong cycles must be 0. The converter's data holds and flips in both directions and the buffer behind it is judged too. Q is judged from each strobe to the next. A cycle with EN held low while D changes is not in the bench.
+   * - I6
+     - The study weighs constant and alternating data equally, while the counter's converters see constant data for long stretches.
+     - low
+     - Kept, as for every cell. doc/sizing.rst gives the constant-data figure beside the pick.
