@@ -339,6 +339,11 @@ def test_schematic_is_the_chosen_sizing():
     assert spice.ports(schematic, found.name) == list(found.ports)
 
 
+def test_parameter_defaults_are_the_chosen_widths():
+    found = cell()
+    assert found.parameters == found.chosen
+
+
 def test_make_dispatches_the_latch():
     dry = subprocess.run(["make", "-n", "sizing-check"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     assert "-m glace.latch_sizing check benches/sizing/pfal2cmos_dlat_1.toml" in dry

@@ -1,5 +1,5 @@
 * pfal2cmos_dlat_1 with its device widths as parameters, for the sizing of the sense latch
-.subckt pfal2cmos_dlat_1 D D_N EN Q VDD VSS w_latch_p=0.3u w_latch_n=0.3u w_write=0.5u w_enable=0.5u w_out_p=0.5u w_out_n=0.3u
+.subckt pfal2cmos_dlat_1 D D_N EN Q VDD VSS w_latch_p=0.3u w_latch_n=0.3u w_write=0.5u w_enable=0.5u w_out_p=0.3u w_out_n=0.3u
 * storage
 XMP1 M M_N VDD VDD sg13_lv_pmos w={w_latch_p} l=0.13u ng=1
 XMP2 M_N M VDD VDD sg13_lv_pmos w={w_latch_p} l=0.13u ng=1
