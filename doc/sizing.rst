@@ -473,6 +473,74 @@ v i at EN itself is not counted, because the gate charge returns in the fall and
 
 The write is ratioed. The write stack pulls the high side of the latch down against the latch PMOS that holds it up, and both conduct from VDD to VSS until the latch has flipped. With constant data the figure is little more than the strobe's share. With alternating data the 2 fF on Q costs about 1.4 fJ per cycle (C V^2 in every second cycle), and most of the rest goes into the ratioed write. In the sweep, latch PMOS of 0.5 um raise the alternating figure of the chosen sizing from 14.523 to 24.910 fJ.
 
+Second reading of the energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The energy reading is compared at one point with a second simulation that has no probes. ``python -m glace.latch_sizing second benches/sizing/pfal2cmos_dlat_1.toml`` runs, for each data pattern, one deck of three benches, each with sources of its own: the latch's bench, the same bench without the latch, and the strobe's inverter alone on a 1 fF capacitor. EN is driven by a static inverter of kit devices (sg13_lv_pmos of 0.6 um and sg13_lv_nmos of 0.3 um, L = 0.13 um) on a VDD source of its own. Its input is an ideal pulse with the strobe's timing and 50 ps edges, low while EN is high. The latch's energy is the energy drawn from every source of the first bench (both power clocks, the data sources, VDD, the inverter's supply and the inverter's input) less that of the second bench, over the same eight cycles. The strobe's share is the energy of the inverter's supply in the first bench less that in the second.
+
+A kit inverter pays more than C V² for a capacitor on its output, because its own loss grows with its load. The third bench measures that growth against the hand figure. The inverter on 1 fF less the unloaded inverter, less C V² (1.44 fJ), came to 0.147 fJ per cycle at the inverter's supply and 0.224 fJ at its supply and input together, and these are subtracted from the two figures of the second reading. The inverter also pays for the charge that enters EN while EN is high, which the first reading leaves out and prints apart, so that charge is added to the first reading before the two are compared.
+
+The two readings at the chosen widths, typical corner, 10 MHz and 2 fF on Q, in fJ per cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Data
+     - First reading
+     - With the charge into EN while high
+     - Second reading
+     - Allowed difference
+   * - strobe share
+     - constant
+     - 1.2065
+     - 1.2214
+     - 1.2001
+     - 0.0600
+   * - strobe share
+     - alternating
+     - 1.3618
+     - 1.5142
+     - 1.4885
+     - 0.0744
+   * - whole figure
+     - constant
+     - 1.2134
+     - 1.2283
+     - 1.2653
+     - 0.0627
+   * - whole figure
+     - alternating
+     - 14.5229
+     - 14.6754
+     - 14.6976
+     - 0.1970
+
+tests/test_latch_sizing.py::test_energy_matches_a_second_reading runs both readings of both patterns, four ngspice runs of which two run at a time, in about 20 s. It requires the strobe share to lie within 5% of the second reading and the whole figure within 0.05 fJ plus 1% of it. The second deck also counts the loss that the latch's gates add to the driving buffer, which the reading leaves out, and the 0.05 fJ covers it. The second reading fails when the latch of its first bench breaks the rule.
+
+Each of these mistakes, planted in a copy of glace/latch_sizing.py, made the test fail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mistake
+     - First reading against the second (fJ)
+     - Figures that disagree
+   * - strobe share doubled
+     - 2.4279 against 1.2001 (strobe, constant)
+     - all four
+   * - strobe share halved
+     - 0.6181 against 1.2001 (strobe, constant)
+     - all four
+   * - strobe share read on the fall of EN
+     - -1.2087 against 1.2001 (strobe, constant)
+     - all four
+   * - v i at D counted with the wrong sign
+     - 14.0766 against 14.6976 (whole figure, alternating)
+     - the whole figure with alternating data
+
+The wrong sign at D shows only with alternating data, because with constant data too little energy crosses D to move the figure beyond its tolerance.
+
 Grid and pick
 ~~~~~~~~~~~~~
 
@@ -571,11 +639,95 @@ The table below is the whole sweep. Energies are in fJ per cycle at the typical 
 
 .. include:: sizing/pfal2cmos_dlat_1_sweep.rst
 
+Strobe timing
+~~~~~~~~~~~~~
+
+``python -m glace.latch_sizing strobe benches/sizing/pfal2cmos_dlat_1.toml`` measures the strobe that the latch needs at the chosen widths. It took 91 s with ``--jobs 2``. The width of EN is taken at half VDD, with 50 ps edges, and the pulse is centred on 3T/8, the middle of the hold of pc0, like the rule's strobe. By this measure the rule's strobe is T/8 - 50 ps wide, and the rule's deadline (the start of the fall of EN) comes exactly one width after the start of its rise.
+
+The least width is found by bisection between 50 ps (a pulse of two edges) and the rule's strobe, with ten halvings, each judged by the rule with 10 fF on Q and alternating data. Both ends are simulated first, and the search stops with an error unless the narrow end fails and the wide end passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Corner
+     - Frequency
+     - Least width that passes (ps)
+     - Widest that fails (ps)
+     - The rule's strobe (ps)
+   * - slow
+     - slow_1p08V_125C
+     - 100 MHz
+     - 596.9
+     - 595.8
+     - 1200
+   * - typical
+     - typ_1p20V_25C
+     - 10 MHz
+     - 389.1
+     - 377.0
+     - 12450
+
+The least width is the time that Q takes to settle from the start of the rise of EN (596 ps and 380 ps in the rule's check), because the rule requires Q at its level when EN starts to fall. The block's strobe must therefore hold EN above half VDD for at least 600 ps, with 50 ps edges, inside the hold of pc0 and with 10 fF or less on Q. At 100 MHz the rule's strobe is twice that wide.
+
+The same command runs the rule's strobe, and an EN that fills the whole hold of pc0 (T/4 to T/2), at the typical corner with 10 fF on Q and alternating data:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - EN
+     - Width at half VDD (ps)
+     - Result
+   * - 500 MHz
+     - the rule's strobe
+     - 200
+     - fails, Q at 0.376 V for a 1 when EN falls
+   * - 500 MHz
+     - the whole hold
+     - 450
+     - passes, Q settles in 375 ps
+   * - 1 GHz
+     - the rule's strobe
+     - 75
+     - fails, Q does not change
+   * - 1 GHz
+     - the whole hold
+     - 200
+     - fails, Q at 0.319 V for a 1 when EN falls
+
+In the runs that fail with Q part way, the latch has flipped and Q reaches its level before the next strobe, but after the deadline of the rule. At 1 GHz the rising rail of D, D_N is at 1.10 V when the rule's strobe starts to rise and at 0.76 V when an EN over the whole hold starts, because pfal_buf_1 misses 1 GHz (see Highest frequency under pfal_buf_1). These levels were read from the waveforms of the same runs (build/sizing/strobe/pfal2cmos_dlat_1/). The latch with the rule's strobe fails at 500 MHz and 1 GHz, and with an EN over the whole hold it fails at 1 GHz.
+
+An EN that starts to rise at 3T/16, T/16 before pc0 reaches its top and so inside evaluate, was run for energy at the typical corner and 10 MHz with 2 fF on Q, falling at 7T/16 as in the rule, and as the rule's pulse moved T/8 earlier. Energies in fJ per cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - Constant data
+     - Alternating data
+     - a = 0.5
+   * - the rule's strobe, 5T/16 to 7T/16
+     - 1.213
+     - 14.523
+     - 7.868
+   * - 3T/16 to 7T/16
+     - 1.213
+     - 69.601
+     - 35.407
+   * - 3T/16 to 5T/16
+     - 1.213
+     - 69.715
+     - 35.464
+
+At 3T/16 the rising rail of D, D_N is at about 0.90 V (read from the waveforms of the same runs), so the write devices conduct less and the ratioed write against the latch PMOS lasts until Q settles 1199 ps after the rise of EN, against 218 ps with the rule's strobe. With alternating data every cycle writes, and each write costs about 55 fJ more. With constant data nothing is written, so the figure does not change. The block's strobe must not rise before pc0 reaches its top.
+
 Limits of the latch's study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The latch is sized on its schematic, because its layout does not exist yet.
 - The bench is that of bit 2. Bit 1's buffer drives a pfal_ha_1 besides the latch, bit 3's latch is driven by a pfal_nand2_1, and bit 0's by a pfal_buf_1 that drives the latch alone.
-- EN has ideal 50 ps edges. In the block's energy runs a sg13g2_buf_1 drives it, and the edges and energy of that driver are counted there and not here.
+- EN has ideal 50 ps edges. In the block's energy runs a sg13g2_buf_1 drives it, and the edges and energy of that driver are counted there and not here. The kit-device inverter of the second reading lost 0.147 fJ per cycle of its own on 1 fF beyond C V², which the reading does not count.
+- The least strobe width was measured with alternating data and 10 fF on Q at the two points of the rule only, and the early strobe at the typical corner only.
 - Energy is read at 10 MHz only.
 - Four widths of the pick lie at the least drawn width, so the grid cannot go below them.

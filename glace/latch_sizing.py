@@ -9,7 +9,7 @@ import sys
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +34,22 @@ STROBE_RISE = 5 / 16
 STROBE_FALL = 7 / 16
 EDGE = 50e-12
 JUDGED = range(SETTLE, CYCLES)
+
+# the search for the least strobe width, the typical corner's faster runs, and an EN that starts
+# T/16 before pc0 reaches its top
+BISECTION_STEPS = 10
+FAST_MHZ = (500, 1000)
+EARLY_RISE = 3 / 16
+
+# the second reading's strobe inverter (um) and the capacitor that measures its own loss
+INVERTER_N = 0.3
+INVERTER_P = 0.6
+CALIBRATION_FF = 1.0
+
+# the second reading must agree with the first within these
+STROBE_AGREEMENT = 0.05
+ENERGY_AGREEMENT = 0.01
+ENERGY_AGREEMENT_FJ = 0.05
 
 COLUMNS = ["e_const", "e_alt", "strobe", "delay_slow_ps", "delay_typical_ps"]
 
@@ -63,13 +79,27 @@ class Run:
     mhz: float
     load_ff: float
     pattern: str
+    # (start of the rise, end of the fall) of EN in s after the start of each cycle; None is the rule's strobe
+    strobe: tuple = None
 
     def tag(self):
-        return f"{self.corner}_{self.mhz:g}mhz_{self.load_ff:g}ff_{self.pattern}"
+        tag = f"{self.corner}_{self.mhz:g}mhz_{self.load_ff:g}ff_{self.pattern}"
+        if self.strobe is None:
+            return tag
+        return tag + "_en{:.1f}_{:.1f}ps".format(*(time * 1e12 for time in self.strobe))
 
     @property
     def period(self):
         return 1e-6 / self.mhz
+
+    @property
+    def en(self):
+        """EN's (start of the rise, end of the fall) in each cycle, checked against the period."""
+        start, end = self.strobe or (STROBE_RISE * self.period, STROBE_FALL * self.period)
+        if start < 0 or end > self.period or end - start < 2 * EDGE * (1 - 1e-9):
+            raise SizingError(f"{self.tag()}: EN from {start:.4e} to {end:.4e} s does not fit in a cycle "
+                              f"with two edges of {EDGE * 1e12:g} ps")
+        return start, end
 
     @property
     def vdd(self):
@@ -169,11 +199,22 @@ def neighbour(name, root=ROOT):
 
 # deck
 
-def strobe_times(wave, period):
+def centred(width, period):
+    """(start of the rise, end of the fall) of an EN of width at half VDD, centred like the rule's strobe."""
+    middle = (STROBE_RISE + STROBE_FALL) / 2 * period
+    return (middle - (width + EDGE) / 2, middle + (width + EDGE) / 2)
+
+
+def nominal_width(period):
+    """The width at half VDD of the rule's strobe."""
+    return (STROBE_FALL - STROBE_RISE) * period - EDGE
+
+
+def strobe_times(wave, period, strobe=None):
     """(rise start, rise end, fall start, fall end) of the strobe of a wave."""
+    rise, fall = strobe or (STROBE_RISE * period, STROBE_FALL * period)
     start = wave * period
-    return (start + STROBE_RISE * period, start + STROBE_RISE * period + EDGE,
-            start + STROBE_FALL * period - EDGE, start + STROBE_FALL * period)
+    return start + rise, start + rise + EDGE, start + fall - EDGE, start + fall
 
 
 def deck(cell, widths, run, root=ROOT):
@@ -184,6 +225,7 @@ def deck(cell, widths, run, root=ROOT):
     """
     corner = CORNERS[run.corner]
     period, vdd = run.period, corner.vdd
+    rise, fall = run.en
     driver, driver_widths = neighbour(cell.driver, root)
     receiver, receiver_widths = neighbour(cell.receiver, root)
     bits = data_bits(run.pattern)
@@ -199,8 +241,7 @@ def deck(cell, widths, run, root=ROOT):
         f"Vpc1 pc1 0 {pulse(1, period, vdd)}",
         f"Vdata data 0 {pwl(rail_points(bits, period, vdd))}",
         f"Vdata_n data_n 0 {pwl(rail_points(bits, period, vdd, low_rail=True))}",
-        f"Ven en 0 pulse(0 {vdd:g} {STROBE_RISE * period:.6e} {EDGE:.6e} {EDGE:.6e} "
-        f"{(STROBE_FALL - STROBE_RISE) * period - 2 * EDGE:.6e} {period:.6e})",
+        f"Ven en 0 pulse(0 {vdd:g} {rise:.6e} {EDGE:.6e} {EDGE:.6e} {fall - rise - 2 * EDGE:.6e} {period:.6e})",
         "",
         instance("driver", driver, {driver.input[0]: "data", driver.input[1]: "data_n", "PC": "pc0",
                                     driver.output[0]: "d", driver.output[1]: "d_n"}, driver_widths),
@@ -226,7 +267,7 @@ def deck(cell, widths, run, root=ROOT):
         "Cstrobe strobe 0 1",
         ".ic v(latch)=0 v(strobe)=0",
     ]
-    lines += control(period)
+    lines += control(period, run.en)
     return "\n".join(lines) + "\n"
 
 
@@ -235,10 +276,10 @@ def measures():
     return names + [f"en{wave}_{edge}" for wave in JUDGED for edge in ("rise", "top", "fall")]
 
 
-def control(period):
+def control(period, strobe):
     step = period / STEPS_PER_PERIOD
     # the last judged hold lasts until the strobe after the window
-    stop = CYCLES * period + STROBE_RISE * period + step
+    stop = CYCLES * period + strobe[0] + step
     lines = [
         "",
         ".control",
@@ -252,7 +293,7 @@ def control(period):
         f"meas tran latch_end find v(latch) at={CYCLES * period:.6e}",
     ]
     for wave in JUDGED:
-        rise, top, fall, _ = strobe_times(wave, period)
+        rise, top, fall, _ = strobe_times(wave, period, strobe)
         for edge, time in (("rise", rise), ("top", top), ("fall", fall)):
             lines.append(f"meas tran en{wave}_{edge} find v(strobe) at={time:.6e}")
     return lines + ["wrdata waves.txt v(q) v(probe_en) v(d) v(d_n)", ".endc", ".end"]
@@ -286,7 +327,7 @@ def samples(waves, name, start, end):
             np.concatenate(([at(waves, vector, start)], vector[inside], [at(waves, vector, end)])))
 
 
-def cycles(waves, pattern, period, vdd, judged=JUDGED):
+def cycles(waves, pattern, period, vdd, judged=JUDGED, strobe=None):
     """Delay and hold level of Q in each judged cycle."""
     for name in ("v(q)", "v(probe_en)"):
         if name not in waves:
@@ -294,7 +335,7 @@ def cycles(waves, pattern, period, vdd, judged=JUDGED):
     bits = data_bits(pattern)
     found = []
     for wave in judged:
-        rise, top, fall, _ = strobe_times(wave, period)
+        rise, top, fall, _ = strobe_times(wave, period, strobe)
         # the judge and the deck must place the strobe alike
         if at(waves, waves["v(probe_en)"], (top + fall) / 2) < HIGH_SHARE * vdd:
             raise SizingError(f"EN is not high in the middle of the strobe of wave {wave}")
@@ -379,6 +420,16 @@ class Verdict:
         return " | ".join(f"{check}: {messages[0]}" for check, messages in self.failures.items() if messages)
 
 
+def judge_run(result):
+    """(failures, worst delay, (lowest Q holding a 1, highest Q holding a 0)) of one run."""
+    run = result.run
+    found = cycles(result.waves, run.pattern, run.period, run.vdd, strobe=run.en)
+    ones = [cycle.hold for cycle in found if cycle.bit]
+    zeros = [cycle.hold for cycle in found if not cycle.bit]
+    return (failures(found, run.vdd), max(cycle.delay for cycle in found),
+            (min(ones, default=math.nan), max(zeros, default=math.nan)))
+
+
 def judge(widths, results):
     """Verdict of {check: Result}; every check present must pass."""
     if not {"slow", "typical"} <= set(results):
@@ -386,12 +437,7 @@ def judge(widths, results):
     verdict = Verdict(widths, {}, {}, {})
     for check, result in results.items():
         run = result.run
-        found = cycles(result.waves, run.pattern, run.period, run.vdd)
-        verdict.failures[check] = failures(found, run.vdd)
-        verdict.delays[check] = max(cycle.delay for cycle in found)
-        ones = [cycle.hold for cycle in found if cycle.bit]
-        zeros = [cycle.hold for cycle in found if not cycle.bit]
-        verdict.levels[check] = (min(ones, default=math.nan), max(zeros, default=math.nan))
+        verdict.failures[check], verdict.delays[check], verdict.levels[check] = judge_run(result)
         if check.startswith("energy"):
             verdict.energy[run.pattern] = (result.energy_fj, result.strobe_fj, result.strobe_high_fj)
     return verdict
@@ -570,7 +616,7 @@ def check(study, widths=None):
     for name, run in rule_runs(study.cell).items():
         messages = verdict.failures[name]
         ones, zeros = verdict.levels[name]
-        limit = (STROBE_FALL - STROBE_RISE) * run.period - EDGE
+        limit = nominal_width(run.period)
         print(f"  {name} ({run.tag()}): {'pass' if not messages else 'FAIL'}, Q settled {verdict.delays[name] * 1e12:.0f} "
               f"ps after EN rises (limit {limit * 1e12:.0f} ps); in hold Q at least {ones:.3f} V for a 1 and at most "
               f"{zeros:.3f} V for a 0 (limits {HIGH_SHARE * run.vdd:.3f} and {LOW_SHARE * run.vdd:.3f} V)")
@@ -594,6 +640,295 @@ def energy(study, widths=None):
     return verdict
 
 
+# strobe width and position
+
+def bisect(passes, low, high, steps=BISECTION_STEPS):
+    """(greatest failing, least passing) width after a fixed number of halvings of [low, high].
+
+    low must fail and high must pass.
+    """
+    if not passes(high):
+        raise SizingError(f"the latch fails with the widest strobe of the search, {high * 1e12:.1f} ps")
+    if passes(low):
+        raise SizingError(f"the latch passes with the narrowest strobe of the search, {low * 1e12:.1f} ps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def least_width(study, widths, run, steps=BISECTION_STEPS):
+    """Bisection on the width at half VDD of a centred EN, from a single pair of edges to the rule's strobe."""
+    def passes(width):
+        messages, _, _ = judge_run(study.run(widths, replace(run, strobe=centred(width, run.period))))
+        return not messages
+
+    return bisect(passes, EDGE, nominal_width(run.period), steps)
+
+
+def early_strobes(period):
+    """{name: (start of the rise, end of the fall)} of EN rising T/16 before pc0 reaches its top."""
+    return {
+        "early rise": (EARLY_RISE * period, STROBE_FALL * period),
+        "early pulse": (EARLY_RISE * period, (EARLY_RISE + STROBE_FALL - STROBE_RISE) * period),
+    }
+
+
+def print_run(name, result):
+    messages, delay, (ones, zeros) = judge_run(result)
+    rise, fall = result.run.en
+    print(f"  {name} ({result.run.tag()}): {'pass' if not messages else 'FAIL'}, Q settled {delay * 1e12:.0f} ps after "
+          f"EN rises (limit {(fall - rise - EDGE) * 1e12:.0f} ps); in hold Q at least {ones:.3f} V for a 1 and at most "
+          f"{zeros:.3f} V for a 0")
+    for message in messages[:3]:
+        print(f"    {message}")
+    return messages
+
+
+def strobe_study(study, widths=None):
+    """The least strobe width at the rule's two checks, the faster typical runs, and an early strobe's energy."""
+    widths = widths or study.cell.chosen
+    if not widths:
+        raise SizingError(f"{study.cell.name} has no chosen widths")
+    print(f"{study.cell.name} {width_text(widths)}")
+    searches = rule_runs(study.cell)
+    print(f"least width of EN at half VDD, centred in hold, after {BISECTION_STEPS} halvings:")
+    with ThreadPoolExecutor(max_workers=len(searches)) as pool:
+        found = dict(zip(searches, pool.map(lambda run: least_width(study, widths, run), searches.values())))
+    for name, run in searches.items():
+        failing, passing = found[name]
+        print(f"  {name} ({run.tag()}): passes at {passing * 1e12:.1f} ps, fails at {failing * 1e12:.1f} ps; "
+              f"the rule's strobe is {nominal_width(run.period) * 1e12:.0f} ps")
+
+    print("the rule's strobe, and EN over the whole hold of pc0, at the typical corner:")
+    fast = {}
+    for mhz in FAST_MHZ:
+        run = Run("typical", mhz, study.cell.max_capacitance_ff, "alt")
+        fast[f"{mhz} MHz"] = run
+        fast[f"{mhz} MHz, whole hold"] = replace(run, strobe=(run.period / 4, run.period / 2))
+    for name, result in study.simulate(widths, fast).items():
+        print_run(name, result)
+
+    print("energy at the typical corner and 10 MHz, fJ per cycle:")
+    runs = {}
+    for pattern in ("const", "alt"):
+        run = energy_runs()[f"energy {pattern}"]
+        runs[f"nominal {pattern}"] = run
+        for name, en in early_strobes(run.period).items():
+            runs[f"{name} {pattern}"] = replace(run, strobe=en)
+    results = study.simulate(widths, runs)
+    for name, result in results.items():
+        print_run(name, result)
+    for name in ["nominal", *early_strobes(1.0)]:
+        const, alt = results[f"{name} const"], results[f"{name} alt"]
+        print(f"  {name}: const {const.energy_fj:.4f} (strobe {const.strobe_fj:.4f}, while high "
+              f"{const.strobe_high_fj:.4f}), alt {alt.energy_fj:.4f} (strobe {alt.strobe_fj:.4f}, while high "
+              f"{alt.strobe_high_fj:.4f}), a = 0.5 {(const.energy_fj + alt.energy_fj) / 2:.4f}")
+    return found, results
+
+
+# second reading of the energy
+
+def second_bench(name, cell, widths, run, load, root=ROOT):
+    """One copy of the bench with sources of its own and no probes, EN driven by a kit-device inverter.
+
+    load is "latch", "bare" (the bench without the latch) or "capacitor" (the inverter alone on
+    CALIBRATION_FF). Returns the lines and the bench's integrators: every source, the inverter's
+    supply and input, and its supply alone.
+    """
+    period, vdd = run.period, run.vdd
+    rise, fall = run.en
+
+    def net(node):
+        return f"{name}_{node}"
+
+    lines = [
+        f"V{name}_inverter {net('inverter')} 0 {vdd:g}",
+        f"V{name}_strobe {net('strobe')} 0 pulse({vdd:g} 0 {rise:.6e} {EDGE:.6e} {EDGE:.6e} "
+        f"{fall - rise - 2 * EDGE:.6e} {period:.6e})",
+        f"X{name}_inverter {net('strobe')} {net('en')} {net('inverter')} strobe_inverter",
+    ]
+    sources = ["inverter", "strobe"]
+    if load == "capacitor":
+        lines.append(f"C{name}_en {net('en')} 0 {CALIBRATION_FF:g}f")
+    elif load in ("latch", "bare"):
+        driver, driver_widths = neighbour(cell.driver, root)
+        receiver, receiver_widths = neighbour(cell.receiver, root)
+        bits = data_bits(run.pattern)
+        lines += [
+            f"V{name}_vdd {net('vdd')} 0 {vdd:g}",
+            f"V{name}_pc0 {net('pc0')} 0 {pulse(0, period, vdd)}",
+            f"V{name}_pc1 {net('pc1')} 0 {pulse(1, period, vdd)}",
+            f"V{name}_data {net('data')} 0 {pwl(rail_points(bits, period, vdd))}",
+            f"V{name}_data_n {net('data_n')} 0 {pwl(rail_points(bits, period, vdd, low_rail=True))}",
+            instance(f"{name}_driver", driver, {
+                driver.input[0]: net("data"), driver.input[1]: net("data_n"), "PC": net("pc0"),
+                driver.output[0]: net("d"), driver.output[1]: net("d_n"), "VDD": net("vdd")}, driver_widths),
+            f"C{name}_d {net('d')} 0 {WIRE_FF:g}f",
+            f"C{name}_d_n {net('d_n')} 0 {WIRE_FF:g}f",
+            instance(f"{name}_next", receiver, {
+                receiver.input[0]: net("d"), receiver.input[1]: net("d_n"), "PC": net("pc1"),
+                receiver.output[0]: net("next"), receiver.output[1]: net("next_n"), "VDD": net("vdd")},
+                receiver_widths),
+            f"C{name}_next {net('next')} 0 {WIRE_FF:g}f",
+            f"C{name}_next_n {net('next_n')} 0 {WIRE_FF:g}f",
+        ]
+        sources += ["vdd", "pc0", "pc1", "data", "data_n"]
+        if load == "latch":
+            high, low = cell.input
+            lines += [
+                instance(f"{name}_latch", cell, {high: net("d"), low: net("d_n"), cell.strobe: net("en"),
+                                                 cell.output: net("q"), "VDD": net("vdd")}, widths),
+                f"C{name}_q {net('q')} 0 {run.load_ff:g}f",
+            ]
+    else:
+        raise SizingError(f"unknown load '{load}' of the second reading")
+    integrators = {"total": sources, "strobes": ["inverter", "strobe"], "driver": ["inverter"]}
+    for node, counted in integrators.items():
+        power = " ".join(f"- v({net(source)})*i(V{name}_{source})" for source in counted)
+        lines += [f"B{name}_{node} 0 {net(node)} i = {power}", f"C{name}_{node} {net(node)} 0 1"]
+    return lines, [net(node) for node in integrators]
+
+
+def second_deck(cell, widths, run, root=ROOT):
+    """The latch's bench, the same bench without the latch and the inverter on a capacitor, in one deck."""
+    corner = CORNERS[run.corner]
+    period = run.period
+    driver, _ = neighbour(cell.driver, root)
+    receiver, _ = neighbour(cell.receiver, root)
+    lines = head(f"second reading of the energy of {cell.name}: {run.tag()}", corner)
+    lines += [subckt_text(cell)]
+    lines += [subckt_text(other) for other in sorted({driver.name: driver, receiver.name: receiver}.values(),
+                                                      key=lambda other: other.name)]
+    lines += [
+        "",
+        ".subckt strobe_inverter in out vdd",
+        f"XMP out in vdd vdd sg13_lv_pmos w={INVERTER_P:g}u l=0.13u ng=1",
+        f"XMN out in 0 0 sg13_lv_nmos w={INVERTER_N:g}u l=0.13u ng=1",
+        ".ends strobe_inverter",
+    ]
+    integrators = []
+    for load in ("latch", "bare", "capacitor"):
+        bench, nodes = second_bench(load, cell, widths, run, load, root)
+        lines += ["", *bench]
+        integrators += nodes
+    lines += [".ic " + " ".join(f"v({node})=0" for node in integrators)]
+    step = period / STEPS_PER_PERIOD
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set rndseed=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {step:.6e} {CYCLES * period + run.en[0] + step:.6e} 0 {step:.6e}",
+    ]
+    for node in integrators:
+        lines.append(f"meas tran {node}_start find v({node}) at={SETTLE * period:.6e}")
+        lines.append(f"meas tran {node}_end find v({node}) at={CYCLES * period:.6e}")
+    lines += ["wrdata waves.txt v(latch_q) v(latch_en)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", integrators
+
+
+@dataclass
+class SecondReading:
+    run: Run
+    # fJ per cycle of the latch's bench less the bare one, from every source and from the inverter's supply
+    total_fj: float
+    driver_fj: float
+    # the inverter's own loss on CALIBRATION_FF beyond C V^2, from its supply and input and from its supply
+    total_excess_fj: float
+    driver_excess_fj: float
+
+    @property
+    def energy_fj(self):
+        return self.total_fj - self.total_excess_fj
+
+    @property
+    def strobe_fj(self):
+        return self.driver_fj - self.driver_excess_fj
+
+
+def second_reading(cell, widths, run, folder, spiceinit=None, root=ROOT):
+    """The latch's energy from the sources of a second deck, after checking that its latch passes the rule."""
+    deck, integrators = second_deck(cell, widths, run, root)
+    names = [f"{node}_{end}" for node in integrators for end in ("start", "end")]
+    found = ngspice.run(deck, folder, names, spiceinit=spiceinit)
+    waves = read_waves(Path(folder) / "waves.txt")
+    if "v(latch_q)" not in waves or "v(latch_en)" not in waves:
+        raise SizingError(f"{folder}: waveform lacks the latch's Q or EN")
+    judged = {"time": waves["time"], "v(q)": waves["v(latch_q)"], "v(probe_en)": waves["v(latch_en)"]}
+    messages = failures(cycles(judged, run.pattern, run.period, run.vdd, strobe=run.en), run.vdd)
+    if messages:
+        raise SizingError(f"{folder}: the latch of the second reading fails its rule: {messages[0]}")
+
+    def fj(node):
+        return (found[f"{node}_end"] - found[f"{node}_start"]) / WINDOW * 1e15
+
+    ideal = CALIBRATION_FF * run.vdd ** 2
+    return SecondReading(
+        run,
+        total_fj=fj("latch_total") - fj("bare_total"),
+        driver_fj=fj("latch_driver") - fj("bare_driver"),
+        total_excess_fj=fj("capacitor_strobes") - fj("bare_strobes") - ideal,
+        driver_excess_fj=fj("capacitor_driver") - fj("bare_driver") - ideal,
+    )
+
+
+def compare(first, second):
+    """Messages for each figure of the first reading that the second does not confirm.
+
+    The second reading also pays for the charge that enters EN while it is high, which the first
+    prints apart, so that part is added to the first before comparing.
+    """
+    messages = []
+    strobe = first.strobe_fj + first.strobe_high_fj
+    limit = STROBE_AGREEMENT * abs(second.strobe_fj)
+    if not abs(strobe - second.strobe_fj) <= limit:
+        messages.append(f"{first.run.tag()}: strobe {strobe:.4f} fJ against {second.strobe_fj:.4f} fJ from the "
+                        f"inverter (limit {limit:.4f} fJ)")
+    energy = first.energy_fj + first.strobe_high_fj
+    limit = ENERGY_AGREEMENT_FJ + ENERGY_AGREEMENT * abs(second.energy_fj)
+    if not abs(energy - second.energy_fj) <= limit:
+        messages.append(f"{first.run.tag()}: energy {energy:.4f} fJ against {second.energy_fj:.4f} fJ from every "
+                        f"source (limit {limit:.4f} fJ)")
+    return messages
+
+
+def compare_readings(study, widths=None):
+    """Both readings of the energy runs, side by side."""
+    widths = widths or study.cell.chosen
+    if not widths:
+        raise SizingError(f"{study.cell.name} has no chosen widths")
+    runs = energy_runs()
+
+    def both(run):
+        folder = study.out / study.cell.name / sizing_tag(widths) / run.tag()
+        with study.slots:
+            first = simulate(study.cell, widths, run, folder / "first", study.spiceinit, study.root)
+        with study.slots:
+            return first, second_reading(study.cell, widths, run, folder / "second", study.spiceinit, study.root)
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        found = list(pool.map(both, runs.values()))
+    messages = []
+    for first, other in found:
+        print(f"{first.run.pattern}: first {first.energy_fj:.4f} fJ, with the charge into EN while high "
+              f"{first.energy_fj + first.strobe_high_fj:.4f} fJ; second {other.energy_fj:.4f} fJ "
+              f"(every source {other.total_fj:.4f} fJ less the inverter's own loss {other.total_excess_fj:.4f} fJ)")
+        print(f"  strobe: first {first.strobe_fj:.4f} fJ, with the charge into EN while high "
+              f"{first.strobe_fj + first.strobe_high_fj:.4f} fJ; second {other.strobe_fj:.4f} fJ "
+              f"(inverter supply {other.driver_fj:.4f} fJ less its own loss {other.driver_excess_fj:.4f} fJ)")
+        messages += compare(first, other)
+    for message in messages:
+        print(f"  disagree: {message}")
+    return messages
+
+
 def given_widths(text, cell):
     """{parameter: um} from name=value,... which must give every parameter once."""
     widths = {}
@@ -612,7 +947,7 @@ def given_widths(text, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glace.latch_sizing")
-    parser.add_argument("command", choices=["check", "energy", "sweep", "table", "pick", "deck"])
+    parser.add_argument("command", choices=["check", "energy", "strobe", "second", "sweep", "table", "pick", "deck"])
     parser.add_argument("config")
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--results", help="sweep results (csv) to write for sweep, or to read for table and pick")
@@ -622,7 +957,7 @@ def main(argv=None):
 
     try:
         cell = load(args.config)
-        if args.command in ("check", "energy", "sweep"):
+        if args.command in ("check", "energy", "strobe", "second", "sweep"):
             ngspice.kit_folder()
         study = Study(cell, Path(args.out) / args.command, args.jobs)
         widths = given_widths(args.widths, cell) if args.widths else None
@@ -630,6 +965,11 @@ def main(argv=None):
             return 0 if check(study, widths).allowed else 1
         if args.command == "energy":
             return 0 if energy(study, widths).allowed else 1
+        if args.command == "strobe":
+            strobe_study(study, widths)
+            return 0
+        if args.command == "second":
+            return 1 if compare_readings(study, widths) else 0
         if args.command == "sweep":
             sweep(study, args.results or Path(args.out) / f"{cell.name}.csv")
             return 0

@@ -1,6 +1,8 @@
 import math
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -121,14 +123,14 @@ def drawn(run, delay=400e-12, arrival=None, level=None, hold=None):
     """
     period, vdd = run.period, run.vdd
     step = period / sizing.STEPS_PER_PERIOD
-    edges = [time for wave in range(sizing.CYCLES + 1) for time in latch.strobe_times(wave, period)]
-    stop = sizing.CYCLES * period + latch.STROBE_RISE * period + step
+    edges = [time for wave in range(sizing.CYCLES + 1) for time in latch.strobe_times(wave, period, run.en)]
+    stop = sizing.CYCLES * period + run.en[0] + step
     times = np.union1d(np.arange(0, stop, step), edges)
     bits = sizing.data_bits(run.pattern)
     q = np.zeros_like(times)
     en = np.zeros_like(times)
     for wave in range(sizing.CYCLES + 1):
-        rise, top, fall, _ = latch.strobe_times(wave, period)
+        rise, top, fall, end = latch.strobe_times(wave, period, run.en)
         start = np.searchsorted(times, rise + delay)
         if arrival and arrival[0] == wave:
             start = np.searchsorted(times, fall) + arrival[1]
@@ -136,10 +138,10 @@ def drawn(run, delay=400e-12, arrival=None, level=None, hold=None):
         if level and level[0] == wave:
             value = level[1] * vdd
         q[start:] = value
-        en[(times >= top) & (times <= fall)] = vdd
+        en = np.maximum(en, np.interp(times, [rise, top, max(top, fall), end], [0, vdd, vdd, 0], left=0, right=0))
     if hold:
-        _, _, fall, _ = latch.strobe_times(hold[0], period)
-        middle = np.searchsorted(times, (fall + latch.strobe_times(hold[0] + 1, period)[0]) / 2)
+        _, _, fall, _ = latch.strobe_times(hold[0], period, run.en)
+        middle = np.searchsorted(times, (fall + latch.strobe_times(hold[0] + 1, period, run.en)[0]) / 2)
         q[middle] = hold[1] * vdd
     return {"time": times, "v(q)": q, "v(probe_en)": en}
 
@@ -244,6 +246,229 @@ def test_missing_measure_fails():
     del found["en9_top"]
     with pytest.raises(sizing.SizingError, match="no value for en9_top"):
         latch.reading(TYPICAL, found, {})
+
+
+# strobe width and position
+
+def test_rule_strobe_is_unchanged():
+    assert SLOW.en == (pytest.approx(3.125e-9), pytest.approx(4.375e-9))
+    assert latch.nominal_width(SLOW.period) == pytest.approx(1200e-12)
+    assert latch.centred(latch.nominal_width(SLOW.period), SLOW.period) == (
+        pytest.approx(SLOW.en[0]), pytest.approx(SLOW.en[1]))
+    assert TYPICAL.tag() == "typical_10mhz_10ff_alt"
+
+
+def test_centred_strobe_in_deck():
+    found = cell()
+    run = replace(SLOW, strobe=latch.centred(600e-12, SLOW.period))
+    assert run.tag() == "slow_100mhz_10ff_alt_en3425.0_4075.0ps"
+    lines = latch.deck(found, found.chosen, run).splitlines()
+    # a width of 600 ps at half VDD is 650 ps from the start of the rise to the end of the fall
+    assert "Ven en 0 pulse(0 1.08 3.425000e-09 5.000000e-11 5.000000e-11 5.500000e-10 1.000000e-08)" in lines
+    assert "meas tran en4_rise find v(strobe) at=4.342500e-08" in lines
+    assert "meas tran en4_fall find v(strobe) at=4.402500e-08" in lines
+    assert "tran 2.000000e-11 1.234450e-07 0 2.000000e-11" in lines
+
+
+@pytest.mark.parametrize("strobe, fits", [
+    ((1e-9, 1.1e-9), True),
+    ((1e-9, 1.0999e-9), False),
+    ((0.0, 1e-9), True),
+    ((-1e-12, 1e-9), False),
+    ((9e-9, 10e-9), True),
+    ((9e-9, 10.001e-9), False),
+])
+def test_strobe_that_does_not_fit(strobe, fits):
+    run = replace(SLOW, strobe=strobe)
+    if fits:
+        assert run.en == strobe
+    else:
+        with pytest.raises(sizing.SizingError, match="does not fit"):
+            run.en
+
+
+def test_narrowest_centred_strobe_is_a_pair_of_edges():
+    run = replace(SLOW, strobe=latch.centred(latch.EDGE, SLOW.period))
+    rise, top, fall, end = latch.strobe_times(0, run.period, run.en)
+    assert top == pytest.approx(fall) and end - rise == pytest.approx(2 * latch.EDGE)
+    with pytest.raises(sizing.SizingError, match="does not fit"):
+        replace(SLOW, strobe=latch.centred(0.9 * latch.EDGE, SLOW.period)).en
+
+
+@pytest.mark.parametrize("samples, allowed", [(0, True), (1, False)])
+def test_arrival_at_the_fall_of_a_narrow_strobe(samples, allowed):
+    run = replace(SLOW, strobe=latch.centred(600e-12, SLOW.period))
+    messages, delay, _ = latch.judge_run(latch.Result(run, 0.0, 0.0, 0.0, drawn(run, arrival=(ONE, samples))))
+    assert (not messages) is allowed
+    if allowed:
+        assert delay == pytest.approx(600e-12, rel=0.02)
+    else:
+        assert messages == ["wave 6: Q has not reached 0.972 V when EN falls"]
+
+
+def test_judge_follows_the_runs_strobe():
+    run = replace(SLOW, strobe=latch.centred(600e-12, SLOW.period))
+    with pytest.raises(sizing.SizingError, match="EN is not high"):
+        latch.judge_run(latch.Result(run, 0.0, 0.0, 0.0, drawn(replace(SLOW, strobe=(0.0, 200e-12)))))
+
+
+def test_bisection_takes_a_fixed_number_of_steps():
+    tried = []
+
+    def passes(width):
+        tried.append(width)
+        return width >= 0.3
+
+    failing, passing = latch.bisect(passes, 0.0, 1.0, steps=10)
+    assert len(tried) == 12
+    assert failing < 0.3 <= passing and passing - failing == pytest.approx(1 / 1024)
+
+
+@pytest.mark.parametrize("limit, message", [(1.01, "fails with the widest"), (0.0, "passes with the narrowest")])
+def test_bisection_outside_its_bounds_fails(limit, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        latch.bisect(lambda width: width >= limit, 0.0, 1.0)
+
+
+def test_least_width_of_an_ideal_latch():
+    class Drawn:
+        def run(self, widths, run):
+            return latch.Result(run, 0.0, 0.0, 0.0, drawn(run, delay=400e-12))
+
+    failing, passing = latch.least_width(Drawn(), {}, SLOW)
+    assert passing - failing == pytest.approx((1200e-12 - latch.EDGE) / 2 ** latch.BISECTION_STEPS)
+    # Q is drawn on samples 20 ps apart, so it arrives up to a sample late
+    assert 400e-12 < passing < 422e-12
+
+
+def test_early_strobes_rise_in_evaluate():
+    period = 1e-7
+    found = latch.early_strobes(period)
+    assert found["early rise"] == (pytest.approx(3 * period / 16), pytest.approx(7 * period / 16))
+    assert found["early pulse"] == (pytest.approx(3 * period / 16), pytest.approx(5 * period / 16))
+
+
+# second reading of the energy
+
+ENERGY = latch.Run("typical", 10, 2, "alt")
+
+
+def test_second_deck():
+    found = cell()
+    deck, integrators = latch.second_deck(found, found.chosen, ENERGY)
+    lines = deck.splitlines()
+    assert "XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1" in lines
+    assert "XMN out in 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1" in lines
+    # the inverter's input is low while EN is high
+    assert ("Vlatch_strobe latch_strobe 0 pulse(1.2 0 3.125000e-08 5.000000e-11 5.000000e-11 1.240000e-08 "
+            "1.000000e-07)") in lines
+    assert "Xlatch_latch latch_d latch_d_n latch_en latch_q latch_vdd 0 pfal2cmos_dlat_1 " in deck
+    assert not any(line.startswith(("Xbare_latch", "Xcapacitor_latch", "Xcapacitor_driver")) for line in lines)
+    assert any(line.startswith("Xbare_driver bare_data bare_data_n bare_pc0 bare_d bare_d_n bare_vdd 0 pfal_buf_1 ")
+               for line in lines)
+    assert "Ccapacitor_en capacitor_en 0 1f" in lines
+    assert ("Blatch_total 0 latch_total i = - v(latch_inverter)*i(Vlatch_inverter) - v(latch_strobe)*i(Vlatch_strobe) "
+            "- v(latch_vdd)*i(Vlatch_vdd) - v(latch_pc0)*i(Vlatch_pc0) - v(latch_pc1)*i(Vlatch_pc1) "
+            "- v(latch_data)*i(Vlatch_data) - v(latch_data_n)*i(Vlatch_data_n)") in lines
+    assert "Bcapacitor_driver 0 capacitor_driver i = - v(capacitor_inverter)*i(Vcapacitor_inverter)" in lines
+    assert integrators == [f"{bench}_{node}" for bench in ("latch", "bare", "capacitor")
+                           for node in ("total", "strobes", "driver")]
+    assert not any("probe" in line for line in lines)
+
+
+def test_second_bench_needs_a_known_load():
+    found = cell()
+    with pytest.raises(sizing.SizingError, match="unknown load 'resistor'"):
+        latch.second_bench("x", found, found.chosen, ENERGY, "resistor")
+
+
+def fake_second_run(tmp_path, monkeypatch, q=None, names=("time", "v(latch_q)", "v(latch_en)")):
+    """A second reading on a drawn waveform, every integrator at 0 at the start of the window."""
+    waves = drawn(ENERGY)
+    columns = {"time": waves["time"], "v(latch_q)": waves["v(q)"] if q is None else q,
+               "v(latch_en)": waves["v(probe_en)"]}
+
+    def run(deck, folder, names_wanted, spiceinit=None):
+        folder.mkdir(parents=True)
+        table = np.column_stack([columns[name] for name in columns])
+        np.savetxt(folder / "waves.txt", table, header=" ".join(names), comments="")
+        return {name: (1e-15 if name.endswith("_end") else 0.0) for name in names_wanted}
+
+    monkeypatch.setattr(latch.ngspice, "run", run)
+    found = cell()
+    return latch.second_reading(found, found.chosen, ENERGY, tmp_path / "second")
+
+
+def test_second_reading_of_a_drawn_run(tmp_path, monkeypatch):
+    found = fake_second_run(tmp_path, monkeypatch)
+    # every bench reads alike, so only C V^2 of the calibration capacitor is left
+    assert found.total_fj == pytest.approx(0.0) and found.driver_fj == pytest.approx(0.0)
+    assert found.driver_excess_fj == pytest.approx(-1.44) and found.total_excess_fj == pytest.approx(-1.44)
+    assert found.strobe_fj == pytest.approx(1.44) and found.energy_fj == pytest.approx(1.44)
+
+
+def test_second_reading_whose_latch_fails(tmp_path, monkeypatch):
+    with pytest.raises(sizing.SizingError, match="second reading fails its rule: wave 4"):
+        fake_second_run(tmp_path, monkeypatch, q=np.zeros_like(drawn(ENERGY)["time"]))
+
+
+def test_second_reading_without_q_fails(tmp_path, monkeypatch):
+    with pytest.raises(sizing.SizingError, match="lacks the latch's Q"):
+        fake_second_run(tmp_path, monkeypatch, names=("time", "v(q)", "v(latch_en)"))
+
+
+def readings(strobe, strobe_high, energy, second_strobe, second_energy):
+    first = latch.Result(ENERGY, energy - strobe, strobe, strobe_high, {})
+    second = latch.SecondReading(ENERGY, total_fj=second_energy + 0.2, driver_fj=second_strobe + 0.1,
+                          total_excess_fj=0.2, driver_excess_fj=0.1)
+    return first, second
+
+
+@pytest.mark.parametrize("strobe, agree", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_strobe_agreement_either_side_of_its_limit(strobe, agree):
+    # 5% of a second reading of 1.0 fJ, with 0.1 fJ of it while EN is high
+    first, second = readings(strobe - 0.1, 0.1, 10.0, 1.0, 10.0 + strobe - 1.0)
+    messages = latch.compare(first, second)
+    assert (messages == []) is agree
+    if not agree:
+        assert messages[0].startswith("typical_10mhz_2ff_alt: strobe")
+
+
+@pytest.mark.parametrize("energy, agree", [(10.149, True), (10.151, False), (9.851, True), (9.849, False)])
+def test_energy_agreement_either_side_of_its_limit(energy, agree):
+    # 0.05 fJ and 1% of a second reading of 10.0 fJ
+    first, second = readings(0.9, 0.1, energy - 0.1, 1.0, 10.0)
+    messages = latch.compare(first, second)
+    assert (messages == []) is agree
+    if not agree:
+        assert messages == [messages[0]] and messages[0].startswith("typical_10mhz_2ff_alt: energy")
+
+
+def test_compare_with_a_negative_second_reading_fails():
+    first, second = readings(0.9, 0.1, 10.0, -1.0, 10.0)
+    assert latch.compare(first, second)[0].startswith("typical_10mhz_2ff_alt: strobe")
+
+
+# A D probe counted the wrong way shows with alternating data only, where about 0.3 fJ per cycle
+# crosses each of D and D_N.
+def test_energy_matches_a_second_reading(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    found = cell()
+    runs = list(latch.energy_runs().values())
+
+    def first(run):
+        return latch.simulate(found, found.chosen, run, tmp_path / "first" / run.pattern)
+
+    def second(run):
+        return latch.second_reading(found, found.chosen, run, tmp_path / "second" / run.pattern)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        firsts = [pool.submit(first, run) for run in runs]
+        seconds = [pool.submit(second, run) for run in runs]
+        pairs = [(one.result(), other.result()) for one, other in zip(firsts, seconds)]
+    for one, other in pairs:
+        assert other.strobe_fj > 1.0 and other.energy_fj > 1.0
+        assert latch.compare(one, other) == []
 
 
 # pick, results and table
