@@ -158,6 +158,29 @@ def test_label_on_the_largest_box(order):
     assert ("A", large.center()) in draw.labels(cell, "Metal1.text")
 
 
+# a static CMOS cell passes no track and gets no strip
+
+def test_static_cell_has_no_strip():
+    cell = blank()
+    finish.finish(cell, 2, None, {"A": [db.Box(480, 1500, 800, 1800)]}, [])
+    assert boxes(cell, "prBoundary") == [db.Box(0, 0, 960, 3780)]
+    assert boxes(cell, "Metal2") == boxes(cell, "Metal2.pin") == boxes(cell, "Via1") == []
+    assert draw.labels(cell, "Metal2.text") == []
+    assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == ["A", "VDD", "VSS"]
+
+
+def test_static_cell_takes_no_landings():
+    with pytest.raises(LayoutError, match="a cell without a PC strip takes no PC landings"):
+        finish.finish(blank(), 2, None, {}, [LANDING])
+
+
+def test_static_cell_with_metal2_fails():
+    cell = blank()
+    draw.rect(cell, "Metal2", 140, 360, 340, 3420)
+    with pytest.raises(LayoutError, match=r"blank has no power clock but Metal2 \(10, 0\)"):
+        finish.finish(cell, 2, None, {}, [])
+
+
 def pfal_buf_1():
     return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_buf_1" / "pfal_buf_1_layout.py"))
 
@@ -307,3 +330,4 @@ def test_pfal_ha_1_plan_report():
     text = module["report"](module["plan"](4000, 2500, 750, 1500))
     assert "w_series 4, w_parallel 2.5, w_latch_n 0.75, w_latch_p 1.5 um, one finger each" in text
     assert "width: 50 sites, 24 um, area 90.72 um2" in text
+

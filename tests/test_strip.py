@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from glace import spice
 from glace.layout import strip
 from glace.layout.draw import LayoutError
 from layouts import build, built, library
@@ -15,10 +16,19 @@ def case(name, tmp_path):
     return build(CASES / f"{name}.txt", tmp_path / f"{name}.gds")
 
 
+def clocked(cell):
+    return "PC" in spice.ports(ROOT / "cells" / cell / f"{cell}.spice", cell)
+
+
+# a cell with a PC port has exactly one strip, and a cell without one has none at all
 @pytest.mark.parametrize("cell", library()[0])
 def test_library_cell(cell):
-    boxes = strip.check(built(cell), cell)
-    assert len(boxes) == 1
+    if clocked(cell):
+        assert len(strip.check(built(cell), cell)) == 1
+    else:
+        assert strip.check(built(cell), cell, clocked=False) == []
+        with pytest.raises(LayoutError, match=f"{cell} has no PC pin"):
+            strip.check(built(cell), cell)
 
 
 def test_strip_at_the_limits_passes(tmp_path):
@@ -76,3 +86,26 @@ def test_command_line(tmp_path, capsys):
     assert "PC strip at (0.14, 0.36; 0.34, 3.42) um" in capsys.readouterr().out
     assert strip.main([str(case("low_end", tmp_path)), "strip_cell"]) == 1
     assert "outside 0.36 to 3.42 um" in capsys.readouterr().err
+
+
+def test_unclocked_cell_without_strip_passes(tmp_path):
+    assert strip.check(case("unclocked", tmp_path), "strip_cell", clocked=False) == []
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unclocked_strip", r"strip_cell has no power clock but Metal2 \(10, 0\) at \(0\.14, 0\.36; 0\.34, 3\.42\) um"),
+    ("unclocked_pc_label", r"strip_cell has no power clock but a PC label at \(0\.24, 1\.105\) um on Metal1\.text"),
+    ("good", r"strip_cell has no power clock but a PC label at \(0\.24, 1\.89\) um on Metal2\.text"),
+])
+def test_unclocked_cell_with_strip_fails(tmp_path, name, message):
+    with pytest.raises(LayoutError, match=message):
+        strip.check(case(name, tmp_path), "strip_cell", clocked=False)
+
+
+def test_unclocked_command_line(tmp_path, capsys):
+    assert strip.main([str(case("unclocked", tmp_path)), "strip_cell", "--unclocked"]) == 0
+    assert "strip_cell: no PC label and no Metal2" in capsys.readouterr().out
+    assert strip.main([str(case("unclocked_strip", tmp_path)), "strip_cell", "--unclocked"]) == 1
+    assert "has no power clock but Metal2" in capsys.readouterr().err
+    assert strip.main([str(case("unclocked", tmp_path)), "strip_cell"]) == 1
+    assert "strip_cell has no PC pin" in capsys.readouterr().err

@@ -114,11 +114,15 @@ def finish(cell, sites, track, shapes, landings):
     """Apply the row template to cell, sites wide, with the PC strip on Metal2 track number track.
 
     shapes maps each signal pin to its Metal1 boxes, and landings are the Metal1 boxes of the
-    PC net that take the strip's Via1.
+    PC net that take the strip's Via1. A static CMOS cell has no power clock and passes None
+    for track and no landings.
     """
     if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
         raise LayoutError(f"{cell.name}: the width must be a whole number of sites, not {sites!r}")
-    if not isinstance(track, int) or isinstance(track, bool) or not 0 <= track < sites:
+    if track is None:
+        if landings:
+            raise LayoutError(f"{cell.name}: a cell without a PC strip takes no PC landings")
+    elif not isinstance(track, int) or isinstance(track, bool) or not 0 <= track < sites:
         raise LayoutError(f"{cell.name}: Metal2 track {track!r} is not one of the cell's tracks 0 to {sites - 1}")
     width = sites * template.SITE_WIDTH
 
@@ -129,12 +133,13 @@ def finish(cell, sites, track, shapes, landings):
                               f"{draw.um(extent.right)} um, outside the {sites} sites")
 
     pins(cell, shapes)
-    power_clock(cell, track, landings)
+    if track is not None:
+        power_clock(cell, track, landings)
     rails(cell, width)
     ties(cell, width)
     wells(cell, width)
     boundary(cell, width)
 
-    faults = strip.problems(cell)
+    faults = strip.problems(cell) if track is not None else strip.stray(cell)
     if faults:
         raise LayoutError("; ".join(faults))

@@ -79,12 +79,33 @@ def problems(cell):
     return faults
 
 
-def check(path, name):
-    """Read cell name from a GDS file and fail with every fault of its PC strip; return the strip boxes."""
+def stray(cell):
+    """Every PC label and Metal2 shape of a cell that has no power clock, as messages; empty when it has none."""
+    faults = []
+    for name in ("Metal1.text", "Metal2.text"):
+        for text, point in draw.labels(cell, name):
+            if text == PC:
+                faults.append(f"{cell.name} has no power clock but a PC label at "
+                              f"({draw.um(point.x)}, {draw.um(point.y)}) um on {name} {template.LAYERS[name]}")
+    for name in ("Metal2", "Metal2.pin"):
+        metal = draw.region(cell, name)
+        if not metal.is_empty():
+            faults.append(f"{cell.name} has no power clock but {name} {template.LAYERS[name]} "
+                          f"at {draw.where(metal.bbox())}")
+    return faults
+
+
+def check(path, name, clocked=True):
+    """Read cell name from a GDS file and fail with every fault of its PC strip; return the strip boxes.
+
+    A cell that is not clocked must have no strip at all, and returns no boxes.
+    """
     layout, cell = draw.read_cell(path, name)
-    faults = problems(cell)
+    faults = problems(cell) if clocked else stray(cell)
     if faults:
         raise LayoutError("; ".join(faults))
+    if not clocked:
+        return []
     texts = [point for text, point in draw.labels(cell, "Metal2.text") if text == PC]
     return [polygon.bbox() for polygon in draw.region(cell, "Metal2.pin").each()
             if any(polygon.inside(point) for point in texts)]
@@ -94,15 +115,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glace.layout.strip", description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--unclocked", action="store_true", help="the cells have no power clock and must have no strip")
     args = parser.parse_args(argv)
     failed = False
     for name in args.cells:
         try:
-            boxes = check(args.gds, name)
+            boxes = check(args.gds, name, clocked=not args.unclocked)
         except LayoutError as error:
             print(f"strip: {error}", file=sys.stderr)
             failed = True
             continue
+        if args.unclocked:
+            print(f"{name}: no PC label and no Metal2")
         for box in boxes:
             print(f"{name}: PC strip at {draw.where(box)}")
     return 1 if failed else 0
