@@ -34,8 +34,8 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
    * - pfal2cmos_dlat_1
      - Q follows D while EN is high
      - D, D_N, EN, Q
-     - about 12
-     - not built
+     - 9
+     - built
    * - pfal_nor2_1
      - Y = !(A | B)
      - A, A_N, B, B_N, PC, Y, Y_N

@@ -1,3 +1,4 @@
+import itertools
 import runpy
 from pathlib import Path
 
@@ -331,3 +332,82 @@ def test_pfal_ha_1_plan_report():
     assert "w_series 4, w_parallel 2.5, w_latch_n 0.75, w_latch_p 1.5 um, one finger each" in text
     assert "width: 50 sites, 24 um, area 90.72 um2" in text
 
+
+def pfal2cmos_dlat_1():
+    return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal2cmos_dlat_1"
+                              / "pfal2cmos_dlat_1_layout.py"))
+
+
+# (w_latch_p, w_latch_n, w_write, w_enable, w_out_p, w_out_n) in nm
+LATCH_TRIAL = (300, 300, 500, 500, 500, 300)
+LATCH_RANGE = ((300, 500), (300, 500), (300, 1000), (300, 1000), (300, 1500), (300, 750))
+
+
+def pins_on_tracks(module, cell):
+    """{pin: the Metal2 tracks on which one of its pin boxes holds a Via1}."""
+    sites = draw.boundary(cell).width() // template.SITE_WIDTH
+    layer = draw.layer(cell.layout(), "Metal1.pin")
+    shapes = [shape.box for shape in cell.shapes(layer).each()]
+    merged = draw.region(cell, "Metal1.pin")
+    found = {}
+    for name, point in draw.labels(cell, "Metal1.text"):
+        if name not in ("VDD", "VSS"):
+            pin = db.Region([polygon for polygon in merged.each() if polygon.inside(point)])
+            boxes = [box for box in shapes if not pin.interacting(db.Region(box)).is_empty()]
+            found[name] = {track for box in boxes for track in range(sites) if module["landing"](box, track)}
+    return found
+
+
+@pytest.mark.parametrize("sizes", [LATCH_TRIAL] + list(itertools.product(*LATCH_RANGE)))
+def test_pfal2cmos_dlat_1_corners_of_the_width_range(sizes):
+    module = pfal2cmos_dlat_1()
+    layout, cell = module["build"](sizes)
+    sites = 9 if sizes[2] > 960 else 8
+    assert draw.boundary(cell) == db.Box(0, 0, sites * template.SITE_WIDTH, template.ROW_HEIGHT)
+    assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == ["D", "D_N", "EN", "Q", "VDD", "VSS"]
+    assert draw.region(cell, "Metal2").is_empty() and draw.labels(cell, "Metal2.text") == []
+    tracks = pins_on_tracks(module, cell)
+    assert any(len(set(choice)) == 4 for choice in itertools.product(*tracks.values())), tracks
+
+
+@pytest.mark.parametrize("write, sites", [(960, 8), (965, 9)])
+def test_pfal2cmos_dlat_1_widens_for_a_tall_write_device(write, sites):
+    assert pfal2cmos_dlat_1()["plan"](300, 300, write, 500, 500, 300).sites == sites
+
+
+@pytest.mark.parametrize("out_p, fingers", [(1170, 1), (1175, 2), (2080, 2)])
+def test_pfal2cmos_dlat_1_output_pmos_folds(out_p, fingers):
+    chosen = pfal2cmos_dlat_1()["plan"](300, 300, 500, 500, out_p, 300)
+    assert (chosen.out_fingers, chosen.sites) == (fingers, 8)
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ((300, 300, 500, 500, 2090, 300), "w_out_p 2.09 um fits in neither one nor two fingers"),
+    ((300, 295, 500, 500, 500, 300), "w_latch_n 0.295 um is below 0.3 um"),
+    ((300, 300, 500, 500, 500, 295), "w_out_n 0.295 um is below 0.3 um"),
+    ((1175, 300, 500, 500, 500, 300), "w_latch_p 1.175 um leaves no room"),
+])
+def test_pfal2cmos_dlat_1_widths_that_do_not_fit(sizes, message):
+    with pytest.raises(LayoutError, match=message):
+        pfal2cmos_dlat_1()["plan"](*sizes)
+
+
+def test_pfal2cmos_dlat_1_widths_come_from_the_sizing_study(tmp_path):
+    sizing = tmp_path / "pfal2cmos_dlat_1.toml"
+    sizing.write_text("[chosen]\nw_out_n = 0.3\nw_out_p = 0.5\nw_enable = 0.5\nw_write = 0.5\n"
+                      "w_latch_n = 0.3\nw_latch_p = 0.3\n")
+    assert pfal2cmos_dlat_1()["widths"](sizing) == LATCH_TRIAL
+    sizing.write_text("[chosen]\nw_out_n = 0.3\nw_out_p = 0.5\nw_enable = 0.5\nw_write = 0.5\nw_latch_p = 0.3\n")
+    with pytest.raises(LayoutError, match=r"no w_latch_p, w_latch_n, w_write, w_enable, w_out_p and w_out_n "
+                                          r"in \[chosen\]"):
+        pfal2cmos_dlat_1()["widths"](sizing)
+
+
+def test_pfal2cmos_dlat_1_plan_report():
+    module = pfal2cmos_dlat_1()
+    text = module["report"](module["plan"](*LATCH_TRIAL))
+    assert "XMQP in one finger, every other device in one" in text
+    assert "width: 8 sites, 3.84 um, area 14.52 um2" in text
+    text = module["report"](module["plan"](500, 500, 1000, 1000, 1500, 750))
+    assert "XMQP in two fingers of 0.75 um" in text
+    assert "width: 9 sites, 4.32 um, area 16.33 um2" in text

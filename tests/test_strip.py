@@ -31,6 +31,10 @@ def test_library_cell(cell):
             strip.check(built(cell), cell)
 
 
+def test_library_holds_a_cell_without_power_clock():
+    assert not all(clocked(cell) for cell in library()[0])
+
+
 def test_strip_at_the_limits_passes(tmp_path):
     assert strip.check(case("good", tmp_path), "strip_cell") == [db.Box(140, 360, 340, 3420)]
 
