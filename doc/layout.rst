@@ -26,8 +26,13 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 80
      - 38.40
      - 145.15
+   * - pfal2cmos_dlat_1
+     - klayout.db, cells/pfal2cmos_dlat_1/pfal2cmos_dlat_1_layout.py
+     - 8
+     - 3.84
+     - 14.52
 
-The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst).
+The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. The row of pfal2cmos_dlat_1 is from ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, at the widths that the latch's own study chose (Sizing, section pfal2cmos_dlat_1). For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst). pfal2cmos_dlat_1 has nine transistors against the eighteen of the kit's D latch sg13g2_dlhq_1, which is 17 sites (8.16 um) wide.
 
 lclayout
 --------
@@ -48,7 +53,7 @@ On pfal_ha_1 (series devices 4.0 um, parallel pair 2.5 um, latch NMOS 0.75 um an
 Finishing
 ---------
 
-The finishing step takes the cell, its width in sites, the Metal2 track of its power clock and the Metal1 boxes of its signal pins and of the PC net. It refuses a cell whose Activ, GatPoly, Cont, Metal1, Via1 or Metal2 reach past its sides, and a PC landing that cannot hold a Via1 with the enclosures of rules V1.c and V1.c1 of the SG13G2 layout rules.
+The finishing step takes the cell, its width in sites, the Metal2 track of its power clock and the Metal1 boxes of its signal pins and of the PC net. It refuses a cell whose Activ, GatPoly, Cont, Metal1, Via1 or Metal2 reach past its sides, and a PC landing that cannot hold a Via1 with the enclosures of rules V1.c and V1.c1 of the SG13G2 layout rules. A static CMOS cell such as pfal2cmos_dlat_1 has no power clock. It passes no track and no landings and gets no strip, and the finishing step refuses it if it holds a PC label or any Metal2.
 
 The power clock is a Metal2 strip 0.20 um wide, centred on a Metal2 track of the cell (x = 0.24 + 0.48 n um) and running from y = 0.36 to 3.42 um, with a Via1 onto each landing and its pin shape and label on Metal2. The strip is kept 0.36 um from the cell's bottom and top edges so that it stays 0.21 um (M2.b) from the Metal2 pads of the power grid's via stacks on the rails. glace/layout/strip.py checks this for a finished cell:
 
@@ -56,7 +61,7 @@ The power clock is a Metal2 strip 0.20 um wide, centred on a Metal2 track of the
 
     python -m glace.layout.strip build/gds/pfal_buf_1.gds pfal_buf_1
 
-It fails on a strip that is not 0.20 um wide, is off a track, has Metal2 outside y = 0.36 to 3.42 um, or reaches a Metal1 rail through a Via1, and on a cell with no PC pin. tests/test_strip.py runs it on every cell of signoff/glace.toml.
+It fails on a strip that is not 0.20 um wide, is off a track, has Metal2 outside y = 0.36 to 3.42 um, or reaches a Metal1 rail through a Via1, and on a cell with no PC pin. With ``--unclocked`` it checks a cell that has no PC port instead, and fails on a PC label or any Metal2 in it. tests/test_strip.py runs one check or the other on every cell of signoff/glace.toml, by whether the cell's schematic has a PC port.
 
 LEF
 ---
@@ -461,3 +466,139 @@ The width in sites follows from the four widths. At the chosen widths the stacks
      - 1.105
      - 38
      - 68.95
+
+pfal2cmos_dlat_1
+----------------
+
+pfal2cmos_dlat_1 is drawn with klayout.db by cells/pfal2cmos_dlat_1/pfal2cmos_dlat_1_layout.py. It is a static CMOS cell on VDD and VSS with no power clock, so it has no PC strip and holds no Metal2. The script reads the widths from table [chosen] of benches/sizing/pfal2cmos_dlat_1.toml, in um, which the latch's sizing study picked (Sizing, section pfal2cmos_dlat_1), and the schematic cells/pfal2cmos_dlat_1/pfal2cmos_dlat_1.spice carries the same widths. All devices have L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Devices
+   * - w_latch_p
+     - XMP1, XMP2
+   * - w_latch_n
+     - XMN1, XMN2
+   * - w_write
+     - XMW1 (gate D), XMW2 (gate D_N)
+   * - w_enable
+     - XME
+   * - w_out_p
+     - XMQP
+   * - w_out_n
+     - XMQN
+
+EN is asserted only inside the hold interval of the phase that drives D, so the latch is written only while one rail of D is high and the other low. Both rails are low in wait and at the ends of evaluate and recover, and then nothing is written.
+
+lclayout was tried first, through ``python -m glace.layout.lclayout_run pfal2cmos_dlat_1 OUT.gds`` on the schematic at the trial widths, which differ from the chosen ones only in w_out_p (0.5 um). Every device was one finger. It had not finished its first attempt after 15 minutes, when it was stopped, and wrote no GDS, so there is no DRC result or width to report.
+
+Every device is one finger, except that XMQP takes two fingers where one does not fit under the PMOS top, which at the chosen widths is above 1.17 um. A finger is at least 0.30 um wide. The plan for the widths in [chosen] is printed by:
+
+.. code-block:: none
+
+    .venv/bin/python cells/pfal2cmos_dlat_1/pfal2cmos_dlat_1_layout.py --plan
+
+The NMOS row is one diffusion and the PMOS row two islands. Where a column holds both an NMOS and a PMOS gate, one poly line serves both. The rows read left to right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Diffusions and gates
+   * - PMOS, up to y = 3.30 um
+     - Q, gate M_N (XMQP), VDD, then over the latch M_N, gate M (XMP2), VDD, gate M_N (XMP1), M
+   * - NMOS, from y = 0.48 um
+     - Q, gate M_N (XMQN), VSS, gate EN (XME), T, gate D (XMW1), M_N, gate M (XMN2), VSS, gate M_N (XMN1), M, gate D_N (XMW2), T
+
+With two fingers, XMQP reads VDD, gate M_N, Q, gate M_N, VDD over the NMOS columns of Q, VSS and T. Its second gate starts above the EN pad and joins the first in poly, and Q turns from its run at the left side to the middle column above the input stubs.
+
+T meets three devices, so it takes both ends of the write pair, which a Metal1 strap at y = 0.89 to 1.05 um joins over the NMOS. The drains M_N and M and the VSS of the latch lie between them. The VSS contact sits under the strap, and each drain rises past it to a single contact at y = 1.28 um. The drain columns are 0.54 um from their neighbours, and the gates beside them are 0.285 um from the drain, so that they keep 0.07 um (Gat.d) from the raised diffusion. M_N runs in a band at y = 1.23 to 1.39 um to the output gate at the left and to the gate of XMN1 and XMP1, and M crosses to the gate of XMN2 and XMP2 one poly pad higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal1
+   * - D, D_N, EN
+     - pad over the pin's gate line in the row of input pads (y = 1.73 um), with a stub that holds a Via1 on a Metal2 track
+   * - Q
+     - run at the left side from the NMOS to the PMOS, widened over the PMOS to hold a Via1 on the first track
+   * - VDD, VSS
+     - Metal1 rails
+
+Each input stub takes the lowest height at which it reaches a free track M1.b clear of the other nets. The script tries the three nearest tracks of each pad, with the pads in every order, and keeps the choice whose highest stub is lowest. At the chosen widths Q, EN, D and D_N hold a Via1 on the tracks at x = 0.24, 0.72, 1.20 and 3.60 um.
+
+The NWell and pSD are raised over the NMOS to 0.31 um above its highest Activ, from 0.38 um in from each side, as in the PFAL cells. The drain contacts put that Activ at y = 1.51 um at every width of the range, so the raised NWell starts at y = 1.82 um. XMW2 sits at the right side. Above 0.96 um its Activ comes within 0.31 um (NW.d) of the template's NWell at the side, and the cell widens by one site.
+
+The chosen widths, the trial widths and all 64 corners of a range wider than the sizing study's grid were drawn: w_latch_p and w_latch_n at 0.3 and 0.5 um, w_write and w_enable at 0.3 and 1.0 um, w_out_n at 0.3 and 0.75 um and w_out_p at 0.3 and 1.5 um. Each drawing matched its schematic in ``signoff extract signoff/glace.toml pfal2cmos_dlat_1``, with [chosen] and the schematic set to its widths, and the kit's three KLayout decks, run as signoff runs them, found no error in any of them. Every corner with w_write = 1.0 um is 9 sites wide and every other one 8 sites, and XMQP takes two fingers at every corner with w_out_p = 1.5 um. tests/test_finish.py draws the same 66 width sets and holds each to its width in sites and to a Via1 on its own track for every pin. The drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults`` passed at the chosen widths and at the trial widths, the first two rows of the table. Without faults, whose patch does not touch the latch, they also passed at the four corners below them, with [chosen], the schematic and the LEF set to each. The area is signoff's figure pfal2cmos_dlat_1.area_um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - w_latch_p (um)
+     - w_latch_n (um)
+     - w_write (um)
+     - w_enable (um)
+     - w_out_p (um)
+     - w_out_n (um)
+     - Fingers of XMQP
+     - Width (sites)
+     - Area (um2)
+   * - 0.3
+     - 0.3
+     - 0.5
+     - 0.5
+     - 0.3
+     - 0.3
+     - 1
+     - 8
+     - 14.52
+   * - 0.3
+     - 0.3
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.3
+     - 1
+     - 8
+     - 14.52
+   * - 0.3
+     - 0.3
+     - 0.3
+     - 0.3
+     - 0.3
+     - 0.3
+     - 1
+     - 8
+     - 14.52
+   * - 0.3
+     - 0.3
+     - 0.3
+     - 0.3
+     - 1.5
+     - 0.75
+     - 2
+     - 8
+     - 14.52
+   * - 0.5
+     - 0.5
+     - 1.0
+     - 0.3
+     - 0.3
+     - 0.3
+     - 1
+     - 9
+     - 16.33
+   * - 0.5
+     - 0.5
+     - 1.0
+     - 1.0
+     - 1.5
+     - 0.75
+     - 2
+     - 9
+     - 16.33
+
+The script stops with a message for a width below 0.30 um, for a w_out_p that fits in neither one nor two fingers (above 2.08 um at the chosen widths), and for a w_latch_p that leaves no room for the poly contacts under the latch PMOS (above 1.17 um).
