@@ -339,6 +339,7 @@ def pfal2cmos_dlat_1():
 
 
 # (w_latch_p, w_latch_n, w_write, w_enable, w_out_p, w_out_n) in nm
+LATCH_CHOSEN = (300, 300, 500, 500, 300, 300)
 LATCH_TRIAL = (300, 300, 500, 500, 500, 300)
 LATCH_RANGE = ((300, 500), (300, 500), (300, 1000), (300, 1000), (300, 1500), (300, 750))
 
@@ -358,7 +359,7 @@ def pins_on_tracks(module, cell):
     return found
 
 
-@pytest.mark.parametrize("sizes", [LATCH_TRIAL] + list(itertools.product(*LATCH_RANGE)))
+@pytest.mark.parametrize("sizes", [LATCH_CHOSEN, LATCH_TRIAL] + list(itertools.product(*LATCH_RANGE)))
 def test_pfal2cmos_dlat_1_corners_of_the_width_range(sizes):
     module = pfal2cmos_dlat_1()
     layout, cell = module["build"](sizes)
@@ -405,7 +406,8 @@ def test_pfal2cmos_dlat_1_widths_come_from_the_sizing_study(tmp_path):
 
 def test_pfal2cmos_dlat_1_plan_report():
     module = pfal2cmos_dlat_1()
-    text = module["report"](module["plan"](*LATCH_TRIAL))
+    assert module["widths"]() == LATCH_CHOSEN
+    text = module["report"](module["plan"](*LATCH_CHOSEN))
     assert "XMQP in one finger, every other device in one" in text
     assert "width: 8 sites, 3.84 um, area 14.52 um2" in text
     text = module["report"](module["plan"](500, 500, 1000, 1000, 1500, 750))

@@ -237,7 +237,7 @@ def plan(latch_p, latch_n, write, enable, out_p, out_n):
             raise LayoutError(f"{NAME}: w_enable {draw.um(enable)} um brings XME too near the template's "
                               f"wells at the left side")
 
-    # and so does XMW2 at the right side, for which the cell widens
+    # XMW2 at the right side, which may widen the cell
     right = columns["t_end"] + ACTIV_END
     needed = right + EDGE_ACTIV
     room = side_room(chosen.write_top, template.NWELL_Y[0], NWELL_SPACE)
@@ -371,7 +371,7 @@ def gates(drawing):
         drawing.box("GatPoly", line - HALF_GATE, low, line + HALF_GATE, high)
     drawing.pad(out, chosen.out_contact_y)
 
-    # Each input pad keeps Gat.b from the pad and line on its left, and otherwise covers its own line.
+    # Each pad keeps Gat.b from the pad and line on its left and otherwise covers its own line.
     enable = chosen.gate("vss_out", "t")
     write = chosen.gate("t", "mn")
     write_n = chosen.gate("m", "t_end")
@@ -389,14 +389,13 @@ def gates(drawing):
     if pads["D"] + METAL1_HALF + METAL1_SPACE > column["mn"] - METAL1_HALF:
         raise LayoutError(f"{NAME}: the D pad comes within M1.b of the drain of M_N")
 
-    # the second finger of XMQP rises over the EN pad and joins the first one
+    # second finger of XMQP
     if chosen.out_fingers == 2:
         fold = chosen.fold_y
         drawing.box("GatPoly", enable - HALF_GATE, fold - HALF_GATE, enable + HALF_GATE, high)
         drawing.box("GatPoly", out - HALF_GATE, fold - HALF_GATE, enable + HALF_GATE, fold + HALF_GATE)
 
-    # The cross-coupled pair: M_N onto the gates of XMN1 and XMP1 in the band, and M onto those
-    # of XMN2 and XMP2 one pad higher, each Gat.b from the other line and M1.b from the other drain.
+    # gate contacts of the cross-coupled pair, M_N low and M high
     crossing = {
         "M_N": (latch_m + HALF_GATE + GATE_SPACE + PAD_HALF, chosen.latch_n_contact_y),
         "M": (column["mn"] + 2 * METAL1_HALF + METAL1_SPACE, chosen.latch_contact_y),
@@ -421,7 +420,7 @@ def wiring(drawing, pads, crossing):
     for net, (bottom, top) in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
         drawing.nets.setdefault(net, []).append(db.Box(0, bottom, chosen.width, top))
 
-    # VSS: the source of XMQN and XME, and that of the latch NMOS under the T strap
+    # VSS
     x = column["vss_out"]
     centres = drawing.column(x, LOW_CONTACT, min(min(chosen.out_top, chosen.enable_top) - CONT_ACTIV, T_STRAP[1]))
     drawing.metal("VSS", x - HEAD_HALF, template.VSS_RAIL[0], x + HEAD_HALF, centres[-1] + CONT_HALF)
@@ -429,14 +428,14 @@ def wiring(drawing, pads, crossing):
     drawing.column(x, LOW_CONTACT, LATCH_VSS_TOP)
     drawing.metal("VSS", x - HEAD_HALF, template.VSS_RAIL[0], x + HEAD_HALF, LATCH_VSS_TOP)
 
-    # T: both ends of the strap, with contacts up into it
+    # T strap
     for name, tops in (("t", (chosen.enable_top, chosen.write_top)), ("t_end", (chosen.write_top,))):
         x = column[name]
         drawing.column(x, LOW_CONTACT, min(min(tops) - CONT_ACTIV, T_STRAP[1]))
         drawing.metal("T", x - METAL1_HALF, LOW_CONTACT - ENDCAP, x + METAL1_HALF, T_STRAP[1])
     drawing.metal("T", column["t"] - HEAD_HALF, T_STRAP[0], column["t_end"] + HEAD_HALF, T_STRAP[1])
 
-    # M_N: drain contact over the strap, band to both gate contacts, run up to the PMOS
+    # M_N drain, band and run
     out_x, out_y = chosen.gate("q", "vss_out"), chosen.out_contact_y
     x = column["mn"]
     drawing.contact(x, DRAIN_CONTACT + CONT_HALF)
@@ -447,7 +446,7 @@ def wiring(drawing, pads, crossing):
     drawing.metal("M_N", x - METAL1_HALF, BAND[0], x + METAL1_HALF, RUN_TOP)
     drawing.column(x, chosen.latch_bottom + CONT_ACTIV, PMOS_TOP - CONT_ACTIV)
 
-    # M: drain contact, run up to the PMOS, and across to its gate contact above the band
+    # M drain, run and crossing
     x = column["m"]
     drawing.contact(x, DRAIN_CONTACT + CONT_HALF)
     cross_x, cross_y = crossing["M"]
@@ -459,8 +458,8 @@ def wiring(drawing, pads, crossing):
 
     drawing.supply(column["vss"], chosen.latch_bottom + CONT_ACTIV)
 
-    # Q rises in a run left of its column, M1.b clear of the M_N contact on the output gate.
-    # The run widens to hold a Via1 on the first track beside it.
+    # Q runs left of its column, M1.b clear of the M_N contact on the output gate, and widens
+    # to hold a Via1 on the nearest track.
     q = column["q"]
     run_right = out_x - METAL1_HALF - METAL1_SPACE
     run_left = run_right - 2 * METAL1_HALF
@@ -472,7 +471,7 @@ def wiring(drawing, pads, crossing):
     drawing.metal("Q", q - HEAD_HALF, LOW_CONTACT, q + HEAD_HALF, centres[-1] + CONT_HALF)
     drawing.metal("Q", run_left, LOW_CONTACT, run_right, chosen.pad_y if folded else RUN_TOP)
 
-    # input pins: every pad first, then from each a stub to a free Metal2 track
+    # input pins
     y = chosen.pad_y
     pins = {net: [drawing.metal(net, x - METAL1_HALF, y - CONT_HALF - ENDCAP, x + METAL1_HALF,
                                 y + CONT_HALF + ENDCAP)] for net, x in pads.items()}
@@ -480,14 +479,13 @@ def wiring(drawing, pads, crossing):
         pins[net] += [drawing.metal(net, box.left, box.bottom, box.right, box.top) for box in boxes]
 
     if not folded:
-        # Q contacts of XMQP over those of XMQN, VDD on the column after them
+        # XMQP in one finger
         centres = drawing.column_down("Q", q, chosen.out_bottom + CONT_ACTIV)
         bottom = min(centres[-1] - CONT_HALF - ENDCAP, RUN_TOP - 2 * VIA_REACH)
         pins["Q"] = [drawing.metal("Q", wide[0], bottom, q + METAL1_HALF, RUN_TOP)]
         drawing.supply(column["vss_out"], chosen.out_bottom + CONT_ACTIV)
     else:
-        # Q of XMQP sits between its fingers; the run turns to it above the input stubs and
-        # VDD takes the columns on both sides
+        # Q sits between the two fingers of XMQP, so its run turns to them above the input stubs.
         middle = column["vss_out"]
         others = drawing.others("Q")
         for turn in range(chosen.pad_y, PMOS_TOP, GRID):
