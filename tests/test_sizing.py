@@ -548,7 +548,7 @@ def test_chains_follow_the_counter():
     assert names["pfal_buf_1"] == ["pfal_buf_1"] * 6
     assert names["pfal_nand2_1"] == ["pfal_buf_1", "pfal_buf_1", "pfal_nand2_1", "pfal_buf_1", "pfal_buf_1", "pfal_buf_1"]
     assert names["pfal_ha_1"] == ["pfal_buf_1", "pfal_buf_1", "pfal_ha_1", "pfal_nand2_1", "pfal_buf_1", "pfal_buf_1"]
-    assert names["cmos2pfal_1"] == ["cmos2pfal_1"] * 3 + ["pfal_buf_1"] * 3
+    assert names["cmos2pfal_1"] == ["cmos2pfal_1"] * 3 + ["pfal_ha_1", "pfal_nand2_1", "pfal_buf_1"]
 
 
 def test_chain_puts_the_widths_under_test_on_the_dut_only():
@@ -769,9 +769,9 @@ def test_converter_deck():
     assert lines["Xs2"].split()[1:3] == ["probe_in0", "pc_dut"]
     assert lines["Xs0"].split()[1] == "cmos0" and lines["Xs1"].split()[1] == "cmos1"
     assert lines["Vprobe_in0"].split()[1:3] == ["cmos2", "probe_in0"]
-    # receivers are buffers, also behind the copies
+    # receivers are half adders, also behind the copies
     for name in ("Xs0_y_fo0", "Xs1_y_fo0", "Xs2_y_fo0", "Xs3"):
-        assert lines[name].split()[-4] == "pfal_buf_1"
+        assert " pfal_ha_1 " in lines[name]
     assert "Xs2_y_fo1" not in lines
     assert "+ 1.2*i(Vprobe_in0)*v(rise)" in lines["Bpins"]
     assert "v(probe_in0)*i(Vprobe_in0)" not in lines["Bpins"]
