@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from glace import template
-from glace.layout import draw, finish
+from glace.layout import draw, finish, pfal
 from glace.layout.draw import LayoutError
 
 # a Via1 at x = 0.24 um with the V1.c1 endcap left and right, and V1.c above and below
@@ -413,3 +413,52 @@ def test_pfal2cmos_dlat_1_plan_report():
     text = module["report"](module["plan"](500, 500, 1000, 1000, 1500, 750))
     assert "XMQP in two fingers of 0.75 um" in text
     assert "width: 9 sites, 4.32 um, area 16.33 um2" in text
+# the PC bus beside the VSS rail, broken by the cell's own columns
+
+class Columns:
+    def x(self, column):
+        return column * pfal.PITCH
+
+
+def test_bus_without_blocked_columns_spans_its_columns():
+    assert pfal.bus_spans(Columns(), [2, 7], [0, 9]) == [(940, 3650)]
+
+
+def test_bus_breaks_at_blocked_columns():
+    # columns 4 and 5 break the bus, each with room for a widened contact
+    assert pfal.bus_spans(Columns(), [2, 7], [0, 4, 5, 9]) == [(940, 1730), (2860, 3650)]
+
+
+def test_bus_piece_without_its_own_columns_is_dropped():
+    assert pfal.bus_spans(Columns(), [1, 9], [3, 6]) == [(430, 1220), (3370, 4670)]
+
+
+def plan_of(sites, columns=5):
+    return pfal.Plan(sizes=(), fingers=(1, 1), sites=sites, columns=columns, first=0, reference=1455,
+                     pmos=(2600, 3000), step=0, needed=0, least=0)
+
+
+def test_strip_misses_a_piece_that_takes_a_jumper():
+    left, right = db.Box(500, 440, 1450, 650), db.Box(1900, 440, 2500, 650)
+    bridge = db.Box(500, 2600, 2500, 2810)
+    tracks, pads, jumpers = pfal.tracks("bus", plan_of(6), {}, [[left, right], [bridge]], [])
+    assert (tracks, pads) == ({"PC": 2}, {})
+    assert jumpers == [(4, [right, bridge])]
+
+
+def test_piece_that_no_free_track_reaches_fails():
+    left, right = db.Box(500, 440, 1450, 650), db.Box(1900, 440, 2500, 650)
+    bridge = db.Box(500, 2600, 1450, 2810)
+    with pytest.raises(LayoutError, match="no Metal2 tracks for the PC strip and the input pads in 6 sites"):
+        pfal.tracks("bus", plan_of(6), {}, [[left, right], [bridge]], [])
+
+
+def test_bridged_islands_that_meet_fail():
+    layout = db.Layout()
+    LAYOUTS.append(layout)
+    layout.dbu = template.DBU_UM
+    drawing = pfal.Drawing(layout.create_cell("islands"), plan_of(4))
+    # the two islands share the PC column in the middle
+    nets = {0: "PC", 1: "Y", 2: "PC", 3: "Y_N", 4: "PC"}
+    with pytest.raises(LayoutError, match="the PMOS islands meet in the middle of the row"):
+        pfal.pmos(drawing, nets, [], bridged=True)

@@ -74,6 +74,8 @@ LOWEST_REFERENCE = NMOS_BOTTOM + CONT_ACTIV + CONT + STRAP[1] + METAL1_SPACE - C
 # PC buses beside the rails, each taking one Via1 of the strip, kept M1.e from the wide rails
 NMOS_BUS = (440, 650)
 PMOS_BUS = (3130, 3340)
+# PC strap that joins the two PMOS islands under the middle of the row, tall enough for a Via1 (V1.c)
+BRIDGE = (STRAP[0], STRAP[0] + 2 * PAD_HALF)
 
 OTHER_SIDE = {"Y": "Y_N", "Y_N": "Y", "PC": "PC"}
 
@@ -310,8 +312,9 @@ def nmos(drawing, nets, gates, design):
     # PC diffusions, and the internal ones that the cell names, drop to buses beside the VSS rail
     drops, strap = design.internal(nets, gates)
     down = {"PC": [column for column, net in enumerate(nets) if net == "PC"], **drops}
-    buses = {net: drawing.metal(net, drawing.x(columns[0]) - METAL1_HALF, NMOS_BUS[0],
-                                drawing.x(columns[-1]) + METAL1_HALF, NMOS_BUS[1])
+    blocked = [column for column, net in enumerate(nets) if net == "VSS" or net in design.own]
+    buses = {net: [drawing.metal(net, left, NMOS_BUS[0], right, NMOS_BUS[1])
+                   for left, right in bus_spans(drawing, columns, blocked)]
              for net, columns in down.items() if columns}
     if strap:
         net = nets[strap[0]]
@@ -320,6 +323,8 @@ def nmos(drawing, nets, gates, design):
 
     lowest = NMOS_BOTTOM + CONT_ACTIV
     for column, net in enumerate(nets):
+        if net in design.own:
+            continue
         x = drawing.x(column)
         high = tops[column] - CONT_ACTIV
         falls = net == "VSS" or column in down.get(net, ())
@@ -334,7 +339,7 @@ def nmos(drawing, nets, gates, design):
             drawing.head(net, x, high - CONT, high, template.VSS_RAIL[1] if net == "VSS" else NMOS_BUS[1])
         else:
             near_bus = any(x + METAL1_HALF + METAL1_SPACE > bus.left and x - METAL1_HALF - METAL1_SPACE < bus.right
-                           for other, bus in buses.items() if other != net)
+                           for other, pieces in buses.items() if other != net for bus in pieces)
             if near_bus:
                 low, high = drawing.contacts(x, NMOS_BUS[1] + METAL1_SPACE, min(high, hc - STRAP[0] - ENDCAP))
                 drawing.head(net, x, low, low + CONT, hc - STRAP[1])
@@ -346,7 +351,7 @@ def nmos(drawing, nets, gates, design):
     # gates: latch fingers joined under the row, function fingers at their input pads
     for gate in gates:
         x = drawing.gate_x(gate.slot)
-        if gate.net in design.inputs or gate.link:
+        if gate.net in design.inputs + design.bars or gate.link:
             top = hc
         else:
             top = NMOS_BOTTOM + gate.height + GATE_END
@@ -362,22 +367,56 @@ def nmos(drawing, nets, gates, design):
         for x in xs:
             rect(cell, "Cont", x - CONT_HALF, hc - CONT_HALF, x + CONT_HALF, hc + CONT_HALF)
         drawing.metal(net, xs[0] - CONT_HALF - ENDCAP, hc - PAD_HALF, xs[-1] + CONT_HALF + ENDCAP, hc + PAD_HALF)
+    for net in design.bars:
+        xs = [drawing.gate_x(gate.slot) for gate in gates if gate.net == net]
+        rect(cell, "GatPoly", xs[0] - POLY_PAD_HALF, hc - POLY_PAD_HALF, xs[-1] + POLY_PAD_HALF, hc + POLY_PAD_HALF)
     return buses["PC"]
 
 
-def pmos(drawing, nets, gates):
-    """Activ, gates and diffusion metal of the PMOS islands; returns the PC bus."""
+def bus_spans(drawing, columns, blocked):
+    """(left, right) of each piece of a bus over columns, which breaks M1.b clear of the blocked columns between them.
+
+    A blocked column may carry a widened end contact, so the break allows for its head.
+    """
+    edges = [drawing.x(columns[0]) - METAL1_HALF]
+    for column in blocked:
+        if columns[0] < column < columns[-1]:
+            x = drawing.x(column)
+            edges += [x - HEAD_HALF - METAL1_SPACE, x + HEAD_HALF + METAL1_SPACE]
+    edges.append(drawing.x(columns[-1]) + METAL1_HALF)
+    spans = [(left, right) for left, right in zip(edges[::2], edges[1::2]) if left < right]
+    return [(left, right) for left, right in spans
+            if any(left <= drawing.x(column) <= right for column in columns)]
+
+
+def pmos(drawing, nets, gates, bridged=False):
+    """Activ, gates and diffusion metal of the PMOS islands; returns the pieces of the PC bus.
+
+    A bridged row has a bus over each island, and the inner PC columns of the islands drop to a
+    PC strap under the middle of the row, which leaves the middle to the cell's own devices.
+    """
     plan, cell, hc = drawing.plan, drawing.cell, drawing.hc
     bottom, top = plan.pmos
     for gate in gates:
         rect(cell, "Activ", drawing.x(gate.slot) - ACTIV_END, bottom, drawing.x(gate.slot + 1) + ACTIV_END, top)
 
-    pc = [drawing.x(column) for column, net in sorted(nets.items()) if net == "PC"]
-    bus = drawing.metal("PC", pc[0] - METAL1_HALF, PMOS_BUS[0], pc[-1] + METAL1_HALF, PMOS_BUS[1])
+    pc = [column for column, net in sorted(nets.items()) if net == "PC"]
+    groups = [pc]
+    if bridged:
+        groups = [[column for column in pc if 2 * column < plan.columns - 1],
+                  [column for column in pc if 2 * column > plan.columns - 1]]
+        if not all(groups) or len(groups[0]) + len(groups[1]) < len(pc):
+            raise LayoutError(f"{cell.name}: the PMOS islands meet in the middle of the row")
+    inner = (groups[0][-1], groups[1][0]) if bridged else ()
+    buses = [drawing.metal("PC", drawing.x(group[0]) - METAL1_HALF, PMOS_BUS[0],
+                           drawing.x(group[-1]) + METAL1_HALF, PMOS_BUS[1]) for group in groups]
     for column, net in sorted(nets.items()):
         x = drawing.x(column)
         if net == "PC":
             low, _ = drawing.contacts(x, max(bottom + CONT_ACTIV, hc + BELOW_STRAP), top - CONT_ACTIV)
+            if column in inner:
+                drawing.metal(net, x - METAL1_HALF, hc + BRIDGE[0], x + METAL1_HALF, PMOS_BUS[1])
+                continue
             drawing.metal(net, x - METAL1_HALF, low, x + METAL1_HALF, PMOS_BUS[1])
             drawing.head(net, x, low, low + CONT, PMOS_BUS[0])
         else:
@@ -398,7 +437,10 @@ def pmos(drawing, nets, gates):
             slots = [gate.slot for gate in gates if gate.net == net]
             rect(cell, "GatPoly", drawing.gate_x(slots[0]) - HALF_GATE, top + POLY_SPACE_ACTIV,
                  drawing.gate_x(slots[-1]) + HALF_GATE, end)
-    return bus
+    if inner:
+        buses.append(drawing.metal("PC", drawing.x(inner[0]) - METAL1_HALF, hc + BRIDGE[0],
+                                   drawing.x(inner[1]) + METAL1_HALF, hc + BRIDGE[1]))
+    return buses
 
 
 def latch(drawing, nmos_nets, pmos_nets, links):
@@ -445,17 +487,27 @@ def latch(drawing, nmos_nets, pmos_nets, links):
     return contacts
 
 
-def tracks(name, plan, pads, buses, neighbours):
-    """Metal2 tracks of the PC strip and of the input pads, and each pad widened to hold a Via1 on its track.
+def holds_via(box, x):
+    """Whether a Metal1 box holds a Via1 at x with the endcap of V1.c1 at both ends."""
+    reach = finish.VIA1_SIZE // 2 + finish.VIA1_ENDCAP
+    return box.left <= x - reach and x + reach <= box.right
 
-    Returns ({name: track}, {input: pad}). A pad grows along the row of poly contacts, M1.b clear of
-    the other pads and of the link contacts at the ends of the row.
+
+def tracks(name, plan, pads, rows, neighbours):
+    """Metal2 tracks of the PC strip, its jumpers and the input pads, and each pad widened to hold a Via1 on its track.
+
+    rows holds the pieces of the NMOS bus and those of the PMOS bus, which are joined to each other.
+    The strip lands on a piece of each bus, and every NMOS piece that it misses takes a Metal2 jumper
+    to a PMOS piece on a track of its own. Returns ({name: track}, {input: pad}, [(track, landings)
+    of each jumper]). A pad grows along the row of poly contacts, M1.b clear of the other pads and of
+    the link contacts at the ends of the row.
     """
     via = finish.VIA1_SIZE // 2 + finish.VIA1_ENDCAP
     xs = [finish.strip_x(track) for track in range(plan.sites)]
+    nmos_pieces, pmos_pieces = rows
 
-    def inside(box, x):
-        return box.left <= x - via and x + via <= box.right
+    def under(pieces, track):
+        return [bus for bus in pieces if holds_via(bus, xs[track])]
 
     def widened(box, track):
         """The pad grown to hold the Via1 and to the area of M1.d, grown left, right or both ways."""
@@ -478,9 +530,13 @@ def tracks(name, plan, pads, buses, neighbours):
                    for box in widened(pads[pad], track) if clear(fixed + [box])]
         options.append(sorted(reached, key=lambda option: abs(xs[option[0]] - pads[pad].center().x))[:6])
     strip = [track for track in range(plan.sites)
-             if track not in outputs and all(inside(bus, xs[track]) for bus in buses)]
+             if track not in outputs and all(under(pieces, track) for pieces in rows)]
     centre = plan.width // 2
     for track in sorted(strip, key=lambda track: abs(xs[track] - centre)):
+        missed = [bus for bus in nmos_pieces if not holds_via(bus, xs[track])]
+        reach = [sorted((other for other in range(plan.sites) if other not in outputs and other != track
+                         and holds_via(bus, xs[other]) and under(pmos_pieces, other)),
+                        key=lambda other: abs(xs[other] - bus.center().x)) for bus in missed]
         best = None
         for picked in itertools.product(*options):
             chosen = [other for other, _ in picked]
@@ -489,13 +545,34 @@ def tracks(name, plan, pads, buses, neighbours):
             boxes = [box for _, box in picked]
             if not clear(boxes + neighbours):
                 continue
+            jumpers = []
+            for bus, candidates in zip(missed, reach):
+                free = [other for other in candidates if other not in chosen + [jumper for jumper, _ in jumpers]]
+                if not free:
+                    break
+                jumpers.append((free[0], [bus, under(pmos_pieces, free[0])[0]]))
+            if len(jumpers) < len(missed):
+                continue
             growth = sum(box.width() for box in boxes)
             if best is None or growth < best[0]:
-                best = (growth, chosen, boxes)
+                best = (growth, chosen, boxes, jumpers)
         if best:
-            _, chosen, boxes = best
-            return {"PC": track, **dict(zip(names, chosen))}, dict(zip(names, boxes))
+            _, chosen, boxes, jumpers = best
+            return {"PC": track, **dict(zip(names, chosen))}, dict(zip(names, boxes)), jumpers
     raise LayoutError(f"{name}: no Metal2 tracks for the PC strip and the input pads in {plan.sites} sites")
+
+
+def jumper(cell, track, landings):
+    """A Metal2 run on a track with a Via1 onto each Metal1 landing, which joins pieces of the PC net."""
+    x = finish.strip_x(track)
+    vias = [finish.via_on(landing, x) for landing in landings]
+    if any(via is None for via in vias):
+        raise LayoutError(f"{cell.name}: a PC landing of the jumper at x = {draw.um(x)} um cannot hold a Via1")
+    for via in vias:
+        rect(cell, "Via1", via.left, via.bottom, via.right, via.top)
+    half = template.PC_STRIP_WIDTH // 2
+    rect(cell, "Metal2", x - half, min(via.bottom for via in vias) - finish.METAL2_ENDCAP,
+         x + half, max(via.top for via in vias) + finish.METAL2_ENDCAP)
 
 
 def notch(cell, plan):
@@ -512,6 +589,10 @@ def no_internal(nets, gates):
     return {}, []
 
 
+def lowest_reference(counts, heights):
+    return LOWEST_REFERENCE
+
+
 def listed(keys, sizes):
     return ", ".join(f"{key} {draw.um(size)}" for key, size in zip(keys, sizes))
 
@@ -523,6 +604,13 @@ class Design:
     nmos_row(fingers, heights) gives the nets by column and the gates, with the latch NMOS at both
     ends. internal(nets, gates) gives the columns of internal nets that drop to a bus beside the VSS
     rail, by net, and those joined by a strap under the poly contacts.
+
+    A cell with devices of its own lists in bars the gate nets whose fingers a poly bar joins with
+    no pad, and in own the diffusion nets whose contacts and metal it draws itself with
+    own_drawing(drawing, nmos_nets, nmos_gates, pmos_nets). Their columns, like those of VSS,
+    break the buses beside the VSS rail. least_reference(counts, heights) is the lowest NMOS top
+    under the poly contacts that the cell allows, and bridged leaves the middle of the PMOS row to
+    the cell.
     """
     name: str
     keys: tuple  # sizing keys, the latch NMOS and PMOS last
@@ -532,6 +620,11 @@ class Design:
     activ_step: int  # from a gate's centre to its Activ step beside a shorter finger
     link_shift: int = 0  # link contacts in from their gates
     internal: Callable = no_internal
+    bars: tuple = ()
+    own: tuple = ()
+    own_drawing: Callable = None
+    least_reference: Callable = lowest_reference
+    bridged: bool = False
 
     def widths(self, path=None):
         return widths(path or sizing(self.name), self.keys)
@@ -541,7 +634,7 @@ class Design:
         heights = [finger(total, count) for total, count in zip(sizes, counts)]
         if min(heights) < SMALLEST_FINGER:
             return None
-        reference = max(NMOS_BOTTOM + max(heights[:-1]), LOWEST_REFERENCE)
+        reference = max(NMOS_BOTTOM + max(heights[:-1]), self.least_reference(counts, heights))
         span = pmos_span(reference + CONTACT_ABOVE_NMOS, heights[-1])
         if span is None:
             return None
@@ -610,16 +703,22 @@ class Design:
 
         nmos_nets, nmos_gates = self.nmos_row(chosen.fingers, chosen.heights())
         pmos_nets, pmos_gates = pmos_row(chosen)
-        landings = [nmos(drawing, nmos_nets, nmos_gates, self), pmos(drawing, pmos_nets, pmos_gates)]
+        rows = [nmos(drawing, nmos_nets, nmos_gates, self), pmos(drawing, pmos_nets, pmos_gates, self.bridged)]
         left, right = sorted(drawing.gate_x(gate.slot) for gate in nmos_gates if gate.link)
         contacts = latch(drawing, nmos_nets, pmos_nets, (left + self.link_shift, right - self.link_shift))
+        if self.own_drawing:
+            self.own_drawing(drawing, nmos_nets, nmos_gates, pmos_nets)
 
         pads = {net: drawing.nets[net][-1] for net in self.inputs}
-        track, grown = tracks(self.name, chosen, pads, landings, contacts)
+        track, grown, jumpers = tracks(self.name, chosen, pads, rows, contacts)
         for net, box in grown.items():
             if box != pads[net]:
                 drawing.metal(net, box.left, box.bottom, box.right, box.top)
+        for other, landings in jumpers:
+            jumper(cell, other, landings)
         pins = {net: drawing.nets[net] for net in self.inputs + ("Y", "Y_N")}
+        x = finish.strip_x(track["PC"])
+        landings = [next(bus for bus in pieces if holds_via(bus, x)) for pieces in rows]
         finish.finish(cell, chosen.sites, track["PC"], pins, landings)
         notch(cell, chosen)
         return layout, cell
