@@ -30,7 +30,7 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
      - Y = A, A is static CMOS
      - A, PC, Y, Y_N
      - 8
-     - not built
+     - built
    * - pfal2cmos_dlat_1
      - Q follows D while EN is high
      - D, D_N, EN, Q

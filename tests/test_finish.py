@@ -462,3 +462,93 @@ def test_bridged_islands_that_meet_fail():
     nets = {0: "PC", 1: "Y", 2: "PC", 3: "Y_N", 4: "PC"}
     with pytest.raises(LayoutError, match="the PMOS islands meet in the middle of the row"):
         pfal.pmos(drawing, nets, [], bridged=True)
+
+
+def cmos2pfal_1():
+    return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "cmos2pfal_1" / "cmos2pfal_1_layout.py"))
+
+
+# (w_function, w_inv_n, w_inv_p, w_latch_n, w_latch_p) in nm
+@pytest.mark.parametrize("sizes, sites", [
+    ((2500, 300, 300, 750, 1500), 11),
+    ((1500, 500, 500, 500, 1000), 11),
+    ((2000, 500, 300, 1000, 1500), 12),
+    ((1500, 300, 300, 500, 2000), 12),
+    ((3000, 300, 500, 500, 1000), 13),
+    ((3000, 500, 500, 1000, 2000), 15),
+])
+def test_cmos2pfal_1_layout(sizes, sites):
+    layout, cell = cmos2pfal_1()["build"](sizes)
+    assert draw.boundary(cell) == db.Box(0, 0, sites * template.SITE_WIDTH, template.ROW_HEIGHT)
+    assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == ["A", "VDD", "VSS", "Y", "Y_N"]
+    strip, = boxes(cell, "Metal2.pin")
+    assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
+    # besides the strip, one jumper to the piece of the NMOS bus that the strip misses
+    jumper, = [box for box in boxes(cell, "Metal2") if box != strip]
+    assert jumper.width() == template.PC_STRIP_WIDTH
+    assert template.PC_STRIP_Y[0] <= jumper.bottom and jumper.top <= template.PC_STRIP_Y[1]
+
+
+@pytest.mark.parametrize("function", [1500, 3000])
+@pytest.mark.parametrize("inverter_n", [300, 500])
+@pytest.mark.parametrize("inverter_p", [300, 500])
+@pytest.mark.parametrize("latch_n", [500, 1000])
+@pytest.mark.parametrize("latch_p", [1000, 2000])
+def test_cmos2pfal_1_corners_of_the_width_range(function, inverter_n, inverter_p, latch_n, latch_p):
+    layout, cell = cmos2pfal_1()["build"]((function, inverter_n, inverter_p, latch_n, latch_p))
+    assert draw.boundary(cell).width() % template.SITE_WIDTH == 0
+
+
+def test_cmos2pfal_1_contact_over_the_inverter_or_beside_it():
+    module = cmos2pfal_1()
+    nets, _ = module["nmos_row"]((2, 1, 1, 1, 2), (1250, 300, 300, 750, 750))
+    assert " ".join(nets) == "VSS Y PC Y VSS A_INV Y_N PC Y_N VSS"
+    assert module["plan"](2500, 300, 300, 750, 1500).contact_y == 1960
+
+    # three PMOS fingers a side leave no room for the contact over the inverter
+    nets, _ = module["nmos_row"]((2, 1, 1, 1, 3), (750, 300, 300, 500, 665))
+    assert " ".join(nets) == "VSS Y PC Y VSS A_INV A_INV Y_N PC Y_N VSS"
+    assert module["plan"](1500, 300, 300, 500, 2000).contact_y == 1675
+
+
+def test_cmos2pfal_1_widths_come_from_the_sizing_study(tmp_path):
+    sizing = tmp_path / "cmos2pfal_1.toml"
+    sizing.write_text("[chosen]\nw_inv_p = 0.5\nw_inv_n = 0.3\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_function = 2.5\n")
+    assert cmos2pfal_1()["widths"](sizing) == (2500, 300, 500, 750, 1500)
+    sizing.write_text("[chosen]\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_function = 2.5\n")
+    with pytest.raises(LayoutError, match=r"no w_function, w_inv_n, w_inv_p, w_latch_n and w_latch_p in \[chosen\]"):
+        cmos2pfal_1()["widths"](sizing)
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ((2500, 200, 300, 750, 1500), "w_inv_n 0.2"),
+    ((2500, 300, 200, 750, 1500), "w_inv_p 0.2"),
+    ((2500, 300, 300, 200, 1500), "w_latch_n 0.2"),
+])
+def test_cmos2pfal_1_too_narrow_to_contact(sizes, message):
+    with pytest.raises(LayoutError, match=f"no drawing fits .*{message}"):
+        cmos2pfal_1()["plan"](*sizes)
+
+
+def test_cmos2pfal_1_plan_report():
+    module = cmos2pfal_1()
+    text = module["report"](module["plan"](2500, 300, 300, 750, 1500))
+    assert ("fingers (um): function NMOS 2 x 1.25, inverter NMOS 1 x 0.3, inverter PMOS 1 x 0.3, "
+            "latch NMOS 1 x 0.75, latch PMOS 2 x 0.75") in text
+    assert "width: 11 sites, 5.28 um, area 19.96 um2" in text
+
+
+def test_cmos2pfal_1_own_metal_keeps_m1b():
+    module = cmos2pfal_1()
+    layout = db.Layout()
+    LAYOUTS.append(layout)
+    layout.dbu = template.DBU_UM
+    drawing = pfal.Drawing(layout.create_cell("own"), plan_of(4))
+    drawing.metal("Y_N", 1000, 1000, 1160, 1160)
+    # 0.16 um across and 0.085 um up is 0.181 um apart, and 0.08 um up 0.179 um
+    module["metal"](drawing, "A_INV", 680, 1245, 840, 1400)
+    with pytest.raises(LayoutError, match=r"A_INV at \(0.68, 1.24; 0.84, 1.4\) um comes within M1.b of Y_N"):
+        module["metal"](drawing, "A_INV", 680, 1240, 840, 1400)
+    module["metal"](drawing, "VDD", 1340, 1000, 1500, 1160)
+    with pytest.raises(LayoutError, match="VDD at .* comes within M1.b of Y_N"):
+        module["metal"](drawing, "VDD", 1335, 1000, 1500, 1160)
