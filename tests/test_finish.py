@@ -416,8 +416,11 @@ def test_pfal2cmos_dlat_1_plan_report():
 # the PC bus beside the VSS rail, broken by the cell's own columns
 
 class Columns:
+    def __init__(self, pitch=pfal.PITCH):
+        self.pitch = pitch
+
     def x(self, column):
-        return column * pfal.PITCH
+        return column * self.pitch
 
 
 def test_bus_without_blocked_columns_spans_its_columns():
@@ -431,6 +434,18 @@ def test_bus_breaks_at_blocked_columns():
 
 def test_bus_piece_without_its_own_columns_is_dropped():
     assert pfal.bus_spans(Columns(), [1, 9], [3, 6]) == [(430, 1220), (3370, 4670)]
+
+
+def test_short_piece_of_a_broken_bus_grows_to_the_next_blocked_column():
+    # one PC column each side of the break, too short for a Via1 on a track
+    assert pfal.bus_spans(Columns(), [2, 5], [0, 3, 4, 7]) == [(310, 1220), (2350, 3260)]
+    # a piece of 0.77 um holds a Via1 on a track wherever the tracks fall, and one of 0.766 um grows
+    assert pfal.bus_spans(Columns(500), [2, 7], [0, 4, 5, 9])[0] == (920, 1690)
+    assert pfal.bus_spans(Columns(498), [2, 7], [0, 4, 5, 9])[0] == (310, 1682)
+
+
+def test_short_bus_that_is_not_broken_keeps_to_its_column():
+    assert pfal.bus_spans(Columns(), [2], [0, 4]) == [(940, 1100)]
 
 
 def plan_of(sites, columns=5):
@@ -471,6 +486,8 @@ def cmos2pfal_1():
 # (w_function, w_inv_n, w_inv_p, w_latch_n, w_latch_p) in nm
 @pytest.mark.parametrize("sizes, sites", [
     ((2500, 300, 300, 750, 1500), 11),
+    ((1000, 300, 300, 750, 1500), 10),
+    ((1000, 300, 500, 1000, 2000), 11),
     ((1500, 500, 500, 500, 1000), 11),
     ((2000, 500, 300, 1000, 1500), 12),
     ((1500, 300, 300, 500, 2000), 12),

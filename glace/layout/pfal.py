@@ -376,17 +376,30 @@ def nmos(drawing, nets, gates, design):
 def bus_spans(drawing, columns, blocked):
     """(left, right) of each piece of a bus over columns, which breaks M1.b clear of the blocked columns between them.
 
-    A blocked column may carry a widened end contact, so the break allows for its head.
+    A blocked column may carry a widened end contact, so the break allows for its head. A piece of a
+    broken bus that is too short to hold a Via1 on some Metal2 track grows over the columns beside it,
+    as far as M1.b from the next blocked column.
     """
+    clear = HEAD_HALF + METAL1_SPACE
+    inside = [drawing.x(column) for column in blocked if columns[0] < column < columns[-1]]
     edges = [drawing.x(columns[0]) - METAL1_HALF]
-    for column in blocked:
-        if columns[0] < column < columns[-1]:
-            x = drawing.x(column)
-            edges += [x - HEAD_HALF - METAL1_SPACE, x + HEAD_HALF + METAL1_SPACE]
+    for x in inside:
+        edges += [x - clear, x + clear]
     edges.append(drawing.x(columns[-1]) + METAL1_HALF)
     spans = [(left, right) for left, right in zip(edges[::2], edges[1::2]) if left < right]
-    return [(left, right) for left, right in spans
-            if any(left <= drawing.x(column) <= right for column in columns)]
+    spans = [(left, right) for left, right in spans if any(left <= drawing.x(column) <= right for column in columns)]
+    if not inside:
+        return spans
+
+    shortest = finish.VIA1_SIZE + 2 * finish.VIA1_ENDCAP + template.METAL2_PITCH
+    xs = [drawing.x(column) for column in blocked]
+    grown = []
+    for left, right in spans:
+        if right - left < shortest:
+            left = max([x + clear for x in xs if x + clear <= left], default=left)
+            right = min([x - clear for x in xs if x - clear >= right], default=right)
+        grown.append((left, right))
+    return grown
 
 
 def pmos(drawing, nets, gates, bridged=False):
