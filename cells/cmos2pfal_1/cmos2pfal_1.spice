@@ -4,11 +4,11 @@
 XMIP A_INV A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMIN A_INV A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * cross-coupled latch
-XMP1 Y Y_N PC VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMP2 Y_N Y PC VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMN1 Y Y_N VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
-XMN2 Y_N Y VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMP1 Y Y_N PC VDD sg13_lv_pmos w=3.0u l=0.13u ng=1
+XMP2 Y_N Y PC VDD sg13_lv_pmos w=3.0u l=0.13u ng=1
+XMN1 Y Y_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMN2 Y_N Y VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 * input NMOS
-XMF1 PC A Y VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-XMF2 PC A_INV Y_N VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+XMF1 PC A Y VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMF2 PC A_INV Y_N VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 .ends cmos2pfal_1
