@@ -424,6 +424,65 @@ At 500 MHz and the typical corner with 2 fF, S starts hold at 0.811 V. pfal_ha_1
 
 ``make sizing-extracted CELL=pfal_ha_1`` gave 11.956 fJ (constant) and 17.666 fJ (alternating) at 10 MHz from the extracted cell, against 12.912 fJ and 21.034 fJ from the schematic, and 18.603 fJ and 23.436 fJ at 100 MHz, against 19.106 fJ and 25.929 fJ. The extracted cell loses less with alternating data. Its devices lie on their side with uncontacted midpoints, so their drawn diffusions are smaller than the areas that the kit's model assumes for a schematic device (as and ad of w times 0.34 um). This was read from the extracted netlist and not checked by a run.
 
+cmos2pfal_1
+-----------
+
+The converter is studied in the chain of the Chain section, with its A from a CMOS source in the middle of the wait of its phase, and with pfal_ha_1 as its receiver. The hit converter drives B and B_N of the half adder of bit 0, which gate three function NMOS each (about 36 fF), and the clear converter drives a NAND2 and a buffer, which load it about a third as much, so the half adder on A stands for both and the energy is read with one receiver. The grid of ``make sizing-sweep CELL=cmos2pfal_1`` is every combination of these widths, 48 sizings in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Devices
+     - Widths (um)
+   * - w_function
+     - XMF1, XMF2
+     - 0.3, 0.5, 1.0, 1.5
+   * - w_latch_n
+     - XMN1, XMN2
+     - 0.75, 1.0
+   * - w_latch_p
+     - XMP1, XMP2
+     - 2.0, 2.5, 3.0
+   * - w_inv_n
+     - XMIN
+     - 0.3
+   * - w_inv_p
+     - XMIP
+     - 0.3, 0.5
+
+The grid was placed after two earlier sweeps of the same command, which are not kept. With pfal_buf_1 as receiver (grid of commit ae80c31, stopped after 52 of its 72 sizings) the converter passed with function NMOS of 0.3 um (latch NMOS 0.5 um, latch PMOS 1.0 um), which the half adder's load refuses. With the half adder and the grid of commit 4e70652 (function NMOS 2.0 to 3.0 um, latch PMOS 1.0 and 1.5 um) every sizing with latch PMOS of 1.0 um failed the forced case, and the alternating figure grew with the function NMOS (8.11, 9.25 and 10.40 fJ at 2.0, 2.5 and 3.0 um, with latch NMOS of 0.75 um and PMOS of 1.5 um), so the grid was moved to narrower function NMOS and wider latch PMOS.
+
+Twenty-two sizings pass the rule. Every sizing with function NMOS of 0.3 or 0.5 um fails the forced case, because the rail that must rise starts hold at 0.625 to 0.931 V, and so do the two with function NMOS of 1.0 um, latch NMOS of 0.75 um and latch PMOS of 2.0 um (0.966 V). The chosen sizing is w_function = 1.0 um, w_latch_n = 1.0 um, w_latch_p = 3.0 um, w_inv_n = 0.3 um and w_inv_p = 0.3 um: 4.230 fJ per cycle at 10 MHz and activity 0.5 (2.849 fJ with constant data, 5.611 fJ with alternating data). The next allowed sizing (latch NMOS 0.75 um) gives 4.253 fJ. In pfal_counter4 both converters see constant data for long stretches (hit in the E0 and E1 runs, clear_n after its first cycles), so the constant figure is the one that the counter mostly pays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Chosen (um)
+     - Reason
+   * - w_function
+     - 1.0
+     - The narrowest that passes. Function NMOS of 0.5 um fail the forced case with every latch of the grid. A wider pair costs more, because the CMOS driver charges the gate of XMF1 and the inverter that of XMF2 in every flip: at 1.5 um the least allowed figure is 4.742 fJ.
+   * - w_latch_n
+     - 1.0
+     - Energy. With latch PMOS of 3.0 um both latch NMOS pass, and 1.0 um costs 0.023 fJ less than 0.75 um. With latch PMOS of 2.0 um only 1.0 um passes.
+   * - w_latch_p
+     - 3.0
+     - Energy, at the edge of the grid. The figure falls as the latch PMOS widens (4.313, 4.262 and 4.230 fJ at 2.0, 2.5 and 3.0 um), because the PMOS carry the half adder's input charge to and from PC, so a wider PMOS may cost a little less still.
+   * - w_inv_n
+     - 0.3
+     - The narrowest drawn finger. The inverter makes A_INV within the wait interval with it at the slow corner and 100 MHz, as the rule's checks show, and a wider device only adds capacitance to A and A_INV. It was not swept.
+   * - w_inv_p
+     - 0.3
+     - Energy. 0.5 um gives the same verdict in every one of the 24 pairs of the grid and costs 0.42 to 0.43 fJ more with alternating data (6.033 fJ against 5.611 fJ at the pick).
+
+The residue at the slow corner and 100 MHz was 0.013, 0.014, 0.015 and 0.018 V with 1, 2, 5 and 10 fF on the outputs (``make sizing-check``), because the input NMOS whose gate stays high through recover pulls the falling rail to 0 V with PC. The low rails are therefore judged against the half adder's residue, 0.459 V in the same runs (design review I1), while the forced case starts from 0.218 V. At the pick the low rail stays under 0.014 V in every judged hold, below the converter's own residue as well. The converter's figures are far above those of pfal_buf_1, whose function NMOS are wider, because the half adder's input (about 36 fF, design review C3) is many times that of a pfal_buf_1. The energy includes the driver share of A (Energy reading).
+
+The table below is the whole sweep. Energies are in fJ per cycle at the typical corner with 2 fF of wire and one half adder as receiver, and the residue is the converter's worst at the slow corner and 100 MHz. A refused sizing names the checks that it failed.
+
+.. include:: sizing/cmos2pfal_1_sweep.rst
+
 pfal2cmos_dlat_1
 ----------------
 
