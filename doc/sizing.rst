@@ -479,6 +479,34 @@ Twenty-two sizings pass the rule. Every sizing with function NMOS of 0.3 or 0.5 
 
 The residue at the slow corner and 100 MHz was 0.013, 0.014, 0.015 and 0.018 V with 1, 2, 5 and 10 fF on the outputs (``make sizing-check``), because the input NMOS whose gate stays high through recover pulls the falling rail to 0 V with PC. The low rails are therefore judged against the half adder's residue, 0.459 V in the same runs (design review I1), while the forced case starts from 0.218 V. At the pick the low rail stays under 0.014 V in every judged hold, below the converter's own residue as well. The converter's figures are far above those of pfal_buf_1, whose function NMOS are wider, because the half adder's input (about 36 fF, design review C3) is many times that of a pfal_buf_1. The energy includes the driver share of A (Energy reading).
 
+``make sizing-fmax CELL=cmos2pfal_1`` gives the frequencies below, judged on every stage of the chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load on each output
+     - Highest frequency that works
+     - First frequency that fails
+   * - typical
+     - 2 fF
+     - 200 MHz
+     - 500 MHz
+   * - typical
+     - 10 fF
+     - 200 MHz
+     - 500 MHz
+   * - slow
+     - 2 fF
+     - 100 MHz
+     - 200 MHz
+   * - slow
+     - 10 fF
+     - 100 MHz
+     - 200 MHz
+
+At 500 MHz and above the first failure is a converter's high rail, which starts hold at 1.050 V (typical, 2 fF, 500 MHz) and at 0.913 V (typical, 2 fF, 1 GHz). At the slow corner and 200 MHz the first failure is the sum of the half adder behind the converter (0.898 V with 2 fF). cmos2pfal_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
+
 The table below is the whole sweep. Energies are in fJ per cycle at the typical corner with 2 fF of wire and one half adder as receiver, and the residue is the converter's worst at the slow corner and 100 MHz. A refused sizing names the checks that it failed.
 
 .. include:: sizing/cmos2pfal_1_sweep.rst
