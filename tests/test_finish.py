@@ -485,9 +485,14 @@ def cmos2pfal_1():
 
 # (w_function, w_inv_n, w_inv_p, w_latch_n, w_latch_p) in nm
 @pytest.mark.parametrize("sizes, sites", [
+    ((1000, 300, 300, 1000, 3000), 14),
     ((2500, 300, 300, 750, 1500), 11),
     ((1000, 300, 300, 750, 1500), 10),
     ((1000, 300, 500, 1000, 2000), 11),
+    ((1000, 300, 300, 750, 3000), 12),
+    ((1000, 500, 500, 1000, 2500), 14),
+    ((300, 300, 300, 750, 2000), 12),
+    ((500, 300, 500, 1000, 3000), 14),
     ((1500, 500, 500, 500, 1000), 11),
     ((2000, 500, 300, 1000, 1500), 12),
     ((1500, 300, 300, 500, 2000), 12),
@@ -506,12 +511,24 @@ def test_cmos2pfal_1_layout(sizes, sites):
     assert template.PC_STRIP_Y[0] <= jumper.bottom and jumper.top <= template.PC_STRIP_Y[1]
 
 
+# the grid of benches/sizing/cmos2pfal_1.toml, with w_inv_n 0.5 um as well
+@pytest.mark.parametrize("function", [300, 500, 1000, 1500])
+@pytest.mark.parametrize("inverter_n", [300, 500])
+@pytest.mark.parametrize("inverter_p", [300, 500])
+@pytest.mark.parametrize("latch_n", [750, 1000])
+@pytest.mark.parametrize("latch_p", [2000, 2500, 3000])
+def test_cmos2pfal_1_sizing_grid(function, inverter_n, inverter_p, latch_n, latch_p):
+    layout, cell = cmos2pfal_1()["build"]((function, inverter_n, inverter_p, latch_n, latch_p))
+    assert draw.boundary(cell).width() % template.SITE_WIDTH == 0
+
+
+# corners of the trial grid
 @pytest.mark.parametrize("function", [1500, 3000])
 @pytest.mark.parametrize("inverter_n", [300, 500])
 @pytest.mark.parametrize("inverter_p", [300, 500])
 @pytest.mark.parametrize("latch_n", [500, 1000])
 @pytest.mark.parametrize("latch_p", [1000, 2000])
-def test_cmos2pfal_1_corners_of_the_width_range(function, inverter_n, inverter_p, latch_n, latch_p):
+def test_cmos2pfal_1_corners_of_the_trial_grid(function, inverter_n, inverter_p, latch_n, latch_p):
     layout, cell = cmos2pfal_1()["build"]((function, inverter_n, inverter_p, latch_n, latch_p))
     assert draw.boundary(cell).width() % template.SITE_WIDTH == 0
 
@@ -526,6 +543,67 @@ def test_cmos2pfal_1_contact_over_the_inverter_or_beside_it():
     nets, _ = module["nmos_row"]((2, 1, 1, 1, 3), (750, 300, 300, 500, 665))
     assert " ".join(nets) == "VSS Y PC Y VSS A_INV A_INV Y_N PC Y_N VSS"
     assert module["plan"](1500, 300, 300, 500, 2000).contact_y == 1675
+
+
+def nmos_columns(module, counts, heights):
+    nets, _ = module["nmos_row"](counts, heights)
+    return " ".join(net or "-" for net in nets)
+
+
+def test_cmos2pfal_1_spare_columns_make_room_for_the_inverter_pmos():
+    module = cmos2pfal_1()
+    # two PMOS fingers a side leave columns 3 to 5 to the inverter PMOS, three take column 3
+    assert nmos_columns(module, (1, 1, 1, 1, 2), (1000, 300, 300, 1000, 1500)) == "VSS Y PC VSS A_INV A_INV PC Y_N VSS"
+    assert nmos_columns(module, (1, 1, 1, 1, 3), (1000, 300, 300, 1000, 1000)) == (
+        "VSS Y PC - VSS A_INV A_INV - PC Y_N VSS")
+    assert nmos_columns(module, (1, 1, 1, 1, 4), (1000, 300, 300, 1000, 750)) == (
+        "VSS Y PC - - VSS A_INV A_INV - - PC Y_N VSS")
+    # the islands end at the latch link where the latch NMOS has more fingers than the PMOS
+    assert nmos_columns(module, (1, 1, 1, 3, 1), (1000, 300, 300, 1000, 2000)) == (
+        "VSS Y VSS Y PC VSS A_INV A_INV PC Y_N VSS Y_N VSS")
+
+    chosen = module["plan"](1000, 300, 300, 1000, 3000)
+    assert (chosen.fingers, chosen.columns, chosen.sites) == ((1, 1, 1, 1, 3), 11, 14)
+
+
+@pytest.mark.parametrize("function, latch, spare", [
+    (580, 1000, 0),
+    (575, 1000, 1),
+    (1000, 580, 0),
+    (1000, 575, 1),
+])
+def test_cmos2pfal_1_spare_column_for_a_short_drain_beside_the_bus(function, latch, spare):
+    # a single function finger's bus piece grows over the latch drain unless an empty column lengthens it
+    module = cmos2pfal_1()
+    assert module["spare_columns"]((1, 1, 1, 1, 2), (function, 300, 300, latch, 1000)) == spare
+    # with two function fingers the piece does not grow over that drain
+    assert module["spare_columns"]((2, 1, 1, 1, 2), (function, 300, 300, latch, 1000)) == 0
+
+
+def test_cmos2pfal_1_islands_one_column_short_of_the_inverter_fail(monkeypatch):
+    module = cmos2pfal_1()
+    design = module["DESIGN"]
+    sizes, counts = (1000, 300, 300, 1000, 3000), (1, 1, 1, 1, 3)
+    # one empty column a side is room enough for three PMOS fingers
+    design.draw(design.arrange(sizes, counts))
+    monkeypatch.setitem(module["nmos_row"].__globals__, "spare_columns", lambda counts, heights: 0)
+    with pytest.raises(LayoutError, match="the PMOS islands reach columns 3 and 5, into the inverter at columns 3 to 5"):
+        design.draw(design.arrange(sizes, counts))
+
+
+def test_cmos2pfal_1_spare_columns_are_left_empty():
+    module = cmos2pfal_1()
+    chosen = module["plan"](1000, 300, 300, 1000, 3000)
+    layout, cell = module["DESIGN"].draw(chosen)
+    nets, _ = module["nmos_row"](chosen.fingers, chosen.heights())
+    # no contact and no NMOS diffusion in an empty column, and the PC bus runs on under it
+    for column in (index for index, net in enumerate(nets) if net is None):
+        x = chosen.first + column * pfal.PITCH
+        probe = db.Region(db.Box(x - 10, pfal.NMOS_BOTTOM, x + 10, chosen.reference))
+        assert (probe & draw.region(cell, "Cont")).is_empty()
+        assert (probe & draw.region(cell, "Activ")).is_empty()
+        assert not (db.Region(db.Box(x - 10, pfal.NMOS_BUS[0], x + 10, pfal.NMOS_BUS[1]))
+                    & draw.region(cell, "Metal1")).is_empty()
 
 
 def test_cmos2pfal_1_widths_come_from_the_sizing_study(tmp_path):
@@ -553,6 +631,11 @@ def test_cmos2pfal_1_plan_report():
     assert ("fingers (um): function NMOS 2 x 1.25, inverter NMOS 1 x 0.3, inverter PMOS 1 x 0.3, "
             "latch NMOS 1 x 0.75, latch PMOS 2 x 0.75") in text
     assert "width: 11 sites, 5.28 um, area 19.96 um2" in text
+    text = module["report"](module["plan"](1000, 300, 300, 1000, 3000))
+    assert ("fingers (um): function NMOS 1 x 1, inverter NMOS 1 x 0.3, inverter PMOS 1 x 0.3, "
+            "latch NMOS 1 x 1, latch PMOS 3 x 1") in text
+    assert "width: 14 sites, 6.72 um, area 25.40 um2" in text
+    assert "NMOS columns: VSS Y PC - VSS A_INV A_INV - PC Y_N VSS" in text
 
 
 def test_cmos2pfal_1_own_metal_keeps_m1b():

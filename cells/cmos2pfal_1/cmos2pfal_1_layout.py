@@ -24,6 +24,9 @@ HEAD_GAP = pfal.PITCH - pfal.HEAD_HALF - OVER_DRAIN - pfal.CONT_HALF
 HEAD_TOP = pfal.NMOS_BUS[1] + pfal.METAL1_SPACE + pfal.CONT
 ABOVE_HEAD = math.ceil(math.sqrt(pfal.METAL1_SPACE ** 2 - HEAD_GAP ** 2) / pfal.GRID) * pfal.GRID
 
+# least finger under a drain whose contacts start M1.b above the PC bus
+ABOVE_BUS = pfal.NMOS_BUS[1] + pfal.METAL1_SPACE + pfal.CONT + pfal.CONT_ACTIV - pfal.NMOS_BOTTOM
+
 
 def over_drain(heights):
     """Bottom of the A_INV contact over the inverter NMOS."""
@@ -58,8 +61,24 @@ def least_reference(counts, heights):
     return compact_reference(heights) if compact(counts, heights) else pfal.LOWEST_REFERENCE
 
 
+def spare_columns(counts, heights):
+    """Empty NMOS columns on each side of the inverter.
+
+    They make room in the PMOS row for the inverter PMOS and its A_INV contact between the islands.
+    With one function finger a side they also lengthen the piece of the PC bus enough to hold a Via1,
+    so that it need not grow over a latch drain too short for contacts above the bus.
+    """
+    function_count, _, _, latch_count, pmos_count = counts
+    island = max(latch_count, pmos_count)
+    half = latch_count + function_count + 1
+    spare = max(0, island + 1 - half)
+    if function_count == 1 and min(heights[0], heights[3]) < ABOVE_BUS:
+        spare = max(spare, 1)
+    return spare
+
+
 def nmos_row(counts, heights):
-    """(column nets, gates) of the NMOS row, left to right."""
+    """(column nets, gates) of the NMOS row, left to right, with None for an empty column."""
     function_count, _, _, latch_count, _ = counts
     function_height, inverter_height, _, latch_height, _ = heights
     # the buffer's halves, latch NMOS outside and function NMOS inside
@@ -71,9 +90,13 @@ def nmos_row(counts, heights):
 
     # the inverter NMOS between them, with a break at each side; where the A_INV contact does not
     # fit over it, the column after the drain holds that contact and no diffusion
-    middle, kinds = ["VSS", "A_INV"], [None, ("A", inverter_height), None]
-    if not compact(counts, heights):
-        middle, kinds = middle + ["A_INV"], kinds + [None]
+    middle = ["VSS", "A_INV"] if compact(counts, heights) else ["VSS", "A_INV", "A_INV"]
+
+    # empty columns on both sides
+    spare = [None] * spare_columns(counts, heights)
+    middle = spare + middle + spare
+    kinds = [None] * (len(middle) + 1)
+    kinds[len(spare) + 1] = ("A", inverter_height)
     nets = left + middle + right
     gates = [Gate(slot, *kind) for slot, kind in enumerate(left_gates + kinds + right_gates) if kind]
     for gate in gates:

@@ -323,7 +323,7 @@ def nmos(drawing, nets, gates, design):
 
     lowest = NMOS_BOTTOM + CONT_ACTIV
     for column, net in enumerate(nets):
-        if net in design.own:
+        if net is None or net in design.own:
             continue
         x = drawing.x(column)
         high = tops[column] - CONT_ACTIV
@@ -615,7 +615,8 @@ class Design:
     """A cell's own part of the drawing: its NMOS row, sizing keys and inputs.
 
     nmos_row(fingers, heights) gives the nets by column and the gates, with the latch NMOS at both
-    ends. internal(nets, gates) gives the columns of internal nets that drop to a bus beside the VSS
+    ends and None for an empty column, which holds no diffusion and does not break a bus.
+    internal(nets, gates) gives the columns of internal nets that drop to a bus beside the VSS
     rail, by net, and those joined by a strap under the poly contacts.
 
     A cell with devices of its own lists in bars the gate nets whose fingers a poly bar joins with
@@ -748,7 +749,7 @@ class Design:
             f"width: {chosen.sites} sites, {draw.um(chosen.width)} um, area {area:.2f} um2",
             f"NMOS: {chosen.columns} diffusion columns {draw.um(PITCH)} um apart from x = {draw.um(chosen.first)} um, "
             f"{draw.um(chosen.needed)} um needed",
-            f"NMOS columns: {' '.join(nets)}",
+            f"NMOS columns: {' '.join(net or '-' for net in nets)}",
             f"poly contacts at y = {draw.um(chosen.contact_y)} um, PMOS from y = {draw.um(chosen.pmos[0])} "
             f"to {draw.um(chosen.pmos[1])} um",
         ])
