@@ -28,16 +28,16 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 145.15
    * - cmos2pfal_1
      - klayout.db, cells/cmos2pfal_1/cmos2pfal_1_layout.py
-     - 11
-     - 5.28
-     - 19.96
+     - 14
+     - 6.72
+     - 25.40
    * - pfal2cmos_dlat_1
      - klayout.db, cells/pfal2cmos_dlat_1/pfal2cmos_dlat_1_layout.py
      - 8
      - 3.84
      - 14.52
 
-The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. cmos2pfal_1 is drawn at the trial widths of its sizing file, because its sweep had not picked widths when the cell was drawn. The row of pfal2cmos_dlat_1 is from ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, at the widths that the latch's own study chose (Sizing, section pfal2cmos_dlat_1). For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst). cmos2pfal_1 has the six transistors of pfal_buf_1 and the two of a static inverter, and at the widths of pfal_buf_1 it is two sites wider. pfal2cmos_dlat_1 has nine transistors against the eighteen of the kit's D latch sg13g2_dlhq_1, which is 17 sites (8.16 um) wide.
+The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. The rows of cmos2pfal_1 and pfal2cmos_dlat_1 are from ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, cmos2pfal_1 at the widths that its sizing sweep picked and pfal2cmos_dlat_1 at the widths that the latch's own study chose (Sizing, section pfal2cmos_dlat_1). For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst). cmos2pfal_1 has the six transistors of pfal_buf_1 and the two of a static inverter, and at the widths of pfal_buf_1 it is two sites wider. pfal2cmos_dlat_1 has nine transistors against the eighteen of the kit's D latch sg13g2_dlhq_1, which is 17 sites (8.16 um) wide.
 
 lclayout
 --------
@@ -477,7 +477,7 @@ cmos2pfal_1
 
 cmos2pfal_1 is pfal_buf_1 with a static inverter, which makes A_INV from the CMOS input A, in place of the input A_N. It is drawn with klayout.db by glace/layout/pfal.py, the drawing of pfal_buf_1, and its script cells/cmos2pfal_1/cmos2pfal_1_layout.py holds its NMOS row and the inverter. At the trial widths the lclayout runner stops before lclayout starts (``device XMF1: 2500 nm in 3 fingers is off the 5 nm grid``), so lclayout gave no layout to compare.
 
-The script reads table [chosen] of benches/sizing/cmos2pfal_1.toml, in um. That table holds trial widths until the sweep of the cell has run, and the schematic cells/cmos2pfal_1/cmos2pfal_1.spice carries the same widths. All devices have L = 0.13 um.
+The script reads table [chosen] of benches/sizing/cmos2pfal_1.toml, in um. That table holds the widths that the sizing sweep of the cell picked, and the schematic cells/cmos2pfal_1/cmos2pfal_1.spice carries the same widths. All devices have L = 0.13 um.
 
 .. list-table::
    :header-rows: 1
@@ -501,23 +501,23 @@ The function and latch devices are split into fingers as in pfal_buf_1, and each
 
     .venv/bin/python cells/cmos2pfal_1/cmos2pfal_1_layout.py --plan
 
-At the trial widths (2.5, 0.3, 0.3, 0.75 and 1.5 um in the order of the table) the rows read left to right as follows.
+At the chosen widths (1.0, 0.3, 0.3, 1.0 and 3.0 um in the order of the table) the cell is 14 sites wide. The function and latch NMOS are one finger each, and each latch PMOS is three fingers of 1.0 um. The rows read left to right as follows, over 11 columns.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Diffusions and gates
-   * - PMOS, y from 2.55 to 3.30 um
-     - PC, gate Y_N (XMP1), Y, gate Y_N (XMP1), PC, then one empty column, then VDD, gate A (XMIP), A_INV from y = 3.00 um, then the upper A_INV contact, then PC, gate Y (XMP2), Y_N, gate Y (XMP2), PC
-   * - NMOS, y from 0.48 to 1.73 um
-     - VSS, gate Y_N (XMN1), Y, gate A (XMF1), PC, gate A (XMF1), Y, break, VSS, gate A (XMIN), A_INV up to y = 0.78 um, break, Y_N, gate A_INV (XMF2), PC, gate A_INV (XMF2), Y_N, gate Y (XMN2), VSS
+   * - PMOS, y from 2.30 to 3.30 um
+     - Y, gate Y_N (XMP1), PC, gate Y_N (XMP1), Y, gate Y_N (XMP1), PC, then VDD, gate A (XMIP), A_INV from y = 3.00 um, then the upper A_INV contact, then PC, gate Y (XMP2), Y_N, gate Y (XMP2), PC, gate Y (XMP2), Y_N
+   * - NMOS, y from 0.48 to 1.48 um
+     - VSS, gate Y_N (XMN1), Y, gate A (XMF1), PC, break, one empty column, VSS, gate A (XMIN), A_INV up to y = 0.78 um, break, the lower A_INV contact, one empty column, PC, gate A_INV (XMF2), Y_N, gate Y (XMN2), VSS
 
 The latches, the function fingers, the links, the crossings and the side runs of Y and Y_N are those of pfal_buf_1. The inverter NMOS sits between the two halves of the row, with a break in the Activ on each side, and the inverter PMOS sits over it at the top of the PMOS row. One poly line is the gate of both, from under the NMOS to over the PMOS. It joins the poly bar of XMF1, so the Metal1 pad of A over that bar reaches the gates of XMF1, XMIN and XMIP. The source of the inverter NMOS drops to the VSS rail, and that of the PMOS rises to the VDD rail.
 
 A_INV runs in poly under the Metal1 of the latch. A poly line rises from a contact at the drain of the inverter NMOS to the poly bar that joins the XMF2 fingers, which has no pad, and a second line rises from that bar to a contact beside the drain of the inverter PMOS, in the column after it. Each drain reaches its contact through Metal1.
 
-The inverter breaks both PC buses. Its VSS and A_INV columns split the bus beside the VSS rail into a piece under XMF1 and a piece under XMF2, and each piece ends 0.31 um from the centre of the nearest inverter column, which allows for a widened contact there. Over the PMOS each island has a bus of its own, and the inner PC columns of the two islands drop to a PC bridge 0.625 to 0.835 um above the poly contacts, under the inverter PMOS. The strip lands on one NMOS piece and on the bridge or an island's bus, and a Metal2 jumper on a track of its own joins the other NMOS piece to the bridge, with a Via1 on each. At the trial widths the strip is on the track at x = 1.68 um and the jumper on the track at x = 3.60 um, from y = 0.40 to 2.835 um. The jumper is the only Metal2 of the cell apart from the strip, and the LEF lists it under OBS.
+The inverter breaks both PC buses. Its VSS and A_INV columns split the bus beside the VSS rail into a piece under XMF1 and a piece under XMF2, and each piece ends 0.31 um from the centre of the nearest inverter column, which allows for a widened contact there. Over the PMOS each island has a bus of its own, and the inner PC columns of the two islands drop to a PC bridge 0.625 to 0.835 um above the poly contacts, under the inverter PMOS. The strip lands on one NMOS piece and on the bridge or an island's bus, and a Metal2 jumper on a track of its own joins the other NMOS piece to the bridge or to the bus of an island, with a Via1 on each. At the chosen widths the strip is on the track at x = 2.16 um and the jumper on the track at x = 4.56 um, from y = 0.40 to 3.38 um, and the jumper lands on the bus of the right island. The jumper is the only Metal2 of the cell apart from the strip, and the LEF lists it under OBS.
 
 .. list-table::
    :header-rows: 1
@@ -535,11 +535,13 @@ The inverter breaks both PC buses. Its VSS and A_INV columns split the bus besid
 
 The contact of A_INV at the NMOS drain is placed over the drain where it fits, which saves a column. There it sits 0.14 um right of the drain, Gat.b from the inverter gate, and its metal ends 0.16 um from the widened lowest contact of the next column (y = 0.83 to 0.99 um). The contact therefore starts at y = 1.125 um, where its metal keeps M1.b from that contact diagonally. To keep the same metal 0.18 um (M1.b) under the Y_N crossing, the row of poly contacts rises to y = 1.96 um or more. The contacts of the inverter PMOS start 0.18 um above the bridge, which keeps the row of poly contacts at or below y = 2.055 um. Where the raised row leaves no room for the latch PMOS or the inverter PMOS, or where a PMOS island would reach the column after the inverter, the contact takes that column instead, beside the drain and at the height of the drain's own contact, and the cell is one column wider. ``--plan`` then lists A_INV for two columns, of which the second has no diffusion.
 
-With one function finger a side (w_function = 1.0 um), each piece of the NMOS bus holds a single PC column and is too short to hold a Via1 on a track. A piece of a broken bus that is shorter than 0.77 um (a Via1 with its endcaps and one track pitch) therefore grows over the latch drain beside it, to 0.31 um from the latch's VSS column. The latch drain then takes its contacts above the bus, where a latch NMOS of 0.5 um leaves no room for one, so w_function = 1.0 um with w_latch_n = 0.5 um cannot be drawn.
+At the chosen widths a PMOS finger can be at most 1.09 um tall, because the PMOS starts 0.51 um above the row of poly contacts, which sits 0.22 um above the NMOS top at y = 1.48 um. A latch PMOS of 2.5 or 3.0 um therefore takes at least three fingers a side, and each island spans at least four columns. Where an island would reach the columns of the inverter PMOS, the NMOS row takes an empty column on each side of the inverter, as many as the island needs, and the inverter PMOS moves into the room that they leave between the islands. ``--plan`` lists an empty column as -. At the chosen widths the islands take columns 0 to 3 and 7 to 10, and the inverter PMOS, its drain and the upper A_INV contact take columns 4 to 6. A latch NMOS of 1.0 um is moved in from the sides as in pfal_buf_1, which puts the outer columns at least 0.575 um from the sides, so the 11 columns need 6.25 um, which is 0.01 um more than 13 sites.
 
-The breaks in the NMOS bus, their growth, the bridge and the jumper are part of the shared drawing. pfal_buf_1 and pfal_nand2_1 have no column that breaks their bus and no bridge, and their GDS, built at the chosen widths and at the widths of their tables and tests, is the same on every layer (XOR) before and after these were added.
+With one function finger a side, each piece of the NMOS bus holds a single PC column. An empty column does not break the bus, so a piece with an empty column beside it is 0.79 um long and holds a Via1 on a track. A piece of a broken bus that is shorter than 0.77 um (a Via1 with its endcaps and one track pitch) grows over the latch drain beside it, to 0.31 um from the latch's VSS column, and the latch drain then takes its contacts above the bus. That drain needs a function finger and a latch NMOS of at least 0.58 um, so a shorter one takes the empty columns even where the PMOS does not need them. This is how w_function of 0.3 and 0.5 um, and w_function = 1.0 um with w_latch_n = 0.5 um, are drawn.
 
-The script draws every width set with w_function of 1.0 to 3.0 um in steps of 0.5 um, w_latch_n of 0.5, 0.75 or 1.0 um, w_latch_p of 1.0, 1.5 or 2.0 um and 0.3 or 0.5 um for each inverter device, except the twelve with w_function = 1.0 um and w_latch_n = 0.5 um. The inverter widths do not change the plan. The following widths passed the drawn checks of ``signoff run CONFIG --only drc,abutment,lvs,pex,lef,original``, each at the four pairs of inverter widths, where CONFIG differs from signoff/glace.toml in listing cmos2pfal_1 alone and in taking its GDS, LEF and schematic at those widths from a scratch folder. The rows hold the trial widths and the 32 corners of the grid of w_function 1.5 to 3.0 um, w_latch_n 0.5 to 1.0 um and w_latch_p 1.0 to 2.0 um, and the first row, at the trial widths, also passed the checks of signoff/glace.toml. The fingers are those that ``--plan`` prints, and the area is signoff's figure cmos2pfal_1.area_um2.
+The breaks in the NMOS bus, their growth, the empty columns, the bridge and the jumper are part of the shared drawing. pfal_buf_1 and pfal_nand2_1 have no column that breaks their bus, no empty column and no bridge, and their GDS, built at the chosen widths and at the widths of their sizing grids and tests, is the same on every layer (XOR) before and after these were added.
+
+The script draws every width set of the grid in benches/sizing/cmos2pfal_1.toml (w_function of 0.3, 0.5, 1.0 or 1.5 um, w_latch_n of 0.75 or 1.0 um, w_latch_p of 2.0, 2.5 or 3.0 um, w_inv_p of 0.3 or 0.5 um and w_inv_n of 0.3 um), and tests/test_finish.py draws the same grid with w_inv_n of 0.5 um as well. The inverter widths do not change the plan. Every width set of the grid passed the drawn checks of ``signoff run CONFIG --only drc,abutment,lvs,pex,lef,original``, where CONFIG differs from signoff/glace.toml in listing cmos2pfal_1 alone and in taking its GDS, LEF and schematic at those widths from a scratch folder. The same checks passed at the chosen widths with both inverter devices at 0.5 um, and at w_function = 1.0 um and w_latch_n = 0.5 um with w_latch_p of 1.0, 1.5 and 2.0 um. The chosen widths also passed the checks of signoff/glace.toml. The fingers are those that ``--plan`` prints, and the area is signoff's figure cmos2pfal_1.area_um2.
 
 .. list-table::
    :header-rows: 1
@@ -548,102 +550,156 @@ The script draws every width set with w_function of 1.0 to 3.0 um in steps of 0.
      - w_latch_n (um)
      - w_latch_p (um)
      - Fingers: function, latch NMOS, latch PMOS
+     - Empty columns a side
      - A_INV contact at the NMOS drain
      - Width (sites)
      - Area (um2)
-   * - 2.5
+   * - 0.3 or 0.5
      - 0.75
-     - 1.5
-     - 2, 1, 2
-     - over it
-     - 11
-     - 19.96
-   * - 1.5
-     - 0.5
+     - 2.0
+     - 1, 1, 2
+     - 1
+     - beside it
+     - 12
+     - 21.77
+   * - 0.3 or 0.5
+     - 0.75
+     - 2.5
+     - 1, 1, 3
+     - 1
+     - beside it
+     - 12
+     - 21.77
+   * - 0.3 or 0.5
+     - 0.75
+     - 3.0
+     - 1, 1, 3
+     - 1
+     - beside it
+     - 12
+     - 21.77
+   * - 0.3 or 0.5
      - 1.0
-     - 2, 1, 2
-     - over it
+     - 2.0
+     - 1, 1, 2
+     - 1
+     - beside it
+     - 14
+     - 25.40
+   * - 0.3 or 0.5
+     - 1.0
+     - 2.5
+     - 1, 2, 4
+     - 1
+     - beside it
+     - 14
+     - 25.40
+   * - 0.3 or 0.5
+     - 1.0
+     - 3.0
+     - 1, 1, 3
+     - 1
+     - beside it
+     - 14
+     - 25.40
+   * - 1.0
+     - 0.75
+     - 2.0
+     - 1, 1, 2
+     - 0
+     - beside it
+     - 10
+     - 18.14
+   * - 1.0
+     - 0.75
+     - 2.5
+     - 1, 1, 3
+     - 1
+     - beside it
+     - 12
+     - 21.77
+   * - 1.0
+     - 0.75
+     - 3.0
+     - 1, 1, 3
+     - 1
+     - beside it
+     - 12
+     - 21.77
+   * - 1.0
+     - 1.0
+     - 2.0
+     - 1, 1, 2
+     - 0
+     - beside it
      - 11
      - 19.96
+   * - 1.0
+     - 1.0
+     - 2.5
+     - 1, 2, 4
+     - 1
+     - beside it
+     - 14
+     - 25.40
+   * - 1.0
+     - 1.0
+     - 3.0
+     - 1, 1, 3
+     - 1
+     - beside it
+     - 14
+     - 25.40
    * - 1.5
-     - 0.5
+     - 0.75
      - 2.0
      - 2, 1, 2
+     - 0
      - beside it
      - 12
      - 21.77
    * - 1.5
-     - 1.0
-     - 1.0
-     - 2, 1, 2
-     - over it
+     - 0.75
+     - 2.5
+     - 2, 1, 3
+     - 0
+     - beside it
+     - 12
+     - 21.77
+   * - 1.5
+     - 0.75
+     - 3.0
+     - 2, 1, 3
+     - 0
+     - beside it
      - 12
      - 21.77
    * - 1.5
      - 1.0
      - 2.0
      - 2, 2, 3
+     - 0
      - over it
      - 13
      - 23.59
-   * - 3.0
-     - 0.5
+   * - 1.5
      - 1.0
-     - 3, 1, 2
-     - over it
-     - 13
-     - 23.59
-   * - 3.0
-     - 0.5
-     - 2.0
-     - 3, 1, 3
-     - over it
-     - 13
-     - 23.59
-   * - 3.0
-     - 1.0
-     - 1.0
-     - 3, 1, 2
-     - over it
-     - 15
-     - 27.22
-   * - 3.0
-     - 1.0
-     - 2.0
-     - 3, 2, 4
-     - over it
-     - 15
-     - 27.22
-   * - 1.0
-     - 0.75
-     - 1.5
-     - 1, 1, 2
+     - 2.5
+     - 2, 2, 4
+     - 0
      - beside it
-     - 10
-     - 18.14
-   * - 1.0
-     - 0.75
-     - 2.0
-     - 1, 1, 2
-     - beside it
-     - 10
-     - 18.14
-   * - 1.0
+     - 14
+     - 25.40
+   * - 1.5
      - 1.0
-     - 1.5
-     - 1, 1, 2
+     - 3.0
+     - 2, 1, 3
+     - 0
      - beside it
-     - 11
-     - 19.96
-   * - 1.0
-     - 1.0
-     - 2.0
-     - 1, 1, 2
-     - beside it
-     - 11
-     - 19.96
+     - 14
+     - 25.40
 
-At 1.5, 0.5 and 2.0 um the latch PMOS needs two fingers of 1.0 um, which leave no room for the raised row of poly contacts, and three fingers would reach the column after the inverter, so the contact takes that column. With the contact over the drain these widths could not be drawn at all. With one function finger the contact takes that column at every width of the table.
+At 1.5, 1.0 and 2.0 um the A_INV contact fits over the NMOS drain, which saves a column. At 1.5, 0.75 and 2.0 um the two PMOS fingers of 1.0 um leave no room for the raised row of poly contacts, and at every other width set a PMOS island would reach the column after the inverter, so the contact takes that column. The tests also draw the 32 corners of the trial grid (w_function 1.5 to 3.0 um, w_latch_n 0.5 to 1.0 um, w_latch_p 1.0 to 2.0 um, each inverter device 0.3 or 0.5 um), none of which takes an empty column.
 
 pfal2cmos_dlat_1
 ----------------
