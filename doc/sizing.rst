@@ -107,7 +107,7 @@ The rule runs in CI at the chosen widths of every sized cell::
 The rule after extraction
 -------------------------
 
-The study sizes schematics, which carry no wiring. ``make sizing-check-extracted CELL=...`` extracts the drawn cell with ``signoff extract`` (RC) and runs the rule's checks on a chain in which every instance of the cell is the extracted one, while its neighbours stay schematics. Two of the three cells fail the forced case after extraction. Each failure stands as a row of signoff/pending, and the check is not run in CI until the cells pass it.
+The study sizes schematics, which carry no wiring. ``make sizing-check-extracted CELL=...`` extracts the drawn cell with ``signoff extract`` (RC) and runs the rule's checks on a chain in which every instance of the cell is the extracted one, while its neighbours stay schematics. Two of the four sized PFAL cells fail the forced case after extraction. Each failure stands as a row of signoff/pending, and the check is not run in CI until the cells pass it.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +136,14 @@ The study sizes schematics, which carry no wiring. ``make sizing-check-extracted
      - pass
      - pass
      - 1.047
+   * - cmos2pfal_1
+     - 7.5
+     - pass
+     - pass
+     - pass
+     - 1.040
 
-The buffer's high rail starts hold at 0.745 V against 0.972 V. In the NAND2's first forced wave Y_N, which rises through the series pair, stays at 0 V while Y rises to 1.082 V. On the schematics the same cases passed at 0.997 V and 0.987 V. Both cells were sized close to the edge of the forced case, and the wiring of the drawn cell loads the rails that must flip. The half adder, whose pick lies further inside the allowed region, passes. A study that adds each cell's wiring to its chain, or sizes the extracted cell, is needed before the rule holds for the drawn buffer and NAND2.
+The buffer's high rail starts hold at 0.745 V against 0.972 V. In the NAND2's first forced wave Y_N, which rises through the series pair, stays at 0 V while Y rises to 1.082 V. On the schematics the same cases passed at 0.997 V and 0.987 V. Both cells were sized close to the edge of the forced case, and the wiring of the drawn cell loads the rails that must flip. The half adder, whose pick lies further inside the allowed region, passes, and so does the converter, whose residue is only 0.019 V extracted (0.018 V on the schematic), so that its forced case starts from 0.219 V. A study that adds each cell's wiring to its chain, or sizes the extracted cell, is needed before the rule holds for the drawn buffer and NAND2.
 
 pfal_buf_1
 ----------
