@@ -280,6 +280,7 @@ def test_results_round_trip(tmp_path):
     (lambda text: text.replace(",yes,", ",maybe,"), "allowed must be yes or no"),
     (lambda text: text.replace("0.4,", "lots,", 1), "unreadable figure"),
     (lambda text: text.replace("residue,", "resid,"), "columns"),
+    (lambda text: text.replace(",yes,", ",no,"), "only a refused one"),
     (lambda text: text.splitlines()[0] + "\n" + text.splitlines()[1] + "\n", "no sizings"),
 ])
 def test_garbled_results(tmp_path, change, message):
@@ -294,6 +295,14 @@ def test_garbled_results(tmp_path, change, message):
 def test_missing_results(tmp_path):
     with pytest.raises(sizing.SizingError, match="no sweep results"):
         sizing.read_rows(tmp_path / "absent.csv", buffer())
+
+
+@pytest.mark.parametrize("name", ["pfal_buf_1", *latch_sizing.LATCHES])
+@pytest.mark.parametrize("command", ["table", "pick"])
+def test_results_commands_without_results(name, command, capsys):
+    study = latch_sizing if name in latch_sizing.LATCHES else sizing
+    assert study.main([command, str(ROOT / "benches" / "sizing" / f"{name}.toml")]) == 1
+    assert f"{command} reads the sweep's results, given by --results" in capsys.readouterr().err
 
 
 # the residue reading
