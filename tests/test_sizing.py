@@ -89,6 +89,12 @@ def sized(name, root=ROOT):
     return sizing.load(root / "benches" / "sizing" / f"{name}.toml", root)
 
 
+def studied(name):
+    """The configuration of any sized cell, the sense latch too, and the format of its sweep."""
+    study = latch_sizing if name in latch_sizing.LATCHES else sizing
+    return study.load(ROOT / "benches" / "sizing" / f"{name}.toml"), study.SWEEP_FORMAT
+
+
 def copy_benches(tmp_path):
     shutil.copytree(ROOT / "benches" / "sizing", tmp_path / "benches" / "sizing")
     return tmp_path / "benches" / "sizing"
@@ -520,20 +526,18 @@ def test_sweep_table_marks_the_pick(tmp_path):
     assert "refused (slow, forced)" in text
 
 
-@pytest.mark.parametrize("name", SIZED)
+@pytest.mark.parametrize("name", SIZED + list(latch_sizing.LATCHES))
 def test_chosen_widths_are_the_sweeps_pick(name):
-    cell = sized(name)
-    rows = sizing.read_rows(ROOT / "doc" / "sizing" / f"{name}_sweep.csv", cell)
+    cell, sweep_format = studied(name)
+    rows = sizing.read_rows(ROOT / "doc" / "sizing" / f"{name}_sweep.csv", cell, sweep_format)
     assert sizing.all_sizings(cell) == [entry["widths"] for entry in rows]
-    assert sizing.pick(rows)["widths"] == cell.chosen
+    assert sizing.pick(rows, sweep_format)["widths"] == cell.chosen
 
 
-# the counter's logic cells in their chains
-
-@pytest.mark.parametrize("name", SIZED)
+@pytest.mark.parametrize("name", SIZED + list(latch_sizing.LATCHES))
 def test_schematic_matches_the_chosen_sizing_of_every_cell(name):
     """Each cell's own schematic is its parameterised one at the chosen widths, device by device."""
-    cell = sized(name)
+    cell, _ = studied(name)
     assert cell.chosen, f"{name} has no chosen widths"
     chosen = {}
     for _, line in spice.lines(sizing.subckt_text(cell)):
@@ -551,6 +555,8 @@ def test_schematic_matches_the_chosen_sizing_of_every_cell(name):
     assert drawn_devices == chosen
     assert spice.ports(schematic, name) == list(cell.ports)
 
+
+# the counter's logic cells in their chains
 
 def test_chains_follow_the_counter():
     names = {name: [stage.name for stage, _ in sizing.chain_of(sized(name), sized(name).chosen)] for name in SIZED}
