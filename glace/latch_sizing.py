@@ -214,40 +214,62 @@ def strobe_times(wave, period, strobe=None):
     return start + rise, start + rise + EDGE, start + fall - EDGE, start + fall
 
 
+def subckts(cell, root=ROOT):
+    """The latch's .subckt, then those of its driver and its receiver, each once."""
+    others = {other.name: other for other, _ in (neighbour(cell.driver, root), neighbour(cell.receiver, root))}
+    return [subckt_text(cell)] + [subckt_text(other) for _, other in sorted(others.items())]
+
+
+def neighbour_lines(cell, run, net, root=ROOT):
+    """(sources, stages) around the latch, every node named by net.
+
+    The sources are the supply, both power clocks and the data rails, and the stages the driver on
+    pc0 and the next stage on pc1 with their wires.
+    """
+    period, vdd = run.period, run.vdd
+    driver, driver_widths = neighbour(cell.driver, root)
+    receiver, receiver_widths = neighbour(cell.receiver, root)
+    bits = data_bits(run.pattern)
+    sources = [
+        f"V{net('vdd')} {net('vdd')} 0 {vdd:g}",
+        f"V{net('pc0')} {net('pc0')} 0 {pulse(0, period, vdd)}",
+        f"V{net('pc1')} {net('pc1')} 0 {pulse(1, period, vdd)}",
+        f"V{net('data')} {net('data')} 0 {pwl(rail_points(bits, period, vdd))}",
+        f"V{net('data_n')} {net('data_n')} 0 {pwl(rail_points(bits, period, vdd, low_rail=True))}",
+    ]
+    stages = [
+        instance(net("driver"), driver, {
+            driver.input[0]: net("data"), driver.input[1]: net("data_n"), "PC": net("pc0"),
+            driver.output[0]: net("d"), driver.output[1]: net("d_n"), "VDD": net("vdd")}, driver_widths),
+        f"C{net('d')} {net('d')} 0 {WIRE_FF:g}f",
+        f"C{net('d_n')} {net('d_n')} 0 {WIRE_FF:g}f",
+        instance(net("next"), receiver, {
+            receiver.input[0]: net("d"), receiver.input[1]: net("d_n"), "PC": net("pc1"),
+            receiver.output[0]: net("next"), receiver.output[1]: net("next_n"), "VDD": net("vdd")},
+            receiver_widths),
+        f"C{net('next')} {net('next')} 0 {WIRE_FF:g}f",
+        f"C{net('next_n')} {net('next_n')} 0 {WIRE_FF:g}f",
+    ]
+    return sources, stages
+
+
 def deck(cell, widths, run, root=ROOT):
     """The latch on D, D_N of a pfal_buf_1 on pc0 that also drives the ring's next stage on pc1.
 
     Integrators: the latch's VDD tie and its D, D_N pins into one 1 F capacitor, the charge into EN
     into another, read at each strobe's edges.
     """
-    corner = CORNERS[run.corner]
-    period, vdd = run.period, corner.vdd
+    period, vdd = run.period, run.vdd
     rise, fall = run.en
-    driver, driver_widths = neighbour(cell.driver, root)
-    receiver, receiver_widths = neighbour(cell.receiver, root)
-    bits = data_bits(run.pattern)
     high, low = cell.input
-    lines = head(f"sense latch bench of {cell.name}: {run.tag()}", corner)
-    lines += [subckt_text(cell)]
-    lines += [subckt_text(other) for other in sorted({driver.name: driver, receiver.name: receiver}.values(),
-                                                      key=lambda other: other.name)]
+    sources, stages = neighbour_lines(cell, run, lambda node: node, root)
+    lines = head(f"sense latch bench of {cell.name}: {run.tag()}", CORNERS[run.corner]) + subckts(cell, root)
     lines += [
         "",
-        f"Vvdd vdd 0 {vdd:g}",
-        f"Vpc0 pc0 0 {pulse(0, period, vdd)}",
-        f"Vpc1 pc1 0 {pulse(1, period, vdd)}",
-        f"Vdata data 0 {pwl(rail_points(bits, period, vdd))}",
-        f"Vdata_n data_n 0 {pwl(rail_points(bits, period, vdd, low_rail=True))}",
+        *sources,
         f"Ven en 0 pulse(0 {vdd:g} {rise:.6e} {EDGE:.6e} {EDGE:.6e} {fall - rise - 2 * EDGE:.6e} {period:.6e})",
         "",
-        instance("driver", driver, {driver.input[0]: "data", driver.input[1]: "data_n", "PC": "pc0",
-                                    driver.output[0]: "d", driver.output[1]: "d_n"}, driver_widths),
-        f"Cd d 0 {WIRE_FF:g}f",
-        f"Cd_n d_n 0 {WIRE_FF:g}f",
-        instance("next", receiver, {receiver.input[0]: "d", receiver.input[1]: "d_n", "PC": "pc1",
-                                    receiver.output[0]: "next", receiver.output[1]: "next_n"}, receiver_widths),
-        f"Cnext next 0 {WIRE_FF:g}f",
-        f"Cnext_n next_n 0 {WIRE_FF:g}f",
+        *stages,
         "",
         "Vprobe_d d probe_d 0",
         "Vprobe_d_n d_n probe_d_n 0",
@@ -510,28 +532,37 @@ SWEEP_FORMAT = SweepFormat(
 )
 
 
-def check(study, widths=None):
+def under_test(study, widths):
+    """The given widths, else the chosen ones."""
     widths = widths or study.cell.chosen
     if not widths:
         raise SizingError(f"{study.cell.name} has no chosen widths")
+    return widths
+
+
+def run_line(name, run, messages, delay, limit, ones, zeros):
+    return (f"  {name} ({run.tag()}): {'pass' if not messages else 'FAIL'}, Q settled {delay * 1e12:.0f} ps after "
+            f"EN rises (limit {limit * 1e12:.0f} ps); in hold Q at least {ones:.3f} V for a 1 and at most "
+            f"{zeros:.3f} V for a 0")
+
+
+def check(study, widths=None):
+    widths = under_test(study, widths)
     verdict = study.rule(widths)
     print(f"{study.cell.name} {width_text(widths)}")
     for name, run in rule_runs(study.cell).items():
         messages = verdict.failures[name]
         ones, zeros = verdict.levels[name]
         limit = nominal_width(run.period)
-        print(f"  {name} ({run.tag()}): {'pass' if not messages else 'FAIL'}, Q settled {verdict.delays[name] * 1e12:.0f} "
-              f"ps after EN rises (limit {limit * 1e12:.0f} ps); in hold Q at least {ones:.3f} V for a 1 and at most "
-              f"{zeros:.3f} V for a 0 (limits {HIGH_SHARE * run.vdd:.3f} and {LOW_SHARE * run.vdd:.3f} V)")
+        print(run_line(name, run, messages, verdict.delays[name], limit, ones, zeros)
+              + f" (limits {HIGH_SHARE * run.vdd:.3f} and {LOW_SHARE * run.vdd:.3f} V)")
         for message in messages[:5]:
             print(f"    {message}")
     return verdict
 
 
 def energy(study, widths=None):
-    widths = widths or study.cell.chosen
-    if not widths:
-        raise SizingError(f"{study.cell.name} has no chosen widths")
+    widths = under_test(study, widths)
     verdict = judge(widths, study.simulate(widths, {**rule_runs(study.cell), **energy_runs()}))
     for pattern in ("const", "alt"):
         total, strobe, high = verdict.energy[pattern]
@@ -583,9 +614,7 @@ def early_strobes(period):
 def print_run(name, result):
     messages, delay, (ones, zeros) = judge_run(result)
     rise, fall = result.run.en
-    print(f"  {name} ({result.run.tag()}): {'pass' if not messages else 'FAIL'}, Q settled {delay * 1e12:.0f} ps after "
-          f"EN rises (limit {(fall - rise - EDGE) * 1e12:.0f} ps); in hold Q at least {ones:.3f} V for a 1 and at most "
-          f"{zeros:.3f} V for a 0")
+    print(run_line(name, result.run, messages, delay, fall - rise - EDGE, ones, zeros))
     for message in messages[:3]:
         print(f"    {message}")
     return messages
@@ -593,9 +622,7 @@ def print_run(name, result):
 
 def strobe_study(study, widths=None):
     """The least strobe width at the rule's two checks, the faster typical runs, and an early strobe's energy."""
-    widths = widths or study.cell.chosen
-    if not widths:
-        raise SizingError(f"{study.cell.name} has no chosen widths")
+    widths = under_test(study, widths)
     print(f"{study.cell.name} {width_text(widths)}")
     searches = rule_runs(study.cell)
     print(f"least width of EN at half VDD, centred in hold, after {BISECTION_STEPS} halvings:")
@@ -658,27 +685,8 @@ def second_bench(name, cell, widths, run, load, root=ROOT):
     if load == "capacitor":
         lines.append(f"C{name}_en {net('en')} 0 {CALIBRATION_FF:g}f")
     elif load in ("latch", "bare"):
-        driver, driver_widths = neighbour(cell.driver, root)
-        receiver, receiver_widths = neighbour(cell.receiver, root)
-        bits = data_bits(run.pattern)
-        lines += [
-            f"V{name}_vdd {net('vdd')} 0 {vdd:g}",
-            f"V{name}_pc0 {net('pc0')} 0 {pulse(0, period, vdd)}",
-            f"V{name}_pc1 {net('pc1')} 0 {pulse(1, period, vdd)}",
-            f"V{name}_data {net('data')} 0 {pwl(rail_points(bits, period, vdd))}",
-            f"V{name}_data_n {net('data_n')} 0 {pwl(rail_points(bits, period, vdd, low_rail=True))}",
-            instance(f"{name}_driver", driver, {
-                driver.input[0]: net("data"), driver.input[1]: net("data_n"), "PC": net("pc0"),
-                driver.output[0]: net("d"), driver.output[1]: net("d_n"), "VDD": net("vdd")}, driver_widths),
-            f"C{name}_d {net('d')} 0 {WIRE_FF:g}f",
-            f"C{name}_d_n {net('d_n')} 0 {WIRE_FF:g}f",
-            instance(f"{name}_next", receiver, {
-                receiver.input[0]: net("d"), receiver.input[1]: net("d_n"), "PC": net("pc1"),
-                receiver.output[0]: net("next"), receiver.output[1]: net("next_n"), "VDD": net("vdd")},
-                receiver_widths),
-            f"C{name}_next {net('next')} 0 {WIRE_FF:g}f",
-            f"C{name}_next_n {net('next_n')} 0 {WIRE_FF:g}f",
-        ]
+        supplies, stages = neighbour_lines(cell, run, net, root)
+        lines += supplies + stages
         sources += ["vdd", "pc0", "pc1", "data", "data_n"]
         if load == "latch":
             high, low = cell.input
@@ -698,14 +706,8 @@ def second_bench(name, cell, widths, run, load, root=ROOT):
 
 def second_deck(cell, widths, run, root=ROOT):
     """The latch's bench, the same bench without the latch and the inverter on a capacitor, in one deck."""
-    corner = CORNERS[run.corner]
     period = run.period
-    driver, _ = neighbour(cell.driver, root)
-    receiver, _ = neighbour(cell.receiver, root)
-    lines = head(f"second reading of the energy of {cell.name}: {run.tag()}", corner)
-    lines += [subckt_text(cell)]
-    lines += [subckt_text(other) for other in sorted({driver.name: driver, receiver.name: receiver}.values(),
-                                                      key=lambda other: other.name)]
+    lines = head(f"second reading of the energy of {cell.name}: {run.tag()}", CORNERS[run.corner]) + subckts(cell, root)
     lines += [
         "",
         ".subckt strobe_inverter in out vdd",
@@ -804,9 +806,7 @@ def compare(first, second):
 
 def compare_readings(study, widths=None):
     """Both readings of the energy runs, side by side."""
-    widths = widths or study.cell.chosen
-    if not widths:
-        raise SizingError(f"{study.cell.name} has no chosen widths")
+    widths = under_test(study, widths)
     runs = energy_runs()
 
     def both(run):
