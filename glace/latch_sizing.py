@@ -3,21 +3,19 @@
 import argparse
 import math
 import os
-import re
 import sys
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from glace import ngspice, spice
+from glace import ngspice
 from glace.sizing import (
     CORNERS, CYCLES, HIGH_SHARE, ROOT, RULE_SLOW_MHZ, RULE_TYPICAL_MHZ, SETTLE, STEPS_PER_PERIOD, WINDOW, WIRE_FF,
-    SizingError, SweepFormat, at, data_bits, from_results, head, instance, mean_energy, parse_um, pulse, pwl,
-    rail_points, read_waves, sizing_tag, subckt_text, sweep, width_text,
+    SizingError, SweepFormat, at, configuration, data_bits, from_results, head, instance, mean_energy, pulse, pwl,
+    rail_points, read_waves, schematic_parameters, sizing_tag, subckt_text, sweep, width_text,
 )
 from glace.sizing import load as load_pfal
 
@@ -129,38 +127,12 @@ def widths_of(values, key, path):
 
 def load(path, root=ROOT):
     """The latch's sizing configuration, checked against its parameterised schematic."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no sizing configuration at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
     required = ("cell", "schematic", "input", "strobe", "output", "driver", "receiver", "max_capacitance_ff",
                 "widths")
-    missing = [key for key in required if key not in data]
-    if missing:
-        raise SizingError(f"{path}: missing {', '.join(missing)}")
-    unknown = sorted(set(data) - set(required) - {"chosen"})
-    if unknown:
-        raise SizingError(f"{path}: unknown key {', '.join(unknown)}")
-
+    data = configuration(path, required, ("chosen",))
     name = data["cell"]
     schematic = root / data["schematic"]
-    try:
-        ports = tuple(spice.ports(schematic, name))
-        parameters = {key: parse_um(value, schematic) for key, value in spice.parameters(schematic, name).items()}
-    except spice.SpiceError as error:
-        raise SizingError(str(error)) from None
-    if not parameters:
-        raise SizingError(f"{schematic}: .subckt {name} has no width parameters")
-    text = schematic.read_text()
-    for parameter in parameters:
-        if not re.search(r"\bw\s*=\s*\{\s*" + re.escape(parameter) + r"\s*\}", text):
-            raise SizingError(f"{schematic}: no device width is {{{parameter}}}")
-    if re.findall(r"\bw\s*=\s*[0-9.]", text, re.IGNORECASE):
-        raise SizingError(f"{schematic}: a device has a fixed width; every width must be a parameter")
-
+    ports, parameters = schematic_parameters(schematic, name)
     if not isinstance(data["widths"], dict) or sorted(data["widths"]) != sorted(parameters):
         raise SizingError(f"{path}: swept widths differ from the parameters of {schematic}: {sorted(parameters)}")
     widths = {key: widths_of(values, key, path) for key, values in data["widths"].items()}

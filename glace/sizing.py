@@ -148,8 +148,8 @@ def parse_um(text, path):
     return float(match.group(1))
 
 
-def load(path, root=ROOT):
-    """The sizing configuration of one cell, checked against its parameterised schematic."""
+def configuration(path, required, optional):
+    """The table of a sizing configuration, which holds every required key and no unknown one."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no sizing configuration at {path}")
@@ -157,36 +157,45 @@ def load(path, root=ROOT):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
-    required = ("cell", "schematic", "input", "output", "fanouts", "max_capacitance_ff", "driver", "widths")
     missing = [key for key in required if key not in data]
     if missing:
         raise SizingError(f"{path}: missing {', '.join(missing)}")
-    known = set(required) | {"inverting", "chosen", "held", "other_inverting", "receiver"}
-    unknown = sorted(set(data) - known)
+    unknown = sorted(set(data) - set(required) - set(optional))
     if unknown:
         raise SizingError(f"{path}: unknown key {', '.join(unknown)}")
+    return data
 
-    name = data["cell"]
-    schematic = root / data["schematic"]
+
+def schematic_parameters(schematic, name):
+    """(ports, {parameter: um}) of a parameterised .subckt, every device width of which is a parameter."""
     try:
         ports = tuple(spice.ports(schematic, name))
         parameters = {key: parse_um(value, schematic) for key, value in spice.parameters(schematic, name).items()}
     except spice.SpiceError as error:
         raise SizingError(str(error)) from None
-    widths = {key: [float(value) for value in values] for key, values in data["widths"].items()}
     if not parameters:
         raise SizingError(f"{schematic}: .subckt {name} has no width parameters")
     text = schematic.read_text()
     for parameter in parameters:
         if not re.search(r"\bw\s*=\s*\{\s*" + re.escape(parameter) + r"\s*\}", text):
             raise SizingError(f"{schematic}: no device width is {{{parameter}}}")
+    if re.findall(r"\bw\s*=\s*[0-9.]", text, re.IGNORECASE):
+        raise SizingError(f"{schematic}: a device has a fixed width; every width must be a parameter")
+    return ports, parameters
+
+
+def load(path, root=ROOT):
+    """The sizing configuration of one cell, checked against its parameterised schematic."""
+    required = ("cell", "schematic", "input", "output", "fanouts", "max_capacitance_ff", "driver", "widths")
+    data = configuration(path, required, ("inverting", "chosen", "held", "other_inverting", "receiver"))
+    name = data["cell"]
+    schematic = root / data["schematic"]
+    ports, parameters = schematic_parameters(schematic, name)
+    widths = {key: [float(value) for value in values] for key, values in data["widths"].items()}
     if sorted(widths) != sorted(parameters):
         raise SizingError(
             f"{path}: swept widths {sorted(widths)} differ from the parameters of {schematic}: {sorted(parameters)}"
         )
-    fixed = re.findall(r"\bw\s*=\s*[0-9.]", text, re.IGNORECASE)
-    if fixed:
-        raise SizingError(f"{schematic}: a device has a fixed width; every width must be a parameter")
     for key, values in widths.items():
         if not values or min(values) < MIN_WIDTH:
             raise SizingError(f"{path}: widths of {key} must be given and at least {MIN_WIDTH} um")
