@@ -13,8 +13,8 @@ import numpy as np
 
 from glace import ngspice
 from glace.sizing import (
-    CORNERS, CYCLES, HIGH_SHARE, ROOT, RULE_SLOW_MHZ, RULE_TYPICAL_MHZ, SETTLE, STEPS_PER_PERIOD, WINDOW, WIRE_FF,
-    SizingError, SweepFormat, at, configuration, data_bits, from_results, head, instance, mean_energy, pulse, pwl,
+    CORNERS, CYCLES, HIGH_SHARE, ROOT, RULE_SLOW_MHZ, RULE_TYPICAL_MHZ, SETTLE, WINDOW, WIRE_FF,
+    SizingError, SweepFormat, at, configuration, control, data_bits, from_results, head, instance, mean_energy, pulse, pwl,
     rail_points, read_waves, schematic_parameters, sizing_tag, subckt_text, sweep, width_text,
 )
 from glace.sizing import load as load_pfal
@@ -258,7 +258,9 @@ def deck(cell, widths, run, root=ROOT):
         "Cstrobe strobe 0 1",
         ".ic v(latch)=0 v(strobe)=0",
     ]
-    lines += control(period, run.en)
+    # the last judged hold lasts until the strobe after the window
+    lines += control(period, ["latch"], ["v(q)", "v(probe_en)", "v(d)", "v(d_n)"], past=run.en[0],
+                     measures=strobe_measures(period, run.en))
     return "\n".join(lines) + "\n"
 
 
@@ -267,27 +269,13 @@ def measures():
     return names + [f"en{wave}_{edge}" for wave in JUDGED for edge in ("rise", "top", "fall")]
 
 
-def control(period, strobe):
-    step = period / STEPS_PER_PERIOD
-    # the last judged hold lasts until the strobe after the window
-    stop = CYCLES * period + strobe[0] + step
-    lines = [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set rndseed=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-        f"meas tran latch_start find v(latch) at={SETTLE * period:.6e}",
-        f"meas tran latch_end find v(latch) at={CYCLES * period:.6e}",
-    ]
+def strobe_measures(period, strobe):
+    lines = []
     for wave in JUDGED:
         rise, top, fall, _ = strobe_times(wave, period, strobe)
         for edge, time in (("rise", rise), ("top", top), ("fall", fall)):
             lines.append(f"meas tran en{wave}_{edge} find v(strobe) at={time:.6e}")
-    return lines + ["wrdata waves.txt v(q) v(probe_en) v(d) v(d_n)", ".endc", ".end"]
+    return lines
 
 
 # judge
@@ -678,7 +666,6 @@ def second_bench(name, cell, widths, run, load, root=ROOT):
 
 def second_deck(cell, widths, run, root=ROOT):
     """The latch's bench, the same bench without the latch and the inverter on a capacitor, in one deck."""
-    period = run.period
     lines = head(f"second reading of the energy of {cell.name}: {run.tag()}", CORNERS[run.corner]) + subckts(cell, root)
     lines += [
         "",
@@ -693,21 +680,7 @@ def second_deck(cell, widths, run, root=ROOT):
         lines += ["", *bench]
         integrators += nodes
     lines += [".ic " + " ".join(f"v({node})=0" for node in integrators)]
-    step = period / STEPS_PER_PERIOD
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set rndseed=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"tran {step:.6e} {CYCLES * period + run.en[0] + step:.6e} 0 {step:.6e}",
-    ]
-    for node in integrators:
-        lines.append(f"meas tran {node}_start find v({node}) at={SETTLE * period:.6e}")
-        lines.append(f"meas tran {node}_end find v({node}) at={CYCLES * period:.6e}")
-    lines += ["wrdata waves.txt v(latch_q) v(latch_en)", ".endc", ".end"]
+    lines += control(run.period, integrators, ["v(latch_q)", "v(latch_en)"], past=run.en[0])
     return "\n".join(lines) + "\n", integrators
 
 

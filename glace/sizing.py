@@ -410,8 +410,11 @@ def head(title, corner):
     ]
 
 
-def control(period, integrators, saved):
-    """The transient at T/500, each integrator read at both ends of the window, and the waveforms."""
+def control(period, integrators, saved, past=0.0, measures=()):
+    """The transient at T/500, each integrator read at both ends of the window, further measures, and the waveforms.
+
+    The run lasts past seconds beyond the window.
+    """
     step = period / STEPS_PER_PERIOD
     lines = [
         "",
@@ -421,13 +424,13 @@ def control(period, integrators, saved):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        # one step past the window, so that its last reading lies inside the run
-        f"tran {step:.6e} {CYCLES * period + step:.6e} 0 {step:.6e}",
+        # one step more, so that the last reading lies inside the run
+        f"tran {step:.6e} {CYCLES * period + past + step:.6e} 0 {step:.6e}",
     ]
     for node in integrators:
         lines.append(f"meas tran {node}_start find v({node}) at={SETTLE * period:.6e}")
         lines.append(f"meas tran {node}_end find v({node}) at={CYCLES * period:.6e}")
-    return lines + ["wrdata waves.txt " + " ".join(saved), ".endc", ".end"]
+    return lines + list(measures) + ["wrdata waves.txt " + " ".join(saved), ".endc", ".end"]
 
 
 def chain_deck(cell, widths, run, stages=None, netlist=None):
