@@ -13,8 +13,8 @@ import numpy as np
 
 from glace import ngspice
 from glace.sizing import (
-    CORNERS, CYCLES, HIGH_SHARE, ROOT, RULE_SLOW_MHZ, RULE_TYPICAL_MHZ, SETTLE, WINDOW, WIRE_FF,
-    SizingError, SweepFormat, at, configuration, control, data_bits, from_results, head, instance, mean_energy, pulse, pwl,
+    CORNERS, CYCLES, HIGH_SHARE, ROOT, RULE_SLOW_MHZ, RULE_TYPICAL_MHZ, SETTLE, WINDOW, WIRE_FF, Failures, SizingError,
+    SweepFormat, at, configuration, control, data_bits, from_results, head, instance, mean_energy, pulse, pwl,
     rail_points, read_waves, schematic_parameters, sizing_tag, subckt_text, sweep, width_text,
 )
 from glace.sizing import load as load_pfal
@@ -383,20 +383,13 @@ def simulate(cell, widths, run, folder, spiceinit=None, root=ROOT):
 
 
 @dataclass
-class Verdict:
+class Verdict(Failures):
     widths: dict
     failures: dict
     delays: dict
     # {check: (lowest Q holding a 1, highest Q holding a 0)} over its judged holds
     levels: dict
     energy: dict = field(default_factory=dict)
-
-    @property
-    def allowed(self):
-        return not any(self.failures.values())
-
-    def reason(self):
-        return " | ".join(f"{check}: {messages[0]}" for check, messages in self.failures.items() if messages)
 
 
 def judge_run(result):

@@ -926,16 +926,8 @@ def judge(cell, widths, results, forced, cells):
     return Verdict(widths, worst, residues, failures, levels, limit)
 
 
-@dataclass
-class Verdict:
-    widths: dict
-    residue: float
-    residues: dict
-    failures: dict
-    # {check: (lowest high rail, highest low rail)} over its judged holds
-    levels: dict = field(default_factory=dict)
-    # the low rails' limit in hold, the residue unless the DUT is a converter
-    limit: float = None
+class Failures:
+    """A verdict whose failures are {check: [message]}, allowed when every check passes."""
 
     @property
     def allowed(self):
@@ -944,6 +936,18 @@ class Verdict:
     def reason(self):
         """The first failure of each failing check."""
         return " | ".join(f"{check}: {messages[0]}" for check, messages in self.failures.items() if messages)
+
+
+@dataclass
+class Verdict(Failures):
+    widths: dict
+    residue: float
+    residues: dict
+    failures: dict
+    # {check: (lowest high rail, highest low rail)} over its judged holds
+    levels: dict = field(default_factory=dict)
+    # the low rails' limit in hold, the residue unless the DUT is a converter
+    limit: float = None
 
 
 # sweep results
