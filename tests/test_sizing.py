@@ -100,6 +100,15 @@ def copy_benches(tmp_path):
     return tmp_path / "benches" / "sizing"
 
 
+def edited(tmp_path, name, old, new):
+    """The configuration of name in a copy of the benches, old replaced by new."""
+    path = copy_benches(tmp_path) / f"{name}.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
 # decks
 
 def test_chain_deck():
@@ -598,13 +607,8 @@ def test_missing_neighbour_fails(tmp_path):
     ('held = { B = "high" }', 'held = { B = "up" }', "held input B must be"),
 ])
 def test_bad_half_adder_configuration(tmp_path, old, new, message):
-    benches = copy_benches(tmp_path)
-    path = benches / "pfal_ha_1.toml"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.load(path, tmp_path)
+        sizing.load(edited(tmp_path, "pfal_ha_1", old, new), tmp_path)
 
 
 def test_half_adder_outputs_and_senses():
@@ -741,13 +745,8 @@ def converter():
     ('driver = "cmos"', 'driver = "pfal_buf_1"', "a rail pair otherwise"),
 ])
 def test_converter_input_matches_its_driver(tmp_path, old, new, message):
-    benches = copy_benches(tmp_path)
-    path = benches / "cmos2pfal_1.toml"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.load(path, tmp_path)
+        sizing.load(edited(tmp_path, "cmos2pfal_1", old, new), tmp_path)
 
 
 def test_cmos_input_changes_in_the_middle_of_wait():
