@@ -724,7 +724,7 @@ pfal2cmos_dlat_1 is drawn with klayout.db by cells/pfal2cmos_dlat_1/pfal2cmos_dl
    * - w_out_n
      - XMQN
 
-EN is asserted only inside the hold interval of the phase that drives D, so the latch is written only while one rail of D is high and the other low. Both rails are low in wait and at the ends of evaluate and recover, and then nothing is written.
+EN is asserted only inside the hold interval of the phase that drives D, so the latch is written only while one rail of D is high and the other low. Both rails are low in wait and at the ends of evaluate and recover, and then nothing is written. An EN that rises before the driving phase reaches its top still writes the right value, but through a rail that is still rising, so the write fights the latch PMOS for longer and draws crossing current from VDD: 35.4 fJ a cycle at activity 0.5 with EN from 3T/16, against 7.9 fJ with the rule's strobe (Sizing, section pfal2cmos_dlat_1). The strobe must therefore not rise before the hold interval starts, and must stay above half VDD for at least 600 ps with 10 fF on Q at the slow corner.
 
 lclayout was tried first, through ``python -m glace.layout.lclayout_run pfal2cmos_dlat_1 OUT.gds`` on the schematic at the trial widths, which differ from the chosen ones only in w_out_p (0.5 um). Every device was one finger. It had not finished its first attempt after 15 minutes, when it was stopped, and wrote no GDS, so there is no DRC result or width to report.
 
