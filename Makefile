@@ -56,9 +56,11 @@ pytest: all
 signoff: all
 	time $(SIGNOFF) run signoff/glace.toml
 
-# the sizing rule at the chosen widths of every sized cell
+# the sizing rule at the chosen widths of every sized cell; a check that fails passes only where
+# signoff/pending lists it as a miss
 sizing-check:
-	time { $(foreach cell,$(SIZED),$(PYTHON) -m $(call sizer,$(cell)) check benches/sizing/$(cell).toml --jobs $(JOBS) && ) true; }
+	time { $(foreach cell,$(SIZED),$(PYTHON) -m $(call sizer,$(cell)) check benches/sizing/$(cell).toml --jobs $(JOBS) \
+	  $(if $(filter $(LATCHES),$(cell)),,--pending signoff/pending) && ) true; }
 
 # the whole grid of one cell; not run in CI
 sizing-sweep:

@@ -90,6 +90,11 @@ A sizing is allowed when it passes all three checks below. The residue is the fa
      - 10 MHz
      - max_capacitance
      - the same
+   * - cold
+     - ss_1p08V_m40C (ss, 1.08 V, -40 C)
+     - 100 MHz, and 10 MHz
+     - max_capacitance at 100 MHz, 1 fF at 10 MHz
+     - the same, in both runs
    * - forced
      - slow_1p08V_125C
      - 100 MHz
@@ -100,9 +105,13 @@ Each output of a drive-1 cell has a max_capacitance of 10 fF. In the forced run 
 
 Among the allowed sizings the study picks the least energy per cycle at 10 MHz, typical corner, activity 0.5 (the mean of the constant and alternating figures). The energy of each pattern is the mean over the cell's instances in pfal_counter4, each at its fanout. The 12 buffers of the counter drive one gate (7 buffers) or two (5 buffers).
 
+The cold check crosses slow transistors with the lowest supply and temperature of the specification's corners, where the residue is highest and the devices that must clear it are weakest. The residue limit of the low rails is still the one read at the slow corner.
+
 The rule runs in CI at the chosen widths of every sized cell::
 
     make sizing-check
+
+A check that fails there passes CI only while signoff/pending lists it, as a row ``plan:miss:CELL_CHECK`` (``plan:miss:CELL_extracted_CHECK`` for the extracted cell). A row over a check that passes fails the command until it is removed.
 
 The rule after extraction
 -------------------------

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from glace import ngspice, spice
+from glace import ngspice, pending, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,7 +62,15 @@ class Corner:
 CORNERS = {
     "typical": Corner("typ_1p20V_25C", "tt", 1.20, 25),
     "slow": Corner("slow_1p08V_125C", "ss", 1.08, 125),
+    # slow devices at the lowest supply and temperature, where the residue is highest
+    "cold": Corner("ss_1p08V_m40C", "ss", 1.08, -40),
 }
+
+# runs of the cold check, (MHz, load in fF); None is max_capacitance
+COLD_RUNS = ((RULE_SLOW_MHZ, None), (RULE_TYPICAL_MHZ, 1))
+
+# the checks of the rule, in the order they are printed
+CHECKS = ("slow", "typical", "cold", "forced")
 
 
 @dataclass(frozen=True)
@@ -825,6 +833,7 @@ class Study:
         cap = self.cell.max_capacitance_ff
         runs = [Run("slow", RULE_SLOW_MHZ, cap, "alt"), Run("typical", RULE_TYPICAL_MHZ, cap, "alt")]
         runs += [Run("slow", RULE_SLOW_MHZ, load, "alt") for load in RESIDUE_LOADS_FF if load < cap]
+        runs += [Run("cold", mhz, cap if load is None else load, "alt") for mhz, load in COLD_RUNS]
         results = self.simulate_all([(widths, run) for run in runs])
         stages = self.stages(widths)
         residues = residue_table(results, stages)
@@ -888,41 +897,43 @@ def low_rail_limit(cell, results, cells):
 
 
 def judge(cell, widths, results, forced, cells):
-    """Verdict from the rule's chain runs at max_capacitance and the forced-residue run."""
+    """Verdict from the rule's chain runs at max_capacitance, the cold runs and the forced-residue run."""
     cap = cell.max_capacitance_ff
     residues = residue_table(results, cells)
     worst = max(residues.values())
-    by_name = {}
-    for result in results:
-        run = result.run
-        if run.load_ff != cap or run.force is not None:
-            continue
-        if (run.corner, run.mhz) == ("slow", RULE_SLOW_MHZ):
-            by_name["slow"] = result
-        elif (run.corner, run.mhz) == ("typical", RULE_TYPICAL_MHZ):
-            by_name["typical"] = result
-    missing = [name for name in ("slow", "typical") if name not in by_name]
+    wanted = {
+        "slow": [("slow", RULE_SLOW_MHZ, cap)],
+        "typical": [("typical", RULE_TYPICAL_MHZ, cap)],
+        "cold": [("cold", mhz, cap if load is None else load) for mhz, load in COLD_RUNS],
+    }
+    found = {(result.run.corner, result.run.mhz, result.run.load_ff): result
+             for result in results if result.run.force is None}
+    missing = [f"{corner} {mhz:g} MHz {load:g} fF" for runs in wanted.values() for corner, mhz, load in runs
+               if (corner, mhz, load) not in found]
     if missing:
-        raise SizingError(f"no run at max_capacitance ({cap:g} fF) for the {' and '.join(missing)} check")
+        raise SizingError(f"no run for the rule's checks at {', '.join(missing)}")
     if forced.run.force is None or forced.run.load_ff != cap:
         raise SizingError(f"the forced-residue run must be forced and at max_capacitance ({cap:g} fF)")
     if forced.run.force < worst + FORCE_MARGIN - 1e-9:
         raise SizingError(f"the rail was forced to {forced.run.force:.3f} V, below the residue plus {FORCE_MARGIN} V")
     limit = low_rail_limit(cell, results, cells)
 
-    judged = {
-        "slow": (by_name["slow"], cells, range(STAGES), CHECKED_WAVES),
-        "typical": (by_name["typical"], cells, range(STAGES), CHECKED_WAVES),
-        "forced": (forced, cells, [DUT], range(SETTLE, CYCLES - 1)),
-    }
+    judged = {name: [(found[key], range(STAGES), CHECKED_WAVES) for key in keys] for name, keys in wanted.items()}
+    judged["forced"] = [(forced, [DUT], range(SETTLE, CYCLES - 1))]
     failures = {}
     levels = {}
-    for name, (result, stages, judged_stages, checked) in judged.items():
-        run = result.run
-        period, vdd = 1e-6 / run.mhz, CORNERS[run.corner].vdd
-        failures[name] = hold_failures(result.waves, stages, run.pattern, period, vdd, limit, judged_stages, checked)
-        found = list(hold_levels(result.waves, stages, run.pattern, period, judged_stages, checked))
-        levels[name] = (min(level[4] for level in found), max(level[5] for level in found))
+    for name in CHECKS:
+        failures[name] = []
+        lowest, highest = [], []
+        for result, judged_stages, checked in judged[name]:
+            run = result.run
+            period, vdd = 1e-6 / run.mhz, CORNERS[run.corner].vdd
+            failures[name] += hold_failures(result.waves, cells, run.pattern, period, vdd, limit, judged_stages,
+                                            checked)
+            levels_found = list(hold_levels(result.waves, cells, run.pattern, period, judged_stages, checked))
+            lowest.append(min(level[4] for level in levels_found))
+            highest.append(max(level[5] for level in levels_found))
+        levels[name] = (min(lowest), max(highest))
     return Verdict(widths, worst, residues, failures, levels, limit)
 
 
@@ -1117,7 +1128,11 @@ def from_results(command, cell, results, sweep_format=SWEEP_FORMAT):
 
 # commands
 
-def check(study):
+def check(study, listed=None, variant=""):
+    """The rule at the chosen widths, printed; True when it passes or fails only where pending lists a miss.
+
+    listed holds the rows of signoff/pending; without it every failing check fails.
+    """
     if not study.cell.chosen:
         raise SizingError(f"{study.cell.name} has no chosen widths")
     verdict = study.rule(study.cell.chosen)
@@ -1127,13 +1142,19 @@ def check(study):
           + f"; worst {verdict.residue:.3f} V, forced to {verdict.residue + FORCE_MARGIN:.3f} V")
     if verdict.limit != verdict.residue:
         print(f"  low rails judged against the receiver's worst residue, {verdict.limit:.3f} V")
+    failing = [name for name, messages in verdict.failures.items() if messages]
+    misses, unlisted, stale = pending.settle(study.cell.name, failing, CHECKS, listed or {}, variant)
     for name, messages in verdict.failures.items():
         lowest, highest = verdict.levels[name]
-        print(f"  {name}: {'pass' if not messages else 'FAIL'} (high rail at least {lowest:.3f} V, "
-              f"low rail at most {highest:.3f} V in hold)")
+        state = "pass" if not messages else "FAIL"
+        if name in misses:
+            state += ", listed in signoff/pending as " + pending.miss_key(study.cell.name, name, variant)
+        print(f"  {name}: {state} (high rail at least {lowest:.3f} V, low rail at most {highest:.3f} V in hold)")
         for message in messages[:5]:
             print(f"    {message}")
-    return verdict
+    for key in stale:
+        print(f"  signoff/pending lists {key}, but that check passes: remove the row")
+    return not unlisted and not stale
 
 
 def fmax(study):
@@ -1166,6 +1187,7 @@ def main(argv=None):
     parser.add_argument("--results", help="sweep results (csv) for pick, or to write for sweep")
     parser.add_argument("--netlist", help="an extracted netlist for energy, or for check in place of the schematic")
     parser.add_argument("--jobs", type=int)
+    parser.add_argument("--pending", help="signoff/pending, whose rows list the checks that may fail")
     args = parser.parse_args(argv)
 
     try:
@@ -1175,9 +1197,12 @@ def main(argv=None):
         # a folder per command, so that two commands can run at once
         study = Study(cell, Path(args.out) / args.command, args.jobs)
         if args.command == "check":
+            listed = pending.rows(args.pending) if args.pending else None
+            variant = ""
             if args.netlist:
                 study = Study(cell, Path(args.out) / "check_extracted", args.jobs, netlist=extracted(args.netlist))
-            return 0 if check(study).allowed else 1
+                variant = "extracted"
+            return 0 if check(study, listed, variant) else 1
         if args.command == "sweep":
             sweep(study, args.results or Path(args.out) / f"{cell.name}.csv")
             return 0
@@ -1196,7 +1221,7 @@ def main(argv=None):
         if args.command == "deck":
             print(chain_deck(cell, cell.chosen, Run("typical", 10, WIRE_FF, "alt", fanout=max(cell.fanouts))), end="")
             return 0
-    except (SizingError, ngspice.SimulationError) as error:
+    except (SizingError, ngspice.SimulationError, pending.PendingError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 1

@@ -398,12 +398,14 @@ def result(cell, run, **options):
     return sizing.Result(run, 0.0, 0.0, drawn(cell, run.pattern, run, **options))
 
 
-def rule_runs(cell, slow_edits=(), residue=0.45):
+def rule_runs(cell, slow_edits=(), residue=0.45, cold_edits=(), cold_light_edits=()):
     cap = cell.max_capacitance_ff
     return [
         result(cell, sizing.Run("slow", 100, cap, "alt"), edits=slow_edits, residue=residue),
         result(cell, sizing.Run("typical", 10, cap, "alt"), residue=residue),
         result(cell, sizing.Run("slow", 100, 2, "alt"), residue=residue - 0.05),
+        result(cell, sizing.Run("cold", 100, cap, "alt"), edits=cold_edits, residue=residue + 0.08),
+        result(cell, sizing.Run("cold", 10, 1, "alt"), edits=cold_light_edits, residue=residue),
     ]
 
 
@@ -452,11 +454,43 @@ def test_sizing_that_fails_only_at_max_capacitance_is_refused():
 def test_rule_needs_its_runs_at_max_capacitance():
     cell = buffer()
     runs = rule_runs(cell)
-    with pytest.raises(sizing.SizingError, match="no run at max_capacitance"):
-        judge(cell, [runs[1], runs[2]], forced_run(cell))
+    with pytest.raises(sizing.SizingError, match="no run for the rule's checks at slow 100 MHz 10 fF$"):
+        judge(cell, runs[1:], forced_run(cell))
     low_force = sizing.Result(sizing.Run("slow", 100, 10, "alt", force=0.5), 0.0, 0.0, runs[0].waves)
     with pytest.raises(sizing.SizingError, match="below the residue plus 0.2 V"):
         judge(cell, runs, low_force)
+
+
+@pytest.mark.parametrize("missing, named", [(3, "cold 100 MHz 10 fF"), (4, "cold 10 MHz 1 fF")])
+def test_rule_needs_both_cold_runs(missing, named):
+    cell = buffer()
+    runs = rule_runs(cell)
+    with pytest.raises(sizing.SizingError, match=f"at {named}$"):
+        judge(cell, runs[:missing] + runs[missing + 1:], forced_run(cell))
+
+
+# wave 5 holds a 0 on the DUT (stage 3): Y_N is its high rail and Y its low one
+@pytest.mark.parametrize("edit, allowed", [
+    ((sizing.DUT, 5, 0, 0.9 * 1.08 - 0.003), False),
+    ((sizing.DUT, 5, 0, 0.9 * 1.08 + 0.003), True),
+    ((sizing.DUT, 5, 1, 0.45 + 0.003), False),
+    ((sizing.DUT, 5, 1, 0.45 - 0.003), True),
+])
+@pytest.mark.parametrize("run", ["cold_edits", "cold_light_edits"])
+def test_cold_check_either_side_of_its_limits(edit, allowed, run):
+    cell = buffer()
+    verdict = judge(cell, rule_runs(cell, **{run: [edit]}), forced_run(cell))
+    assert verdict.allowed is allowed
+    assert not any(verdict.failures[name] for name in ("slow", "typical", "forced"))
+    if not allowed:
+        assert verdict.reason().startswith("cold: stage 3 wave 5")
+
+
+def test_cold_residue_does_not_move_the_forced_level():
+    cell = buffer()
+    verdict = judge(cell, rule_runs(cell, residue=0.45), forced_run(cell))
+    assert verdict.residue == pytest.approx(0.45)
+    assert sorted(verdict.residues) == [2, 10]
 
 
 def test_worst_residue_over_loads_in_both_orders():
@@ -666,6 +700,8 @@ def half_adder_runs(residue=0.45, slow_edits=(), forced_edits=()):
     runs = [
         result(cell, sizing.Run("slow", 100, cap, "alt"), residue=residue, edits=slow_edits, stages=stages),
         result(cell, sizing.Run("typical", 10, cap, "alt"), residue=residue, stages=stages),
+        *(result(cell, sizing.Run("cold", mhz, load, "alt"), residue=residue, stages=stages)
+          for mhz, load in ((100, cap), (10, 1))),
     ]
     worst = max(residue.values()) if isinstance(residue, dict) else residue
     forced = result(cell, sizing.Run("slow", 100, cap, "alt", force=worst + sizing.FORCE_MARGIN), residue=residue,
@@ -834,7 +870,8 @@ def converter_rule(dut_residue, receiver_residue, slow_edits=(), cell=None):
         return sizing.Result(run, 0.0, 0.0, waves)
 
     runs = [one(sizing.Run("slow", 100, cap, "alt"), slow_edits), one(sizing.Run("typical", 10, cap, "alt")),
-            one(sizing.Run("slow", 100, 2, "alt"))]
+            one(sizing.Run("slow", 100, 2, "alt")), one(sizing.Run("cold", 100, cap, "alt")),
+            one(sizing.Run("cold", 10, 1, "alt"))]
     forced = one(sizing.Run("slow", 100, cap, "alt", force=dut_residue + sizing.FORCE_MARGIN))
     return sizing.judge(cell, cell.chosen, runs, forced, stages)
 

@@ -23,7 +23,7 @@ Each PFAL cell is sized by the study of doc/sizing.rst, and the sense latch pfal
 
 | Target | Runs | In CI |
 | --- | --- | --- |
-| `make sizing-check` | the sizing rule at the chosen widths of every sized cell | yes |
+| `make sizing-check` | the sizing rule at the chosen widths of every sized cell; a failing check passes only while signoff/pending lists it | yes |
 | `make sizing-sweep CELL=pfal_buf_1` | the rule of every sizing of the grid and the energy of the allowed ones, written to doc/sizing/ | no |
 | `make sizing-fmax CELL=pfal_buf_1` | the highest working frequency of the chosen widths | no |
 | `make sizing-extracted CELL=pfal_buf_1` | the chosen widths' energy from the schematic and from the extracted cell | no |
