@@ -8,4 +8,7 @@ XMN2 Y_N Y VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 * function network
 XMF1 PC A Y VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XMF2 PC A_N Y_N VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+* discharge network: each rail to VSS while the input that makes it low is high
+XMD1 Y A_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMD2 Y_N A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends pfal_buf_1

@@ -11,4 +11,10 @@ XMF2 PC B_N Y VSS sg13_lv_nmos w=3u l=0.13u ng=1
 * and series pair from PC to Y_N
 XMF3 PC A n1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XMF4 n1 B Y_N VSS sg13_lv_nmos w=5u l=0.13u ng=1
+* discharge network of Y: series pair from Y to VSS, on while A & B
+XMD1 Y A d1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMD2 d1 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* and parallel pair from Y_N to VSS, on while A_N | B_N
+XMD3 Y_N A_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMD4 Y_N B_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends pfal_nand2_1
