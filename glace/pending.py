@@ -34,21 +34,17 @@ def miss_key(cell, check, variant=""):
     return f"plan:miss:{cell}_{variant + '_' if variant else ''}{check}"
 
 
-def settle(cell, failing, checks, listed, variant=""):
-    """(misses, unlisted, stale) of one cell's checks.
+def settle(failing, judged, listed):
+    """(misses, unlisted, stale) of the keys of one set of checks.
 
-    failing holds the names of the checks that failed, listed the pending rows. A failing check
-    with a row is a listed miss, one without a row is unlisted, and a row of a check that passed
-    is stale and must be removed.
+    judged holds the key of every check that ran, failing those of the checks that failed, and
+    listed the pending rows. A failing key with a row is a listed miss, one without a row is
+    unlisted, and a row over a judged key that passed is stale and must be removed.
     """
-    unknown = sorted(set(failing) - set(checks))
+    unknown = sorted(set(failing) - set(judged))
     if unknown:
-        raise PendingError(f"{cell}: no check named {', '.join(unknown)}")
-    misses, unlisted, stale = [], [], []
-    for check in checks:
-        key = miss_key(cell, check, variant)
-        if check in failing:
-            (misses if key in listed else unlisted).append(check)
-        elif key in listed:
-            stale.append(key)
+        raise PendingError(f"{', '.join(unknown)} failed but was not judged")
+    misses = [key for key in judged if key in failing and key in listed]
+    unlisted = [key for key in judged if key in failing and key not in listed]
+    stale = [key for key in judged if key not in failing and key in listed]
     return misses, unlisted, stale

@@ -280,6 +280,9 @@ def chain_of(cell, widths, root=ROOT):
 def data_bits(pattern, count=CYCLES + 1):
     if pattern == "const":
         return [1] * count
+    # constant data of the other sense, for the second reading of a cell whose senses differ
+    if pattern == "zero":
+        return [0] * count
     if pattern == "alt":
         return [1 - wave % 2 for wave in range(count)]
     raise SizingError(f"unknown data pattern '{pattern}'")
@@ -1142,13 +1145,14 @@ def check(study, listed=None, variant=""):
           + f"; worst {verdict.residue:.3f} V, forced to {verdict.residue + FORCE_MARGIN:.3f} V")
     if verdict.limit != verdict.residue:
         print(f"  low rails judged against the receiver's worst residue, {verdict.limit:.3f} V")
-    failing = [name for name, messages in verdict.failures.items() if messages]
-    misses, unlisted, stale = pending.settle(study.cell.name, failing, CHECKS, listed or {}, variant)
+    keys = {name: pending.miss_key(study.cell.name, name, variant) for name in CHECKS}
+    failing = [keys[name] for name, messages in verdict.failures.items() if messages]
+    misses, unlisted, stale = pending.settle(failing, list(keys.values()), listed or {})
     for name, messages in verdict.failures.items():
         lowest, highest = verdict.levels[name]
         state = "pass" if not messages else "FAIL"
-        if name in misses:
-            state += ", listed in signoff/pending as " + pending.miss_key(study.cell.name, name, variant)
+        if keys[name] in misses:
+            state += ", listed in signoff/pending as " + keys[name]
         print(f"  {name}: {state} (high rail at least {lowest:.3f} V, low rail at most {highest:.3f} V in hold)")
         for message in messages[:5]:
             print(f"    {message}")

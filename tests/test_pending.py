@@ -40,22 +40,25 @@ def test_keys():
     # a listed failure is a miss
     (["cold"], "", (["cold"], [], [])),
     # a failure with no row fails, and so does a row over a check that passes
-    (["slow"], "", ([], ["slow"], ["plan:miss:pfal_buf_1_cold"])),
-    ([], "", ([], [], ["plan:miss:pfal_buf_1_cold"])),
+    (["slow"], "", ([], ["slow"], ["cold"])),
+    ([], "", ([], [], ["cold"])),
     (["cold", "slow"], "", (["cold"], ["slow"], [])),
     (["slow", "cold"], "", (["cold"], ["slow"], [])),
     # the extracted cell has rows of its own
-    (["cold"], "extracted", ([], ["cold"], ["plan:miss:pfal_buf_1_extracted_forced"])),
+    (["cold"], "extracted", ([], ["cold"], ["forced"])),
     (["forced"], "extracted", (["forced"], [], [])),
 ])
 def test_settle(failing, variant, expected):
     listed = pending.rows(CASES / "listed.txt")
-    assert pending.settle("pfal_buf_1", failing, sizing.CHECKS, listed, variant) == expected
+    keys = {name: pending.miss_key("pfal_buf_1", name, variant) for name in sizing.CHECKS}
+    settled = pending.settle([keys[name] for name in failing], list(keys.values()), listed)
+    names = {key: name for name, key in keys.items()}
+    assert tuple([names[key] for key in part] for part in settled) == expected
 
 
-def test_settle_refuses_an_unknown_check():
-    with pytest.raises(pending.PendingError, match="no check named fast"):
-        pending.settle("pfal_buf_1", ["fast"], sizing.CHECKS, {})
+def test_settle_refuses_a_failure_that_was_not_judged():
+    with pytest.raises(pending.PendingError, match="plan:miss:pfal_buf_1_fast failed but was not judged"):
+        pending.settle(["plan:miss:pfal_buf_1_fast"], ["plan:miss:pfal_buf_1_cold"], {})
 
 
 class Rule:

@@ -40,10 +40,10 @@ def variant(tmp_path, text=None, schematic=None, replace=()):
 def test_buffer_configuration():
     cell = buffer()
     assert cell.ports == ("A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS")
-    assert sorted(cell.parameters) == ["w_function", "w_latch_n", "w_latch_p"]
+    assert sorted(cell.parameters) == ["w_discharge", "w_function", "w_latch_n", "w_latch_p"]
     assert cell.max_capacitance_ff == 10
     assert cell.other_outputs() == []
-    assert min(min(values) for values in cell.widths.values()) == sizing.MIN_WIDTH
+    assert all(cell.chosen[key] in values for key, values in cell.widths.items())
 
 
 def test_missing_configuration(tmp_path):
@@ -72,7 +72,7 @@ def test_schematic_without_width_parameters(tmp_path, schematic, message):
     (("max_capacitance_ff = 10", "max_capacitance_ff = 10\nspeed = 3"), "unknown key speed"),
     (("fanouts = [1, 1,", "fanouts = [0, 1,"), "fanouts must list"),
     (("driver = ", "drover = "), "missing driver"),
-    (("w_latch_p = [0.15", "w_latch_p = [0.1"), "at least 0.15 um"),
+    (("w_discharge = [0.3", "w_discharge = [0.1"), "at least 0.15 um"),
     (("w_function = [", "w_gate = ["), "differ from the parameters"),
     (('input = ["A", "A_N"]', 'input = ["D", "D_N"]'), "D is not a port"),
 ])
@@ -274,7 +274,7 @@ def test_pick_with_a_missing_figure():
 def swept(widths, const, alt, residue, reason=""):
     """A row of the sweep; the 100 MHz figures are 0.3 fJ above the 10 MHz ones."""
     return {
-        "widths": dict(zip(["w_function", "w_latch_n", "w_latch_p"], widths)),
+        "widths": dict(zip(["w_function", "w_latch_n", "w_latch_p"], widths), w_discharge=0.3),
         "e10_const": const, "e10_alt": alt, "e100_const": const + 0.3, "e100_alt": alt + 0.3,
         "residue": residue, "allowed": not reason, "reason": reason,
     }
@@ -505,9 +505,11 @@ def test_worst_residue_over_loads_in_both_orders():
 # the energy reading against a second simulation
 
 # The NAND2 takes constant data, because the swapped link of an alternating ring drives its
-# asymmetric inputs the other way round at one stage only, so that the stages differ.
-@pytest.mark.parametrize("name, pattern", [("pfal_buf_1", "alt"), ("pfal_nand2_1", "const")])
-def test_pin_energy_matches_a_ring(tmp_path, monkeypatch, name, pattern):
+# asymmetric inputs the other way round at one stage only, so that the stages differ. Its ring
+# holds A at 1 in two stages and at 0 in the other two, which cost 2.53 and 1.73 fJ apart, so the
+# ring is compared with the mean of the chain's two senses.
+@pytest.mark.parametrize("name, patterns", [("pfal_buf_1", ["alt"]), ("pfal_nand2_1", ["const", "zero"])])
+def test_pin_energy_matches_a_ring(tmp_path, monkeypatch, name, patterns):
     """At one point the DUT's pin reading equals a four-stage ring's total energy per stage.
 
     The ring has no probes and no own sources, so a wrong sign, term or window in the
@@ -515,22 +517,46 @@ def test_pin_energy_matches_a_ring(tmp_path, monkeypatch, name, pattern):
     """
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     cell = sized(name)
-    run = sizing.Run("typical", 10, sizing.WIRE_FF, pattern)
-    ring = sizing.ring_energy(cell, cell.chosen, run, tmp_path / "ring")
-    chain = sizing.simulate(cell, cell.chosen, run, tmp_path / "chain", stages=sizing.stage_cells(cell, cell.chosen))
+    ring = sizing.ring_energy(cell, cell.chosen, sizing.Run("typical", 10, sizing.WIRE_FF, patterns[0]),
+                              tmp_path / "ring")
+    chain = [sizing.simulate(cell, cell.chosen, sizing.Run("typical", 10, sizing.WIRE_FF, pattern),
+                             tmp_path / f"chain_{pattern}", stages=sizing.stage_cells(cell, cell.chosen)).energy_fj
+             for pattern in patterns]
     assert ring > 0.05
-    assert chain.energy_fj == pytest.approx(ring, rel=0.02)
+    assert sum(chain) / len(chain) == pytest.approx(ring, rel=0.02)
 
 
-def test_ring_that_loses_its_data_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK", "ihp-sg13g2")
+def test_zero_pattern_is_the_other_sense():
+    assert sizing.data_bits("zero", 3) == [0, 0, 0]
+    assert sizing.data_bits("const", 3) == [1, 1, 1]
+
+
+def ring_with(monkeypatch, edit):
     original = sizing.ring_deck
 
-    def unstarted(*args):
+    def edited(*args):
         deck, stages = original(*args)
-        return deck.replace("Sstart_y ", "* Sstart_y ").replace("Sstart_y_n ", "* Sstart_y_n "), stages
+        return edit(deck), stages
 
-    monkeypatch.setattr(sizing, "ring_deck", unstarted)
+    monkeypatch.setattr(sizing, "ring_deck", edited)
+
+
+def test_ring_that_carries_the_other_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    ring_with(monkeypatch, lambda deck: deck.replace(" data start 0 ", " swap start 0 ")
+              .replace(" data_n start 0 ", " data start 0 ").replace(" swap start 0 ", " data_n start 0 "))
+    cell = buffer()
+    with pytest.raises(sizing.SizingError, match="lost its data"):
+        sizing.ring_energy(cell, cell.chosen, sizing.Run("typical", 100, 2, "alt"), tmp_path / "ring")
+
+
+# With the discharge network a ring started with both rails low takes a rail at start-up and keeps
+# it, and at this point that rail is the one expected, so the check finds no lost data.
+@pytest.mark.xfail(raises=pytest.fail.Exception, strict=True,
+                   reason="an unstarted ring of pfal_buf_1 picks up the expected data by itself")
+def test_ring_that_loses_its_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    ring_with(monkeypatch, lambda deck: deck.replace("Sstart_y ", "* Sstart_y ").replace("Sstart_y_n ", "* Sstart_y_n "))
     cell = buffer()
     with pytest.raises(sizing.SizingError, match="lost its data"):
         sizing.ring_energy(cell, cell.chosen, sizing.Run("typical", 100, 2, "alt"), tmp_path / "ring")

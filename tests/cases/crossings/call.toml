@@ -1,0 +1,4 @@
+[[dut]]
+cell = "pfal_buf_1"
+inputs = ["A"]
+outputs = { Y = "print(A)" }

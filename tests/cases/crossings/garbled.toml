@@ -1,0 +1,2 @@
+[[dut]
+cell = "pfal_buf_1"
