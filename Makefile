@@ -18,11 +18,10 @@ LATCHES := pfal2cmos_dlat_1
 sizer = $(if $(filter $(LATCHES),$(1)),glace.latch_sizing,glace.sizing)
 
 INTERFACE := $(basename $(notdir $(wildcard benches/interface/*.sp)))
-BENCH_CELLS := cmos2pfal_1 pfal2cmos_dlat_1 pfal_buf_1
-EXTRACTED := $(BENCH_CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 .PHONY: all cells lef test pytest signoff update-lef clean sizing-check sizing-sweep sizing-fmax sizing-extracted sizing-check-extracted \
-  benches bench-figures
+  extracted benches bench-figures crossings-check crossings
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -87,6 +86,8 @@ sizing-check-extracted: build/gds/$(CELL).gds
 build/extracted/%.spice: build/gds/%.gds signoff/glace.toml
 	$(SIGNOFF) extract signoff/glace.toml $*
 
+extracted: $(EXTRACTED)
+
 # the interface benches on the extracted cells, all of them run before the verdict
 benches: $(EXTRACTED)
 	time ( status=0; for bench in $(INTERFACE); do \
@@ -95,10 +96,19 @@ benches: $(EXTRACTED)
 
 bench-figures: $(INTERFACE:%=benches/interface/%.figures)
 
+# the crossings of benches/crossings.toml that CI runs, on the extracted cells; a failing crossing
+# passes only while signoff/pending lists it
+crossings-check: $(EXTRACTED)
+	time $(PYTHON) -m glace.crossings --jobs $(JOBS) --pending signoff/pending
+
+# every crossing of every cell, written to doc/crossings/; not run in CI
+crossings: $(EXTRACTED)
+	$(PYTHON) -m glace.crossings --all --jobs $(JOBS) --pending signoff/pending --results doc/crossings
+
 benches/interface/%.figures: benches/interface/%.sp benches/interface/%.toml $(EXTRACTED) glace/bench.py glace/ngspice.py
 	$(PYTHON) -m glace.bench $< --figures $@ --command "make bench-figures"
 
-test: pytest sizing-check benches signoff
+test: pytest sizing-check benches crossings-check signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the power clock PC and whose NMOS sources are on VSS, with the NMOS function network of each output in parallel with that output's PMOS, from PC to the output. Dual-rail inputs and outputs come in pairs (A, A_N). A pair is valid only while the phase that drives it holds, and both rails low means no data. All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. The PMOS bodies are tied to VDD through the row's n-well tie, and VDD feeds no PFAL transistor otherwise.
+Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the power clock PC and whose NMOS sources are on VSS, with the NMOS function network of each output in parallel with that output's PMOS, from PC to the output. Each output also has a discharge network of NMOS from the output to VSS, gated by the complement of the output's function, so that it conducts exactly when the output must be low. Dual-rail inputs and outputs come in pairs (A, A_N). A pair is valid only while the phase that drives it holds, and both rails low means no data. All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. The PMOS bodies are tied to VDD through the row's n-well tie, and VDD feeds no PFAL transistor otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -14,17 +14,17 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
    * - pfal_buf_1
      - Y = A
      - A, A_N, PC, Y, Y_N
-     - 6
+     - 8
      - built
    * - pfal_nand2_1
      - Y = !(A & B)
      - A, A_N, B, B_N, PC, Y, Y_N
-     - 8
+     - 12
      - built
    * - pfal_ha_1
      - S = A ^ B, CO = A & B
      - A, A_N, B, B_N, PC, S, S_N, CO, CO_N
-     - 20
+     - 32
      - built
    * - cmos2pfal_1
      - Y = A, A is static CMOS
@@ -39,12 +39,12 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
    * - pfal_nor2_1
      - Y = !(A | B)
      - A, A_N, B, B_N, PC, Y, Y_N
-     - 8
+     - 12
      - not built
    * - pfal_xnor2_1
      - Y = !(A ^ B)
      - A, A_N, B, B_N, PC, Y, Y_N
-     - 12
+     - 20
      - not built
    * - a2n2p_buf_1
      - 2N2P buffer (reference)
@@ -70,7 +70,37 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
 Power clock
 -----------
 
-PC is a trapezoid of period T with four equal intervals: wait (low), evaluate (rise), hold (high) and recover (fall). The inputs present while PC rises decide which output rail follows PC up. That rail holds while PC is high and follows PC down, and it stops falling at a residue of a few hundred millivolts when PC drops below the PMOS threshold. The next evaluation clears the residue.
+PC is a trapezoid of period T with four equal intervals: wait (low), evaluate (rise), hold (high) and recover (fall). The inputs present while PC rises decide which output rail follows PC up. That rail holds while PC is high and follows PC down, and it stops falling at a residue of a few hundred millivolts when PC drops below the PMOS threshold. The residue stays until the end of the next wait, when the driver's rising rail turns on either the rail's function network, which empties it into PC while PC is still at 0 V, or its discharge network, which empties it into VSS. Both rails therefore start every evaluate near 0 V. The discharge network is needed because a residue left on the rail that must stay low holds the PMOS of the rising rail off and its latch NMOS on. With slow devices at 1.08 V and -40 C, where the residue is 0.53 to 0.55 V, both rails would then stall near half of VDD.
+
+The discharge networks of the built cells are listed below. Every discharge device has the width w_discharge of the cell's sizing file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rail
+     - Discharge network to VSS
+   * - pfal_buf_1
+     - Y, Y_N
+     - A_N, A
+   * - pfal_nand2_1
+     - Y
+     - A and B in series
+   * - pfal_nand2_1
+     - Y_N
+     - A_N and B_N in parallel
+   * - pfal_ha_1
+     - S
+     - A and B in series, in parallel with A_N and B_N in series
+   * - pfal_ha_1
+     - S_N
+     - A and B_N in series, in parallel with A_N and B in series
+   * - pfal_ha_1
+     - CO
+     - A_N and B_N in parallel
+   * - pfal_ha_1
+     - CO_N
+     - A and B in series
 
 Interface cells
 ---------------

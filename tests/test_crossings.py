@@ -342,3 +342,11 @@ def test_buffer_without_its_discharge_network_fails_cold(tmp_path, monkeypatch):
     judgement = crossings.judge(simulate(tmp_path, cells, COLD), dut, COLD)
     assert not judgement.passed
     assert judgement.lowest_high < 0.75
+
+
+def test_ci_runs_the_listed_crossings_against_the_pending_list():
+    import subprocess
+
+    dry = subprocess.run(["make", "-n", "test"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    assert "-m glace.crossings --jobs" in dry and "--pending signoff/pending" in dry
+    assert "--all" not in next(line for line in dry.splitlines() if "-m glace.crossings" in line)

@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make test
 
-`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest, the sizing rule at the chosen widths of every sized cell (`make sizing-check`), the interface benches (`make benches`), and then `signoff run signoff/glace.toml`, and fails when any of them fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
+`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest, the sizing rule at the chosen widths of every sized cell (`make sizing-check`), the interface benches (`make benches`), the cells at the crossings that CI runs (`make crossings-check`), and then `signoff run signoff/glace.toml`, and fails when any of them fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
 
 ## Tools
 
@@ -46,20 +46,32 @@ Both run the bits 0 0 and then 1 1 0 0 1 0 1 0, and judge the last eight cycles.
 
 | Target | Runs | In CI |
 | --- | --- | --- |
-| `make benches` | extracts cmos2pfal_1, pfal2cmos_dlat_1 and pfal_buf_1, then runs both benches | yes, in `make test` |
+| `make benches` | extracts every cell, then runs both benches | yes, in `make test` |
 | `make bench-figures` | writes the figures of each bench to benches/interface/NAME.figures, which are committed | no |
+
+## Crossings
+
+Every PFAL cell and the sense latch must take and hold the right value at every crossing of process (tt, ss, ff), supply (1.08, 1.20 and 1.32 V) and temperature (-40, 25 and 125 C), at 10 and 100 MHz, with 1 fF or max_capacitance on its outputs. glace/crossings.py builds the path of the counter in front of the cell: each input pair comes from a CMOS source with 50 ps edges through sg13g2_buf_1 (read from the kit's netlist), a cmos2pfal_1 on pc0 and a pfal_buf_1 on pc1, with 2 fF of wire on their rails, and the cell sits on pc2. The sense latch takes its D pair from a pfal_buf_1 on pc0 and is strobed from 5T/16 to 7T/16. Each phase has 50 ohm in series. The inputs step through every transition. Every converter, buffer and output pair must hold its right rail through every hold after the first wave, at 90% of VDD or more, with the other rail below the worst residue of the run, and Q must be at 90% or 10% of VDD when EN starts to fall and stay there until the next strobe. benches/crossings.toml lists the cells, the function of each output and the crossings that CI runs.
+
+| Target | Runs | In CI |
+| --- | --- | --- |
+| `make crossings-check` | the crossings that benches/crossings.toml names for CI, on the extracted cells | yes, in `make test` |
+| `make crossings` | all 108 crossings of every cell, written to doc/crossings/CELL.csv | no |
+
+`python -m glace.crossings pfal_nand2_1 --crossing ss_1p08V_m40C_100MHz_max --schematic` runs one crossing of one cell on its schematic. A crossing that fails passes `make crossings-check` only while signoff/pending lists it as `plan:crossing:CELL:CROSSING`, and a row over a crossing that passes fails it.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
-| glace/ | the Python package: template, technology file, layout finishing, LEF writer, ngspice runner, sizing study, the sense latch's sizing and the bench runner |
+| glace/ | the Python package: template, technology file, layout finishing, LEF writer, ngspice runner, sizing study, the sense latch's sizing, the bench runner and the crossing bench |
 | benches/sizing/ | parameterised schematics and sizing files of the sized cells |
 | benches/interface/ | the interface benches, their bounds and their committed figures |
+| benches/crossings.toml | the cells of the crossing bench and the crossings that CI runs |
 | cells/CELL/ | schematic, committed LEF, and a klayout.db script where one is needed |
 | signoff/ | glace.toml, the locked glace.limits.toml, and pending |
 | tests/ | pytest, with tests/cases for inputs the project writes and tests/fixtures for files taken from elsewhere |
 | tools/ | measure_template.py, and record_waves.py for the residue fixture |
-| doc/ | template, layout, sizing and the design review, in reStructuredText; doc/sizing/ holds the generated sweep tables |
+| doc/ | template, layout, sizing, cells and the design review, in reStructuredText; doc/sizing/ holds the generated sweep tables and doc/crossings/ the results of `make crossings` |
 
 signoff/glace.limits.toml is the specification's part of the sign-off configuration. It is a locked copy and is never edited here.
