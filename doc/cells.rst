@@ -14,12 +14,12 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
    * - pfal_buf_1
      - Y = A
      - A, A_N, PC, Y, Y_N
-     - 6
+     - 8
      - built
    * - pfal_nand2_1
      - Y = !(A & B)
      - A, A_N, B, B_N, PC, Y, Y_N
-     - 8
+     - 12
      - built
    * - pfal_ha_1
      - S = A ^ B, CO = A & B

@@ -13,14 +13,14 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - Area (um2)
    * - pfal_buf_1
      - klayout.db, cells/pfal_buf_1/pfal_buf_1_layout.py
-     - 9
-     - 4.32
-     - 16.33
+     - 10
+     - 4.80
+     - 18.14
    * - pfal_nand2_1
      - klayout.db, cells/pfal_nand2_1/pfal_nand2_1_layout.py
-     - 24
-     - 11.52
-     - 43.55
+     - 29
+     - 13.92
+     - 52.62
    * - pfal_ha_1
      - klayout.db, cells/pfal_ha_1/pfal_ha_1_layout.py
      - 80
@@ -37,7 +37,7 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 3.84
      - 14.52
 
-The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. The rows of cmos2pfal_1 and pfal2cmos_dlat_1 are from ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, cmos2pfal_1 at the widths that its sizing sweep picked and pfal2cmos_dlat_1 at the widths that the latch's own study chose (Sizing, section pfal2cmos_dlat_1). For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst). cmos2pfal_1 has the six transistors of pfal_buf_1 and the two of a static inverter, and at the widths of pfal_buf_1 it is two sites wider. pfal2cmos_dlat_1 has nine transistors against the eighteen of the kit's D latch sg13g2_dlhq_1, which is 17 sites (8.16 um) wide.
+The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. The rows of pfal_buf_1, pfal_nand2_1, cmos2pfal_1 and pfal2cmos_dlat_1 are from ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, pfal_buf_1 and pfal_nand2_1 at the chosen widths with w_discharge = 0.3 um, cmos2pfal_1 at the widths that its sizing sweep picked and pfal2cmos_dlat_1 at the widths that the latch's own study chose (Sizing, section pfal2cmos_dlat_1). For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has eight transistors against the kit buffer's four, drawn as twelve fingers of up to 1.25 um. pfal_nand2_1 has twelve against the kit NAND2's four, with 19.7 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst). cmos2pfal_1 has the latch and function network of pfal_buf_1, six transistors, and the two of a static inverter, and at the function and latch widths of pfal_buf_1 it is 11 sites wide, one site more than pfal_buf_1. pfal2cmos_dlat_1 has nine transistors against the eighteen of the kit's D latch sg13g2_dlhq_1, which is 17 sites (8.16 um) wide.
 
 lclayout
 --------
@@ -104,7 +104,7 @@ The writer stops with a message for a missing or unreadable GDS, a cell that the
 pfal_buf_1
 ----------
 
-The device widths of pfal_buf_1 come from the sizing study of doc/sizing.rst, which picks the allowed sizing of least energy per cycle. They replace the widths of the earlier trial on the schematic buffer. The cell is drawn by glace/layout/pfal.py, which pfal_nand2_1 shares, and its script cells/pfal_buf_1/pfal_buf_1_layout.py holds only its NMOS row, its sizing keys and its inputs. The widths are read from table [chosen] of benches/sizing/pfal_buf_1.toml, in um, and the schematic cells/pfal_buf_1/pfal_buf_1.spice carries the same widths. All devices have L = 0.13 um.
+The device widths of pfal_buf_1 come from the sizing study of doc/sizing.rst, which picks the allowed sizing of least energy per cycle. The cell is drawn by glace/layout/pfal.py, which pfal_nand2_1 shares, and its script cells/pfal_buf_1/pfal_buf_1_layout.py holds only its NMOS row, its sizing keys, its inputs and the crossing of A_N. The widths are read from table [chosen] of benches/sizing/pfal_buf_1.toml, in um, and the schematic cells/pfal_buf_1/pfal_buf_1.spice carries the same widths. All devices have L = 0.13 um.
 
 .. list-table::
    :header-rows: 1
@@ -112,55 +112,83 @@ The device widths of pfal_buf_1 come from the sizing study of doc/sizing.rst, wh
    * - Key
      - Devices
    * - w_function
-     - XMF1, XMF2
+     - XMF1 (gate A), XMF2 (gate A_N)
+   * - w_discharge
+     - XMD1 (gate A_N), Y to VSS, and XMD2 (gate A), Y_N to VSS
    * - w_latch_n
      - XMN1, XMN2
    * - w_latch_p
      - XMP1, XMP2
 
-Each device is split into equal fingers. The script tries up to six fingers per device and keeps the narrowest cell in whole sites. Among cells of equal width it keeps one whose fingers add up to the chosen width exactly, and then the one with the fewest fingers. A finger width that is off the 5 nm grid is rounded to it, so the drawn width can differ from the schematic's by up to 2.5 nm per finger, which is within the 1% to which LVS compares sizes. A finger is at least 0.30 um wide, so that it holds a contact. The script stops with a message when no drawing fits. Its plan for the widths in [chosen] is printed by:
+Each device is split into equal fingers. The script tries up to six fingers for each function and latch device and one for each discharge device, and keeps the narrowest cell in whole sites. Among cells of equal width it keeps one whose fingers add up to the chosen width exactly, and then the one with the fewest fingers. A finger width that is off the 5 nm grid is rounded to it, so the drawn width can differ from the schematic's by up to 2.5 nm per finger, which is within the 1% to which LVS compares sizes. A finger is at least 0.30 um wide, so that it holds a contact. Each candidate is drawn before it is accepted, so one whose crossing reaches a PMOS island or whose pads find no Metal2 track gives way to the next. The script stops with a message when no drawing fits. Its plan for the widths in [chosen] is printed by:
 
 .. code-block:: none
 
     .venv/bin/python cells/pfal_buf_1/pfal_buf_1_layout.py --plan
 
-The following widths were drawn and passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, with [chosen] and the schematic set to them. The first row is the chosen sizing, and the whole ``signoff run signoff/glace.toml`` passed its drawn checks at it. The other three were drawn while the sweep ran, to cover the region where the pick was expected. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_buf_1.area_um2.
+The following widths were drawn and passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, with [chosen], the schematic and the committed LEF set to them. The first row is the chosen sizing, and the next two hold it at the other widths of w_discharge that the sweep tries. The others keep the function and latch widths of earlier trials. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_buf_1.area_um2.
 
 .. list-table::
    :header-rows: 1
 
    * - w_function (um)
+     - w_discharge (um)
      - w_latch_n (um)
      - w_latch_p (um)
-     - Fingers: function, latch NMOS, latch PMOS
+     - Fingers: function, discharge, latch NMOS, latch PMOS
      - Width (sites)
      - Area (um2)
    * - 2.5
+     - 0.3
      - 0.75
      - 1.5
-     - 2, 1, 2
-     - 9
-     - 16.33
-   * - 2.0
-     - 1.0
-     - 1.5
-     - 2, 1, 2
+     - 2, 1, 1, 2
      - 10
      - 18.14
    * - 2.5
-     - 1.0
-     - 1.0
-     - 2, 1, 2
+     - 0.5
+     - 0.75
+     - 1.5
+     - 2, 1, 1, 2
      - 10
      - 18.14
+   * - 2.5
+     - 0.75
+     - 0.75
+     - 1.5
+     - 2, 1, 1, 2
+     - 10
+     - 18.14
+   * - 2.0
+     - 0.3
+     - 1.0
+     - 1.5
+     - 2, 1, 1, 2
+     - 11
+     - 19.96
+   * - 2.5
+     - 0.3
+     - 1.0
+     - 1.0
+     - 2, 1, 1, 2
+     - 11
+     - 19.96
    * - 3.0
+     - 0.3
      - 1.5
      - 2.0
-     - 3, 2, 2
-     - 12
-     - 21.77
+     - 3, 1, 2, 2
+     - 16
+     - 29.03
+   * - 3.0
+     - 0.75
+     - 1.5
+     - 2.0
+     - 3, 1, 2, 2
+     - 16
+     - 29.03
 
-The cell has one NMOS diffusion row over the substrate tie and two PMOS islands under the n-well tie, on one grid of diffusion contacts 0.51 um apart. At the chosen widths (2.5, 0.75 and 1.5 um) the rows read left to right as in the table, with each gate between the two diffusions that it separates. The y coordinates of the rows and of the poly contacts are those that ``--plan`` prints.
+The cell has one NMOS diffusion row over the substrate tie and two PMOS islands under the n-well tie, on one grid of diffusion contacts 0.51 um apart. At the chosen widths (2.5, 0.3, 0.75 and 1.5 um) the rows read left to right as in the table, with each gate between the two diffusions that it separates. The y coordinates of the rows and of the poly contacts are those that ``--plan`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -168,15 +196,17 @@ The cell has one NMOS diffusion row over the substrate tie and two PMOS islands 
    * - Row
      - Diffusions and gates
    * - PMOS, y from 2.55 to 3.30 um
-     - PC, gate Y_N (XMP1), Y, gate Y_N (XMP1), PC, then two empty columns, then PC, gate Y (XMP2), Y_N, gate Y (XMP2), PC
+     - PC, gate Y_N (XMP1), Y, gate Y_N (XMP1), PC, then three empty columns, then PC, gate Y (XMP2), Y_N, gate Y (XMP2), PC
    * - NMOS, y from 0.48 to 1.73 um
-     - VSS, gate Y_N (XMN1), Y, gate A (XMF1), PC, gate A (XMF1), Y, break, Y_N, gate A_N (XMF2), PC, gate A_N (XMF2), Y_N, gate Y (XMN2), VSS
+     - VSS, gate Y_N (XMN1), Y, gate A (XMF1), PC, gate A (XMF1), Y, gate A_N (XMD1), VSS, gate A (XMD2), Y_N, gate A_N (XMF2), PC, gate A_N (XMF2), Y_N, gate Y (XMN2), VSS
 
-The order is the same at other widths. The latch NMOS sit at the outer ends, from a VSS or Y diffusion at the side to Y (Y_N on the right). The function fingers follow inward and alternate PC and Y. An odd number of function fingers ends on a PC diffusion that both halves share, and an even number ends on Y and Y_N with a break in the Activ between them. Each PMOS island holds the latch PMOS of one side over that side's latch NMOS and ends on PC at its inner side.
+The order is the same at other widths. The latch NMOS sit at the outer ends, from a VSS or Y diffusion at the side to Y (Y_N on the right). The function fingers follow inward and alternate PC and Y. The discharge pair lies between the two halves on a VSS diffusion of its own, XMD1 on the Y of the left half and XMD2 on the Y_N of the right half. An even number of function fingers ends on Y and Y_N, which the pair then shares. An odd number ends on PC, and the pair takes a break in the Activ at each side, with a Y and a Y_N diffusion of its own, which costs four columns. Each PMOS island holds the latch PMOS of one side over that side's latch NMOS and ends on PC at its inner side.
 
-Every PC diffusion of the NMOS runs down to a Metal1 bus at y = 0.44 to 0.65 um, and every PC diffusion of the PMOS runs up to a bus at y = 3.13 to 3.34 um. The buses keep 0.22 um (M1.e) from the rails, and the strip lands on each with one Via1. The VSS diffusions drop to the rail outside the span of the NMOS bus. The Y diffusions of each row are joined by a Metal1 strap, which lies 0.625 to 0.785 um below the poly contacts in the NMOS and as far above them in the PMOS, and the Y_N diffusions on the right likewise. Diffusion metal of another net stops 0.18 um short of a strap. Where a column ends next to metal of another net, its metal ends flush with the last contact and is 0.26 um wide there, which gives the endcap of M1.c1 at the sides instead.
+The discharge fingers start at the bottom of the NMOS row, like the others, and a taller finger beside one steps its Activ 0.07 um (Gat.d) from the poly of the shorter finger. The Y and Y_N diffusions beside the pair therefore take their contacts low, within the height of the discharge finger. Every PC diffusion of the NMOS runs down to a Metal1 bus at y = 0.44 to 0.65 um, and every PC diffusion of the PMOS runs up to a bus at y = 3.13 to 3.34 um. The buses keep 0.22 um (M1.e) from the rails. The NMOS bus breaks 0.31 um clear of the pair's VSS and of the diffusions beside the pair, whose contacts sit at its height. Each piece of the bus that is shorter than 0.77 um grows over the latch drain beside it, to 0.31 um from the latch's VSS column, and that drain then takes its contacts above the bus. With two function fingers a side the latch NMOS must therefore be at least 0.58 um wide, and with a latch NMOS of 0.5 um the plan takes three or four function fingers a side (15 sites at w_function = 2.5 um). The strip lands on one piece and on the PMOS bus, and the other piece takes a Metal2 jumper to the PMOS bus on a track of its own, which the LEF lists under OBS. The outer VSS diffusions drop to the rail outside the span of the bus, and the pair's VSS drops to it through the break. The Y diffusions of each row are joined by a Metal1 strap, which lies 0.625 to 0.785 um below the poly contacts in the NMOS and as far above them in the PMOS, and the Y_N diffusions on the right likewise. Diffusion metal of another net stops 0.18 um short of a strap. Where a column ends next to metal of another net, its metal ends flush with the last contact and is 0.26 um wide there, which gives the endcap of M1.c1 at the sides instead.
 
 All poly contacts lie in one row 0.22 um (Cnt.e) above the top of the taller NMOS, which is taken as at least 1.455 um so that the NMOS PC and VSS contacts fit under the straps. At the chosen widths the row is at y = 1.95 um. The PMOS starts at least 0.73 um above the same NMOS top, so that each PFET endcap keeps 0.18 um (Gat.b) from the poly pads. The function fingers of each side end on a poly bar under the input pad, with a contact on each finger. The latch fingers of one device are joined by poly under the NMOS (y = 0.28 to 0.41 um) and over the PMOS. The innermost latch NMOS finger of each side continues straight up into a PMOS finger of the same gate net, and this link carries the poly contact of the cross-coupling.
+
+The gates of the pair are in the order A_N, A, the reverse of the inputs' pads, so A_N crosses over A. The A pad runs from the fingers of XMF1 over the gate of XMD1 to a contact on XMD2. XMD1 has no contact. Its gate continues up past the row of poly contacts to a poly run at 0.33 to 0.46 um above the row (y = 2.28 to 2.41 um at the chosen widths), 0.18 um (Gat.b) above the poly pad of XMD2, and the run comes down onto the first finger of XMF2. The drawing refuses a plan in which a PMOS island comes within 0.07 um (Gat.d) of the run or a PMOS gate within 0.18 um (Gat.b). At the chosen widths three latch PMOS fingers a side would bring the right island over the end of the run.
 
 Y_N crosses to the link on the left 0.285 to 0.445 um below the poly contacts, and Y crosses to the link on the right as far above them. Y runs from its NMOS strap to its PMOS strap at the left side of the cell and Y_N at the right side, each 0.18 um clear of the other output's link contact, so the two outputs cross without touching.
 
@@ -187,36 +217,36 @@ Y_N crosses to the link on the left 0.285 to 0.445 um below the poly contacts, a
      - Layer
      - Metal2 tracks for access at the chosen widths (x, um)
    * - A
-     - Metal1 pad 0.21 um high over the XMF1 fingers
-     - 1.20, 1.68
+     - Metal1 pad 0.21 um high from the XMF1 fingers to XMD2
+     - 1.68, 2.16, 2.64
    * - A_N
      - Metal1 pad 0.21 um high over the XMF2 fingers
-     - 2.64, 3.12
+     - 3.12
    * - Y
      - Metal1 at the left side, 0.21 um wide on the first track
      - 0.24
    * - Y_N
      - Metal1 at the right side, 0.21 um wide on the last track
-     - 4.08
+     - 4.56
    * - PC
      - Metal2 strip
-     - 2.16
+     - 1.20
    * - VDD, VSS
      - Metal1 rails
      -
 
-The strip takes the track nearest the middle of the cell that both buses cover, and each input pad takes a free track over it, so the tracks move with the widths.
+The strip takes the track nearest the middle of the cell over a piece of each bus, and each input pad takes a free track over it, so the tracks move with the widths. At the chosen widths the strip lands on the left piece of the NMOS bus and the jumper on the right piece runs on the track at x = 3.60 um, so the A pad also covers the strip's track and the A_N pad the jumper's, and neither is listed.
 
 The PMOS bodies are tied to VDD only through the n-well tie, and the NMOS bodies to VSS through the substrate tie. Rule pSD.j keeps an NFET gate 0.30 um from the pSD over the substrate tie, so the NMOS starts at y = 0.48 um, and rule NW.d keeps N+ Activ 0.31 um from the NWell at y = 1.75 um, so that the template alone allows NMOS fingers of 0.96 um. The NWell and the pSD over the PMOS are therefore raised to 0.31 um above the NMOS top between x = 0.38 um and 0.38 um from the right side, which is y = 2.04 um at the chosen widths. The raised part ends 0.62 um inside the NWell's outer edge (NW.a), and the template's edges are kept at both sides of the cell, so the cell abuts the kit's cells unchanged.
 
 Near the sides the template's NWell still limits N+ Activ to y = 1.44 um. A latch NMOS finger wider than 0.96 um is moved in from the side until it keeps 0.31 um (NW.d) from that NWell and its gate keeps 0.30 um (pSD.j) from the pSD. Its outer diffusion stays at y = 1.44 um and steps up 0.23 um (Act.c) away from the gate.
 
-The NMOS row sets the width of the cell. Its eight diffusion columns, around six gates and the break between the two function halves, span 3.57 um. A latch NMOS of 0.96 um or less needs 0.305 um at each side, so at the chosen widths the row needs 4.18 um (the figure that ``--plan`` prints) and the cell is 9 sites wide. A latch NMOS of 1.0 um puts the outer VSS diffusions 0.575 um in from each side, and the same function width then gives 10 sites.
+The NMOS row sets the width of the cell. Its nine diffusion columns, around eight gates, span 4.08 um. A latch NMOS of 0.96 um or less needs 0.305 um at each side, so at the chosen widths the row needs 4.69 um (the figure that ``--plan`` prints) and the cell is 10 sites wide, one more than before the discharge pair. A latch NMOS of 1.0 um puts the outer VSS diffusions 0.575 um in from each side, and the same function width then gives 11 sites. Three function fingers of 1.0 um with two latch NMOS fingers of 0.75 um give 15 columns and 16 sites.
 
 pfal_nand2_1
 ------------
 
-pfal_nand2_1 is drawn with klayout.db by glace/layout/pfal.py, the drawing of pfal_buf_1, and its script cells/pfal_nand2_1/pfal_nand2_1_layout.py holds its own NMOS row and the joining of the series node n1. lclayout was tried first and did not give a cell. At the chosen widths the runner stops before lclayout starts, because 2.5 um in three fingers of at most 0.96 um is off the 5 nm grid (``device XMF1: 2500 nm in 3 fingers is off the 5 nm grid``). With XMF1 and XMF2 set to 2.4 um for the trial, the netlist held 28 fingers, and lclayout had not finished its first attempt after 14 minutes, when it was stopped. No GDS was written, so there is no DRC result or width to report.
+pfal_nand2_1 is drawn with klayout.db by glace/layout/pfal.py, the drawing of pfal_buf_1, and its script cells/pfal_nand2_1/pfal_nand2_1_layout.py holds its own NMOS row, the joining of the series node n1 and the crossings of its inputs. lclayout was tried first, on the schematic before the discharge network, and did not give a cell. At the chosen widths the runner stops before lclayout starts, because 2.5 um in three fingers of at most 0.96 um is off the 5 nm grid (``device XMF1: 2500 nm in 3 fingers is off the 5 nm grid``). With XMF1 and XMF2 set to 2.4 um for the trial, the netlist held 28 fingers, and lclayout had not finished its first attempt after 14 minutes, when it was stopped. No GDS was written, so there is no DRC result or width to report.
 
 The script reads table [chosen] of benches/sizing/pfal_nand2_1.toml, in um. All devices have L = 0.13 um.
 
@@ -229,18 +259,20 @@ The script reads table [chosen] of benches/sizing/pfal_nand2_1.toml, in um. All 
      - XMF1 (gate A_N), XMF2 (gate B_N), PC to Y
    * - w_series
      - XMF3 (gate A), PC to n1, and XMF4 (gate B), n1 to Y_N
+   * - w_discharge
+     - XMD1 (gate A), Y to d1, and XMD2 (gate B), d1 to VSS, XMD3 (gate A_N) and XMD4 (gate B_N), Y_N to VSS
    * - w_latch_n
      - XMN1, XMN2
    * - w_latch_p
      - XMP1, XMP2
 
-Fingers are chosen as for pfal_buf_1, with up to six per device, and the narrowest cell in whole sites is kept. Each candidate is drawn before it is accepted, so one whose input pads find no Metal2 track gives way to the next. Its plan is printed by:
+Fingers are chosen as for pfal_buf_1, with up to six per function or latch device and one per discharge device, and the narrowest cell in whole sites is kept. Its plan is printed by:
 
 .. code-block:: none
 
     .venv/bin/python cells/pfal_nand2_1/pfal_nand2_1_layout.py --plan
 
-The PMOS islands, the latch NMOS at both ends, the links, the crossings, the side runs of Y and Y_N, the PC buses and the raised NWell are those of pfal_buf_1. The NMOS row between the latches holds the parallel pair on the Y side and the series pair on the Y_N side. At the chosen widths it reads, left to right:
+The PMOS islands, the latch NMOS at both ends, the links, the crossings of Y and Y_N, their side runs, the PC buses and the raised NWell are those of pfal_buf_1. The NMOS row between the latches holds the Y side of both networks, then the Y_N side. At the chosen widths it reads, left to right:
 
 .. list-table::
    :header-rows: 1
@@ -248,86 +280,120 @@ The PMOS islands, the latch NMOS at both ends, the links, the crossings, the sid
    * - Row
      - Diffusions and gates
    * - PMOS, y from 2.72 to 3.22 um
-     - PC, then four fingers of XMP1 (gate Y_N) alternating Y and PC, then one empty column, then PC and four fingers of XMP2 (gate Y) alternating Y_N and PC
+     - PC, then four fingers of XMP1 (gate Y_N) alternating Y and PC, then 15 empty columns, then PC and four fingers of XMP2 (gate Y) alternating Y_N and PC
    * - NMOS, y from 0.48 to at most 1.73 um
-     - VSS, gate Y_N (XMN1), Y, three fingers of XMF1 (gate A_N) and three of XMF2 (gate B_N) alternating PC and Y, break, PC, four fingers of XMF3 (gate A) alternating n1 and PC, break, n1, four fingers of XMF4 (gate B) alternating Y_N and n1, break, Y_N, gate Y (XMN2), VSS
+     - VSS, gate Y_N (XMN1), Y, three fingers of XMF1 (gate A_N) alternating PC and Y, break, VSS, gate B (XMD2), d1, gate A (XMD1), Y, three fingers of XMF2 (gate B_N) alternating PC and Y, break, VSS, gate A_N (XMD3), Y_N, gate B_N (XMD4), VSS, break, n1, four fingers of XMF3 (gate A) alternating PC and n1, four fingers of XMF4 (gate B) alternating Y_N and n1, break, Y_N, gate Y (XMN2), VSS
 
-The fingers are 1.0 um (XMF1, XMF2), 1.25 um (XMF3, XMF4), 1.25 um (latch NMOS) and 0.5 um (latch PMOS, four per device). A break in the Activ is placed wherever two sections would meet on different nets, and it costs one column.
+The fingers are 1.0 um (XMF1, XMF2), 1.25 um (XMF3, XMF4), 0.3 um (XMD1 to XMD4), 1.25 um (latch NMOS) and 0.5 um (latch PMOS, four per device). A break in the Activ is placed wherever two sections would meet on different nets, and it costs one column. XMF3 starts on PC for an odd number of fingers and on n1 for an even number, so that it always ends on the n1 diffusion that it shares with XMF4.
 
-Each series device is drawn as parallel fingers of itself, so n1 is one node. The n1 diffusions of XMF3 rise to an n1 strap at the height of the Y strap. The n1 diffusions of XMF4 drop to an n1 bus beside the VSS rail, at the height of the PC bus, and the Y_N diffusions between them start 0.18 um (M1.b) above that bus. The first n1 diffusion of XMF4 reaches both the strap and the bus. At the chosen widths the PC strip is on the track at x = 5.52 um. Every input has a Metal1 pad 0.21 um high over its fingers in the row of poly contacts. A pad is grown along that row until it holds a Via1 on a free Metal2 track and has the area of rule M1.d (0.09 um2), and it keeps 0.18 um from the pads and link contacts beside it. The row may be moved sideways within the spare width of the cell to let a pad reach a track. The poly contact of each link sits 0.03 um in from its gate, the most that Gat.b to the next input pad allows, which brings the outer columns 0.03 um closer to the sides. At the chosen widths the row needs 11.15 um, which fits 24 sites. Beside a shorter finger, a taller one steps its Activ down 0.23 um (Act.c) from its own gate, so that the function fingers next to a latch NMOS keep 0.31 um (NW.d) from the template's NWell at the sides. Where a PMOS island reaches the outer column, that column is at least 0.265 um from the side, so that the Activ keeps 0.18 um (pSD.c) inside the template's pSD.
+Each series device is drawn as parallel fingers of itself, so n1 is one node. The n1 diffusions of XMF3 rise to an n1 strap at the height of the Y strap. The n1 diffusions of XMF4 drop to an n1 bus beside the VSS rail, at the height of the PC bus, and the Y_N diffusions between them start 0.18 um (M1.b) above that bus. The first n1 diffusion of XMF4 reaches both the strap and the bus. XMD1 and XMD2 share d1, which has no contact. The Y_N diffusion of XMD3 and XMD4 lies left of the n1 strap, so it rises past the level of the straps to the Y_N crossing, and the Y_N strap starts at the first Y_N diffusion of XMF4. The discharge fingers start at the bottom of the row, as in pfal_buf_1, and the PC bus breaks 0.31 um clear of their diffusions, so the VSS of XMD2 and the VSS of XMD3 and XMD4 split it into three pieces, under XMF1, XMF2 and XMF3. At the chosen widths the strip runs on the track at x = 5.52 um over the piece under XMF2, and the other two pieces take Metal2 jumpers to the PMOS bus on the tracks at x = 2.64 and 8.40 um.
 
-The growth of the input pads, the sideways move of the row, the check of the inner fingers against the NWell at the sides and the bound of 0.265 um are part of the shared drawing and apply to pfal_buf_1 as well. At the widths of its table above they change nothing. The inward link contacts and the Activ step of 0.23 um are chosen by the pfal_nand2_1 script. pfal_buf_1 keeps its link contacts on the gates and steps its Activ 0.07 um (Gat.d) from the poly of the shorter finger, as it was drawn and signed off.
+Every input meets both halves of the row, so the inputs cross each other above the row of poly contacts. The gates are placed so that the crossings nest:
 
-The following width sets passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them. The first row is the chosen sizing, and the others were drawn while the sweep ran, with provisional widths in [chosen]. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_nand2_1.area_um2.
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Pad (Metal1, 0.21 um high, in the row of poly contacts)
+     - Crossing
+   * - A_N
+     - from the XMF1 fingers over XMD2, XMD1 and XMF2 to XMD3
+     - none
+   * - B_N
+     - over XMD4
+     - the fingers of XMF2 have no contacts and are joined by a poly bar under the A_N pad, which rises at the last finger to a poly run 0.33 to 0.46 um above the row and comes down onto XMD4 over the contact of XMD3
+   * - A
+     - over the XMF3 fingers
+     - the gate of XMD1 rises to a poly contact 0.705 um above the row, and a Metal1 run on the rows of the PMOS straps, 0.625 to 0.785 um above the row, leads to a poly contact over the first finger of XMF3
+   * - B
+     - over the XMF4 fingers
+     - the gate of XMD2 rises to a poly run 1.035 to 1.165 um above the row, 0.18 um (Gat.b) above the poly pads of the A run, and comes down onto the first finger of XMF4
+
+The B_N run lies inside the span of the A run and the A run inside that of the B run, so no run meets a rising gate of another input. The runs lie between the PMOS islands, and the drawing refuses a plan in which a PMOS island comes within Gat.d or Gat.b of a poly run, or the Metal1 of another net within M1.b of the Metal1 run. The A run is not part of the A pin, and the LEF lists it under OBS. Every pad is grown along the row of poly contacts until it holds a Via1 on a free Metal2 track and has the area of rule M1.d (0.09 um2), and it keeps 0.18 um from the pads and link contacts beside it. At the chosen widths A_N holds a Via1 on every track from x = 1.68 to 6.48 um except those of the jumper and the strip, B_N on the track at x = 7.44 um, A on 8.88 and 9.36 um and B on 10.32 to 11.76 um.
+
+The row may be moved sideways within the spare width of the cell to let a pad reach a track. The poly contact of each link sits 0.03 um in from its gate, the most that Gat.b to the next input pad allows, which brings the outer columns 0.03 um closer to the sides. Beside a shorter finger, a taller one steps its Activ down 0.23 um (Act.c) from its own gate, so that the function fingers next to a latch NMOS keep 0.31 um (NW.d) from the template's NWell at the sides. Where a PMOS island reaches the outer column, that column is at least 0.265 um from the side, so that the Activ keeps 0.18 um (pSD.c) inside the template's pSD. The inward link contacts and the Activ step of 0.23 um are chosen by the pfal_nand2_1 script, and pfal_buf_1 keeps its link contacts on the gates and steps its Activ 0.07 um (Gat.d).
+
+The 25 columns span 12.24 um, and the latch NMOS of 1.25 um puts the outer columns 0.73 um from the sides, so at the chosen widths the row needs 13.70 um, which fits 29 sites. Before the discharge network the cell was 24 sites wide.
+
+The following width sets passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, with [chosen], the schematic and the committed LEF set to them. The first row is the chosen sizing, and the next two hold it at the other widths of w_discharge that the sweep tries. The others keep the function and latch widths of earlier trials. The fingers are those printed by ``--plan``, and the area is signoff's figure pfal_nand2_1.area_um2.
 
 .. list-table::
    :header-rows: 1
 
    * - w_parallel (um)
      - w_series (um)
+     - w_discharge (um)
      - w_latch_n (um)
      - w_latch_p (um)
-     - Fingers: parallel, series, latch NMOS, latch PMOS
+     - Fingers: parallel, series, discharge, latch NMOS, latch PMOS
      - Width (sites)
      - Area (um2)
    * - 3.0
      - 5.0
+     - 0.3
      - 1.25
      - 2.0
-     - 3, 4, 1, 4
-     - 24
-     - 43.55
+     - 3, 4, 1, 1, 4
+     - 29
+     - 52.62
+   * - 3.0
+     - 5.0
+     - 0.5
+     - 1.25
+     - 2.0
+     - 3, 4, 1, 1, 4
+     - 29
+     - 52.62
+   * - 3.0
+     - 5.0
+     - 0.75
+     - 1.25
+     - 2.0
+     - 3, 4, 1, 1, 4
+     - 29
+     - 52.62
    * - 2.5
      - 4.0
+     - 0.3
      - 0.75
      - 1.5
-     - 2, 3, 1, 2
-     - 15
-     - 27.22
+     - 2, 3, 1, 1, 2
+     - 22
+     - 39.92
    * - 1.5
      - 3.0
+     - 0.3
      - 0.5
      - 0.5
-     - 2, 3, 1, 1
-     - 15
-     - 27.22
+     - 2, 3, 1, 1, 1
+     - 22
+     - 39.92
    * - 2.5
      - 5.0
+     - 0.3
      - 1.0
      - 1.0
-     - 2, 4, 1, 2
-     - 21
-     - 38.10
-   * - 2.0
-     - 4.0
-     - 0.75
-     - 1.0
-     - 2, 4, 1, 1
-     - 20
-     - 36.29
-   * - 1.5
-     - 5.0
-     - 0.5
-     - 1.5
-     - 2, 4, 1, 2
-     - 20
-     - 36.29
+     - 2, 4, 1, 1, 2
+     - 26
+     - 47.17
    * - 1.5
      - 2.0
+     - 0.3
      - 1.5
      - 2.0
-     - 2, 2, 2, 2
-     - 18
-     - 32.66
+     - 2, 2, 1, 2, 2
+     - 23
+     - 41.73
    * - 4.0
      - 6.0
+     - 0.3
      - 1.5
      - 2.0
-     - 3, 5, 2, 3
-     - 24
-     - 43.55
+     - 3, 5, 1, 2, 3
+     - 30
+     - 54.43
 
-A w_parallel of 1.0 um cannot be drawn. One finger per device gives adjacent pads for A_N and B_N that cannot both reach the area of M1.d, and two fingers of 0.5 um leave no room for the Y contacts above the PC bus. The script then stops with a message, and the eight corners of the width range with w_parallel = 1.0 um fail in tests/test_finish.py. An even number of series fingers costs a break on each side of the series section, which is why four fingers of 1.0 um take 20 sites where three fingers of 1.335 um take 15.
+A w_parallel of 1.0 um cannot be drawn beside a latch NMOS of 0.5 um. Its piece of the PC bus under XMF1 is shorter than 0.77 um, so it grows over the latch drain, which is too short for contacts above the bus. The script then stops with a message, and the eight cases of tests/test_finish.py with w_parallel = 1.0 um and w_latch_n = 0.5 um, at w_discharge of 0.3 and 0.75 um, are expected failures. The same corners with w_latch_n = 1.5 um draw.
 
 pfal_ha_1
 ---------
@@ -539,7 +605,7 @@ At the chosen widths a PMOS finger can be at most 1.09 um tall, because the PMOS
 
 With one function finger a side, each piece of the NMOS bus holds a single PC column. An empty column does not break the bus, so a piece with an empty column beside it is 0.79 um long and holds a Via1 on a track. A piece of a broken bus that is shorter than 0.77 um (a Via1 with its endcaps and one track pitch) grows over the latch drain beside it, to 0.31 um from the latch's VSS column, and the latch drain then takes its contacts above the bus. That drain needs a function finger and a latch NMOS of at least 0.58 um, so a shorter one takes the empty columns even where the PMOS does not need them. This is how w_function of 0.3 and 0.5 um, and w_function = 1.0 um with w_latch_n = 0.5 um, are drawn.
 
-The breaks in the NMOS bus, their growth, the empty columns, the bridge and the jumper are part of the shared drawing. pfal_buf_1 and pfal_nand2_1 have no column that breaks their bus, no empty column and no bridge, and their GDS, built at the chosen widths and at the widths of their sizing grids and tests, is the same on every layer (XOR) before and after these were added.
+The breaks in the NMOS bus, their growth, the empty columns, the bridge and the jumper are part of the shared drawing. pfal_buf_1 and pfal_nand2_1 break their bus at the VSS of their discharge devices and take jumpers as well, but have no empty column and no bridge. The crossings of their inputs above the row of poly contacts were added to the shared drawing later, and the GDS of cmos2pfal_1 built by ``make all`` at its chosen widths is the same on every layer (XOR) before and after.
 
 The script draws every width set of the grid in benches/sizing/cmos2pfal_1.toml (w_function of 0.3, 0.5, 1.0 or 1.5 um, w_latch_n of 0.75 or 1.0 um, w_latch_p of 2.0, 2.5 or 3.0 um, w_inv_p of 0.3 or 0.5 um and w_inv_n of 0.3 um), and tests/test_finish.py draws the same grid with w_inv_n of 0.5 um as well. The inverter widths do not change the plan. Every width set of the grid passed the drawn checks of ``signoff run CONFIG --only drc,abutment,lvs,pex,lef,original``, where CONFIG differs from signoff/glace.toml in listing cmos2pfal_1 alone and in taking its GDS, LEF and schematic at those widths from a scratch folder. The same checks passed at the chosen widths with both inverter devices at 0.5 um, and at w_function = 1.0 um and w_latch_n = 0.5 um with w_latch_p of 1.0, 1.5 and 2.0 um. The chosen widths also passed the checks of signoff/glace.toml. The fingers are those that ``--plan`` prints, and the area is signoff's figure cmos2pfal_1.area_um2.
 

@@ -186,104 +186,166 @@ def pfal_buf_1():
     return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_buf_1" / "pfal_buf_1_layout.py"))
 
 
+# (w_function, w_discharge, w_latch_n, w_latch_p) in nm
 @pytest.mark.parametrize("sizes, sites", [
-    ((2500, 750, 1500), 9),
-    ((2000, 1000, 1500), 10),
-    ((2500, 1000, 1000), 10),
-    ((3000, 1500, 2000), 12),
+    ((2500, 300, 750, 1500), 10),
+    ((2500, 750, 750, 1500), 10),
+    ((2000, 300, 1000, 1500), 11),
+    ((2500, 300, 1000, 1000), 11),
+    ((3000, 300, 1500, 2000), 16),
+    ((3000, 750, 1500, 2000), 16),
 ])
 def test_pfal_buf_1_layout(sizes, sites):
     layout, cell = pfal_buf_1()["build"](sizes)
     assert draw.boundary(cell) == db.Box(0, 0, sites * template.SITE_WIDTH, template.ROW_HEIGHT)
     assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == ["A", "A_N", "VDD", "VSS", "Y", "Y_N"]
-    strip, = boxes(cell, "Metal2")
+    strip, = boxes(cell, "Metal2.pin")
     assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
+    # the discharge pair's VSS breaks the PC bus, and the strip misses one piece, which takes a jumper
+    jumper, = [box for box in boxes(cell, "Metal2") if box != strip]
+    assert jumper.width() == template.PC_STRIP_WIDTH
 
 
 def test_pfal_buf_1_widths_come_from_the_sizing_study(tmp_path):
     sizing = tmp_path / "pfal_buf_1.toml"
+    sizing.write_text("[chosen]\nw_discharge = 0.5\nw_function = 2.5\nw_latch_n = 0.75\nw_latch_p = 1.25\n")
+    assert pfal_buf_1()["widths"](sizing) == (2500, 500, 750, 1250)
     sizing.write_text("[chosen]\nw_function = 2.5\nw_latch_n = 0.75\nw_latch_p = 1.25\n")
-    assert pfal_buf_1()["widths"](sizing) == (2500, 750, 1250)
-    sizing.write_text("[chosen]\nw_function = 2.5\n")
-    with pytest.raises(LayoutError, match=r"no w_function, w_latch_n and w_latch_p in \[chosen\]"):
+    with pytest.raises(LayoutError, match=r"no w_function, w_discharge, w_latch_n and w_latch_p in \[chosen\]"):
         pfal_buf_1()["widths"](sizing)
 
 
-def test_pfal_buf_1_too_narrow_to_contact():
-    with pytest.raises(LayoutError, match="no drawing fits w_function 2, w_latch_n 0.2, w_latch_p 1 um"):
-        pfal_buf_1()["plan"](2000, 200, 1000)
+@pytest.mark.parametrize("sizes, message", [
+    ((2000, 300, 200, 1000), "w_function 2, w_discharge 0.3, w_latch_n 0.2, w_latch_p 1 um"),
+    ((2000, 200, 1000, 1000), "w_function 2, w_discharge 0.2, w_latch_n 1, w_latch_p 1 um"),
+])
+def test_pfal_buf_1_too_narrow_to_contact(sizes, message):
+    with pytest.raises(LayoutError, match=f"no drawing fits {message}"):
+        pfal_buf_1()["plan"](*sizes)
 
 
 def test_pfal_buf_1_plan_report():
     module = pfal_buf_1()
-    text = module["report"](module["plan"](2000, 1000, 1500))
-    assert "fingers (um): function NMOS 2 x 1, latch NMOS 1 x 1, latch PMOS 2 x 0.75" in text
-    assert "width: 10 sites, 4.8 um, area 18.14 um2" in text
+    text = module["report"](module["plan"](2000, 300, 1000, 1500))
+    assert ("fingers (um): function NMOS 2 x 1, discharge NMOS 1 x 0.3, latch NMOS 1 x 1, "
+            "latch PMOS 2 x 0.75") in text
+    assert "width: 11 sites, 5.28 um, area 19.96 um2" in text
+    assert "NMOS columns: VSS Y PC Y VSS Y_N PC Y_N VSS" in text
+
+
+def test_pfal_buf_1_discharge_pair_between_the_halves():
+    module = pfal_buf_1()
+    # an even number of function fingers meets the pair's VSS, an odd number takes a break at each side
+    nets, gates = module["nmos_row"]((2, 1, 1, 2), (1250, 300, 750, 750))
+    assert " ".join(nets) == "VSS Y PC Y VSS Y_N PC Y_N VSS"
+    assert [(gate.slot, gate.net, gate.contact) for gate in gates if gate.discharge] == [(3, "A_N", False), (4, "A", True)]
+    nets, gates = module["nmos_row"]((3, 1, 1, 2), (1000, 300, 750, 750))
+    assert " ".join(nets) == "VSS Y PC Y PC Y VSS Y_N PC Y_N PC Y_N VSS"
+    # A_N rises from XMD1 over the contact of XMD2 to the first finger of XMF2
+    crossing, = module["crossings"](nets, gates)
+    assert (crossing.net, crossing.slots, crossing.level) == ("A_N", (5, 8), pfal.LOW)
+
+
+def test_pfal_buf_1_crossing_that_reaches_a_pmos_island_fails():
+    # three latch PMOS fingers a side bring the right island over the end of the crossing
+    design = pfal_buf_1()["DESIGN"]
+    with pytest.raises(LayoutError, match=r"the crossing of A_N at \(2.08, 1.95; 3.23, 2.41\) um reaches the PMOS islands"):
+        design.draw(design.arrange((2500, 300, 750, 1500), (2, 1, 1, 3)))
+    assert design.plan(2500, 300, 750, 1500).fingers == (2, 1, 1, 2)
 
 
 def pfal_nand2_1():
     return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_nand2_1" / "pfal_nand2_1_layout.py"))
 
 
-# (w_parallel, w_series, w_latch_n, w_latch_p) in nm
+# (w_parallel, w_series, w_discharge, w_latch_n, w_latch_p) in nm
 @pytest.mark.parametrize("sizes, sites", [
-    ((2500, 4000, 750, 1500), 15),
-    ((1500, 3000, 500, 500), 15),
-    ((2500, 5000, 1000, 1000), 21),
-    ((2000, 4000, 750, 1000), 20),
-    ((1500, 2000, 1500, 2000), 18),
-    ((4000, 6000, 1500, 2000), 24),
+    ((3000, 5000, 300, 1250, 2000), 29),
+    ((3000, 5000, 750, 1250, 2000), 29),
+    ((2500, 4000, 300, 750, 1500), 22),
+    ((1500, 3000, 300, 500, 500), 22),
+    ((2500, 5000, 300, 1000, 1000), 26),
+    ((2000, 4000, 300, 750, 1000), 25),
+    ((1500, 2000, 300, 1500, 2000), 23),
+    ((4000, 6000, 300, 1500, 2000), 30),
 ])
 def test_pfal_nand2_1_layout(sizes, sites):
     layout, cell = pfal_nand2_1()["build"](sizes)
     assert draw.boundary(cell) == db.Box(0, 0, sites * template.SITE_WIDTH, template.ROW_HEIGHT)
     assert sorted(text for text, _ in draw.labels(cell, "Metal1.text")) == [
         "A", "A_N", "B", "B_N", "VDD", "VSS", "Y", "Y_N"]
-    strip, = boxes(cell, "Metal2")
+    strip, = boxes(cell, "Metal2.pin")
     assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
+    # the VSS of XMD2 and of XMD3 and XMD4 break the PC bus into three pieces, two of which take jumpers
+    assert len(boxes(cell, "Metal2")) == 3
 
 
-# a parallel pair of 1.0 um does not fit yet: a listed miss (signoff/pending)
-@pytest.mark.parametrize("parallel", [
-    pytest.param(1000, marks=pytest.mark.xfail(raises=LayoutError, strict=True,
-                                               reason="plan:miss:pfal_nand2_1_narrow_parallel")),
-    4000,
+# A parallel pair of 1.0 um beside a latch NMOS of 0.5 um does not fit: a listed miss (signoff/pending).
+# With a latch NMOS of 1.5 um it draws.
+NARROW_PARALLEL = pytest.mark.xfail(raises=LayoutError, strict=True, reason="plan:miss:pfal_nand2_1_narrow_parallel")
+
+
+@pytest.mark.parametrize("parallel, latch_n", [
+    pytest.param(1000, 500, marks=NARROW_PARALLEL),
+    (1000, 1500),
+    (4000, 500),
+    (4000, 1500),
 ])
 @pytest.mark.parametrize("series", [2000, 6000])
-@pytest.mark.parametrize("latch_n", [500, 1500])
+@pytest.mark.parametrize("discharge", [300, 750])
 @pytest.mark.parametrize("latch_p", [500, 2000])
-def test_pfal_nand2_1_corners_of_the_width_range(parallel, series, latch_n, latch_p):
-    layout, cell = pfal_nand2_1()["build"]((parallel, series, latch_n, latch_p))
+def test_pfal_nand2_1_corners_of_the_width_range(parallel, series, discharge, latch_n, latch_p):
+    layout, cell = pfal_nand2_1()["build"]((parallel, series, discharge, latch_n, latch_p))
     assert draw.boundary(cell).width() % template.SITE_WIDTH == 0
 
 
 def test_pfal_nand2_1_series_node_is_shared():
     module = pfal_nand2_1()
-    nets, gates = module["nmos_row"]((2, 3, 1, 2), (1250, 1335, 750, 750))
-    assert " ".join(nets) == "VSS Y PC Y PC Y PC n1 PC n1 Y_N n1 Y_N VSS"
+    nets, gates = module["nmos_row"]((2, 3, 1, 1, 2), (1250, 1335, 300, 750, 750))
+    assert " ".join(nets) == "VSS Y PC Y VSS d1 Y PC Y VSS Y_N VSS PC n1 PC n1 Y_N n1 Y_N VSS"
     strap, bus = module["series_node"](nets, gates)
-    assert (strap, bus) == ([7, 9], [9, 11])
+    assert (strap, bus) == ([13, 15], [15, 17])
+    # an even number of series fingers starts on n1, so that XMF3 and XMF4 share it
+    nets, gates = module["nmos_row"]((2, 2, 1, 1, 2), (1250, 1000, 300, 750, 750))
+    assert " ".join(nets) == "VSS Y PC Y VSS d1 Y PC Y VSS Y_N VSS n1 PC n1 Y_N n1 Y_N VSS"
+    assert module["series_node"](nets, gates) == ([12, 14], [14, 16])
+
+
+def test_pfal_nand2_1_discharge_network_and_its_crossings():
+    module = pfal_nand2_1()
+    nets, gates = module["nmos_row"]((3, 4, 1, 1, 4), (1000, 1250, 300, 1250, 500))
+    assert " ".join(nets) == ("VSS Y PC Y PC VSS d1 Y PC Y PC VSS Y_N VSS n1 PC n1 PC n1 Y_N n1 Y_N n1 Y_N VSS")
+    # XMD2 and XMD1 between the fingers of XMF1 and XMF2, XMD3 and XMD4 beside them on a Y_N of their own
+    assert [(gate.slot, gate.net) for gate in gates if gate.discharge] == [(5, "B"), (6, "A"), (11, "A_N"), (12, "B_N")]
+    assert [gate.slot for gate in gates if not gate.contact] == [5, 6, 7, 8, 9]
+    assert module["risers"](nets, gates) == [12]
+    found = [(crossing.net, crossing.slots, crossing.level) for crossing in module["crossings"](nets, gates)]
+    assert found == [("B_N", (9, 12), pfal.LOW), ("A", (6, 14), pfal.METAL), ("B", (5, 18), pfal.HIGH)]
 
 
 def test_pfal_nand2_1_widths_come_from_the_sizing_study(tmp_path):
     sizing = tmp_path / "pfal_nand2_1.toml"
-    sizing.write_text("[chosen]\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_series = 4.0\nw_parallel = 2.5\n")
-    assert pfal_nand2_1()["widths"](sizing) == (2500, 4000, 750, 1500)
-    sizing.write_text("[chosen]\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_parallel = 2.5\n")
-    with pytest.raises(LayoutError, match=r"no w_parallel, w_series, w_latch_n and w_latch_p in \[chosen\]"):
+    sizing.write_text("[chosen]\nw_discharge = 0.75\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_series = 4.0\n"
+                      "w_parallel = 2.5\n")
+    assert pfal_nand2_1()["widths"](sizing) == (2500, 4000, 750, 750, 1500)
+    sizing.write_text("[chosen]\nw_discharge = 0.75\nw_latch_p = 1.5\nw_latch_n = 0.75\nw_parallel = 2.5\n")
+    with pytest.raises(LayoutError, match=r"no w_parallel, w_series, w_discharge, w_latch_n and w_latch_p in \[chosen\]"):
         pfal_nand2_1()["widths"](sizing)
 
 
 def test_pfal_nand2_1_too_narrow_to_contact():
-    with pytest.raises(LayoutError, match="no drawing fits w_parallel 2.5, w_series 4, w_latch_n 0.2, w_latch_p 1.5 um"):
-        pfal_nand2_1()["plan"](2500, 4000, 200, 1500)
+    with pytest.raises(LayoutError, match="no drawing fits w_parallel 2.5, w_series 4, w_discharge 0.3, "
+                                          "w_latch_n 0.2, w_latch_p 1.5 um"):
+        pfal_nand2_1()["plan"](2500, 4000, 300, 200, 1500)
 
 
 def test_pfal_nand2_1_plan_report():
     module = pfal_nand2_1()
-    text = module["report"](module["plan"](2500, 4000, 750, 1500))
-    assert "fingers (um): parallel NMOS 2 x 1.25, series NMOS 3 x 1.335, latch NMOS 1 x 0.75, latch PMOS 2 x 0.75" in text
-    assert "width: 15 sites, 7.2 um, area 27.22 um2" in text
+    assert module["widths"]() == (3000, 5000, 300, 1250, 2000)
+    text = module["report"](module["plan"](3000, 5000, 300, 1250, 2000))
+    assert ("fingers (um): parallel NMOS 3 x 1, series NMOS 4 x 1.25, discharge NMOS 1 x 0.3, latch NMOS 1 x 1.25, "
+            "latch PMOS 4 x 0.5") in text
+    assert "width: 29 sites, 13.92 um, area 52.62 um2" in text
 
 
 def pfal_ha_1():

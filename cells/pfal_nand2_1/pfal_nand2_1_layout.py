@@ -16,25 +16,31 @@ def nmos_row(counts, heights):
 
     Sections that meet on different nets are split by a break in the Activ, one column wide.
     """
-    parallel, series, latch, _ = counts
-    parallel_height, series_height, latch_height, _ = heights
-    # (gate, height, fingers, first column or None to go on from the last, the two diffusion nets)
+    parallel, series, _, latch, _ = counts
+    parallel_height, series_height, discharge_height, latch_height, _ = heights
+    # (gate, height, fingers, first column or None to go on from the last, the two diffusion nets, device)
     sections = [
-        ("Y_N", latch_height, latch, "Y" if latch % 2 == 0 else "VSS", ("Y", "VSS")),
-        ("A_N", parallel_height, parallel, "Y", ("Y", "PC")),
-        ("B_N", parallel_height, parallel, None, ("Y", "PC")),
-        ("A", series_height, series, "PC", ("PC", "n1")),
-        ("B", series_height, series, "n1", ("n1", "Y_N")),
-        ("Y", latch_height, latch, "Y_N", ("Y_N", "VSS")),
+        ("Y_N", latch_height, latch, "Y" if latch % 2 == 0 else "VSS", ("Y", "VSS"), "XMN1"),
+        ("A_N", parallel_height, parallel, "Y", ("Y", "PC"), "XMF1"),
+        ("B", discharge_height, 1, "VSS", ("VSS", "d1"), "XMD2"),
+        ("A", discharge_height, 1, None, ("d1", "Y"), "XMD1"),
+        ("B_N", parallel_height, parallel, None, ("Y", "PC"), "XMF2"),
+        ("A_N", discharge_height, 1, "VSS", ("VSS", "Y_N"), "XMD3"),
+        ("B_N", discharge_height, 1, None, ("Y_N", "VSS"), "XMD4"),
+        ("A", series_height, series, "PC" if series % 2 else "n1", ("PC", "n1"), "XMF3"),
+        ("B", series_height, series, "n1", ("n1", "Y_N"), "XMF4"),
+        ("Y", latch_height, latch, "Y_N", ("Y_N", "VSS"), "XMN2"),
     ]
     nets, gates = [], []
-    for net, height, count, first, pair in sections:
+    for net, height, count, first, pair, device in sections:
         first = first or nets[-1]
         if not nets or nets[-1] != first:
             nets.append(first)
         other = pair[1] if first == pair[0] else pair[0]
         for index in range(count):
-            gates.append(Gate(len(nets) - 1, net, height))
+            # XMF2 lies under the A_N pad, and XMD1 and XMD2 reach A and B over other pads
+            gates.append(Gate(len(nets) - 1, net, height, contact=device not in ("XMF2", "XMD1", "XMD2"),
+                              discharge=device.startswith("XMD")))
             nets.append(other if index % 2 == 0 else first)
     gates[latch - 1].link = True
     gates[-latch].link = True
@@ -60,17 +66,39 @@ def internal(nets, gates):
     return {"n1": bus}, strap
 
 
+def risers(nets, gates):
+    """The Y_N diffusion of XMD3 and XMD4, left of the n1 strap, which rises to the Y_N crossing."""
+    return sorted({column for gate in gates if gate.discharge and gate.net in ("A_N", "B_N")
+                   for column in (gate.slot, gate.slot + 1) if nets[column] == "Y_N"})
+
+
+def crossings(nets, gates):
+    """B_N from XMF2 over XMD3 to XMD4, A from XMD1 to XMF3 and B from XMD2 to XMF4, nested in that order."""
+    def slots(net, discharge):
+        return [gate.slot for gate in gates if gate.net == net and gate.discharge == discharge and not gate.link]
+
+    return [
+        pfal.Crossing("B_N", (slots("B_N", False)[-1], slots("B_N", True)[0]), pfal.LOW),
+        pfal.Crossing("A", (slots("A", True)[0], slots("A", False)[0]), pfal.METAL),
+        pfal.Crossing("B", (slots("B", True)[0], slots("B", False)[0]), pfal.HIGH),
+    ]
+
+
 # Beside a shorter finger the Activ steps down Act.c from its own gate, which keeps the taller
 # fingers next to the latch NMOS clear of the template's NWell at the sides.
 DESIGN = pfal.Design(
     name="pfal_nand2_1",
-    keys=("w_parallel", "w_series", "w_latch_n", "w_latch_p"),
-    devices=("parallel NMOS", "series NMOS", "latch NMOS", "latch PMOS"),
+    keys=("w_parallel", "w_series", "w_discharge", "w_latch_n", "w_latch_p"),
+    devices=("parallel NMOS", "series NMOS", "discharge NMOS", "latch NMOS", "latch PMOS"),
     inputs=("A", "A_N", "B", "B_N"),
     nmos_row=nmos_row,
     activ_step=pfal.HALF_GATE + pfal.SD_EXTENSION,
     link_shift=pfal.LINK_SHIFT,
     internal=internal,
+    own=("d1",),
+    crossings=crossings,
+    risers=risers,
+    most={"w_discharge": 1},
 )
 widths, plan, build, report = DESIGN.widths, DESIGN.plan, DESIGN.build, DESIGN.report
 

@@ -79,6 +79,16 @@ BRIDGE = (STRAP[0], STRAP[0] + 2 * PAD_HALF)
 
 OTHER_SIDE = {"Y": "Y_N", "Y_N": "Y", "PC": "PC"}
 
+# Levels above the row of poly contacts on which an input crosses over the contacts of another:
+# poly Gat.b above the poly pads, Metal1 on the rows of the PMOS straps with a poly contact at
+# each end, and poly Gat.b above the poly pads of those contacts.
+LOW = "low"
+METAL = "metal"
+HIGH = "high"
+LOW_RUN = (POLY_PAD_HALF + GATE_SPACE, POLY_PAD_HALF + GATE_SPACE + GATE_LENGTH)
+METAL_CONTACT = (STRAP[0] + STRAP[1]) // 2
+HIGH_RUN = (METAL_CONTACT + POLY_PAD_HALF + GATE_SPACE, METAL_CONTACT + POLY_PAD_HALF + GATE_SPACE + GATE_LENGTH)
+
 
 def nm(um, grid=1):
     return int(round(um * 1000 / grid)) * grid
@@ -138,6 +148,16 @@ class Gate:
     net: str
     height: int
     link: bool = False
+    contact: bool = True  # an input gate without a contact is joined in poly only
+    discharge: bool = False  # the PC bus stops short of the columns beside it
+
+
+@dataclass
+class Crossing:
+    """Poly or Metal1 above the row of poly contacts that joins the gates of one input at slots."""
+    net: str
+    slots: tuple
+    level: str
 
 
 @dataclass
@@ -252,6 +272,7 @@ class Drawing:
         self.cell = cell
         self.plan = plan
         self.nets = {}
+        self.pads = {}
         self.hc = plan.contact_y
 
     def x(self, column):
@@ -312,7 +333,10 @@ def nmos(drawing, nets, gates, design):
     # PC diffusions, and the internal ones that the cell names, drop to buses beside the VSS rail
     drops, strap = design.internal(nets, gates)
     down = {"PC": [column for column, net in enumerate(nets) if net == "PC"], **drops}
-    blocked = [column for column, net in enumerate(nets) if net == "VSS" or net in design.own]
+    blocked = {column for column, net in enumerate(nets) if net == "VSS" or net in design.own}
+    blocked = sorted(blocked | {column for gate in gates if gate.discharge
+                                for column in (gate.slot, gate.slot + 1) if nets[column] != "PC"})
+    risers = design.risers(nets, gates)
     buses = {net: [drawing.metal(net, left, NMOS_BUS[0], right, NMOS_BUS[1])
                    for left, right in bus_spans(drawing, columns, blocked)]
              for net, columns in down.items() if columns}
@@ -327,6 +351,7 @@ def nmos(drawing, nets, gates, design):
             continue
         x = drawing.x(column)
         high = tops[column] - CONT_ACTIV
+        reach = hc - CROSSING[0] if column in risers else hc - STRAP[0]
         falls = net == "VSS" or column in down.get(net, ())
         rises = net in ("Y", "Y_N") or column in strap or not falls
         if falls and rises:
@@ -343,10 +368,10 @@ def nmos(drawing, nets, gates, design):
             if near_bus:
                 low, high = drawing.contacts(x, NMOS_BUS[1] + METAL1_SPACE, min(high, hc - STRAP[0] - ENDCAP))
                 drawing.head(net, x, low, low + CONT, hc - STRAP[1])
-                drawing.metal(net, x - METAL1_HALF, low, x + METAL1_HALF, hc - STRAP[0])
+                drawing.metal(net, x - METAL1_HALF, low, x + METAL1_HALF, reach)
             else:
                 low, high = drawing.contacts(x, lowest, min(high, hc - STRAP[0] - ENDCAP))
-                drawing.metal(net, x - METAL1_HALF, low - ENDCAP, x + METAL1_HALF, hc - STRAP[0])
+                drawing.metal(net, x - METAL1_HALF, low - ENDCAP, x + METAL1_HALF, reach)
 
     # gates: latch fingers joined under the row, function fingers at their input pads
     for gate in gates:
@@ -361,16 +386,35 @@ def nmos(drawing, nets, gates, design):
         if len(slots) > 1:
             rect(cell, "GatPoly", drawing.gate_x(slots[0]) - HALF_GATE, NMOS_BOTTOM - POLY_SPACE_ACTIV - GATE_LENGTH,
                  drawing.gate_x(slots[-1]) + HALF_GATE, NMOS_BOTTOM - POLY_SPACE_ACTIV)
+    # a poly bar over each run of one input's gates, except a lone gate without a contact, which rises to its crossing
     for net in design.inputs:
-        xs = [drawing.gate_x(gate.slot) for gate in gates if gate.net == net]
-        rect(cell, "GatPoly", xs[0] - POLY_PAD_HALF, hc - POLY_PAD_HALF, xs[-1] + POLY_PAD_HALF, hc + POLY_PAD_HALF)
+        for run in runs(gates, net):
+            if len(run) > 1 or run[0].contact:
+                left, right = drawing.gate_x(run[0].slot), drawing.gate_x(run[-1].slot)
+                rect(cell, "GatPoly", left - POLY_PAD_HALF, hc - POLY_PAD_HALF, right + POLY_PAD_HALF,
+                     hc + POLY_PAD_HALF)
+        xs = [drawing.gate_x(gate.slot) for gate in gates if gate.net == net and gate.contact]
         for x in xs:
             rect(cell, "Cont", x - CONT_HALF, hc - CONT_HALF, x + CONT_HALF, hc + CONT_HALF)
-        drawing.metal(net, xs[0] - CONT_HALF - ENDCAP, hc - PAD_HALF, xs[-1] + CONT_HALF + ENDCAP, hc + PAD_HALF)
+        drawing.pads[net] = drawing.metal(net, xs[0] - CONT_HALF - ENDCAP, hc - PAD_HALF,
+                                          xs[-1] + CONT_HALF + ENDCAP, hc + PAD_HALF)
     for net in design.bars:
         xs = [drawing.gate_x(gate.slot) for gate in gates if gate.net == net]
         rect(cell, "GatPoly", xs[0] - POLY_PAD_HALF, hc - POLY_PAD_HALF, xs[-1] + POLY_PAD_HALF, hc + POLY_PAD_HALF)
     return buses["PC"]
+
+
+def runs(gates, net):
+    """The gates of net in runs that no gate of another net interrupts."""
+    found = []
+    previous = None
+    for gate in sorted(gates, key=lambda gate: gate.slot):
+        if gate.net == net:
+            if previous != net:
+                found.append([])
+            found[-1].append(gate)
+        previous = gate.net
+    return found
 
 
 def bus_spans(drawing, columns, blocked):
@@ -456,8 +500,11 @@ def pmos(drawing, nets, gates, bridged=False):
     return buses
 
 
-def latch(drawing, nmos_nets, pmos_nets, links):
-    """Join each output's diffusions and cross it over to the link contacts at x = links; returns their metal."""
+def latch(drawing, nmos_nets, pmos_nets, links, risers=()):
+    """Join each output's diffusions and cross it over to the link contacts at x = links; returns their metal.
+
+    The straps leave out the columns in risers, which reach the crossing of their output themselves.
+    """
     plan, hc = drawing.plan, drawing.hc
     width = plan.width
     left_link, right_link = links
@@ -468,8 +515,9 @@ def latch(drawing, nmos_nets, pmos_nets, links):
     else:
         side, half = reach - LINK_CLEARANCE - METAL1_HALF, METAL1_HALF
     middle = plan.columns // 2
-    inner_y = max(drawing.x(column) for column, net in enumerate(nmos_nets) if net == "Y")
-    inner_y_n = min(drawing.x(column) for column, net in enumerate(nmos_nets) if net == "Y_N")
+    inner_y = max(drawing.x(column) for column, net in enumerate(nmos_nets) if net == "Y" and column not in risers)
+    inner_y_n = min(drawing.x(column) for column, net in enumerate(nmos_nets)
+                    if net == "Y_N" and column not in risers)
     inner_p = max(drawing.x(column) for column, net in pmos_nets.items() if net == "Y" and column <= middle)
     inner_p_n = min(drawing.x(column) for column, net in pmos_nets.items() if net == "Y_N" and column >= middle)
 
@@ -498,6 +546,39 @@ def latch(drawing, nmos_nets, pmos_nets, links):
         contacts.append(drawing.metal(net, x - CONT_HALF - ENDCAP, hc - CONT_HALF, x + CONT_HALF + ENDCAP,
                                       hc + CONT_HALF))
     return contacts
+
+
+def cross(drawing, crossings, pmos_poly):
+    """Draw the crossings and hold them clear of the PMOS islands (Gat.b, Gat.d) and of other nets' Metal1 (M1.b)."""
+    cell, hc = drawing.cell, drawing.hc
+    pmos_activ = draw.region(cell, "Activ") & db.Region(db.Box(0, hc, drawing.plan.width, template.ROW_HEIGHT))
+    for crossing in crossings:
+        xs = sorted(drawing.gate_x(slot) for slot in crossing.slots)
+        poly = db.Region()
+        if crossing.level in (LOW, HIGH):
+            bottom, top = LOW_RUN if crossing.level == LOW else HIGH_RUN
+            poly.insert(db.Box(xs[0] - HALF_GATE, hc + bottom, xs[-1] + HALF_GATE, hc + top))
+            for x in xs:
+                poly.insert(db.Box(x - HALF_GATE, hc, x + HALF_GATE, hc + top))
+        else:
+            centre = hc + METAL_CONTACT
+            for x in xs:
+                poly.insert(db.Box(x - HALF_GATE, hc, x + HALF_GATE, centre))
+                poly.insert(db.Box(x - POLY_PAD_HALF, centre - POLY_PAD_HALF, x + POLY_PAD_HALF, centre + POLY_PAD_HALF))
+                rect(cell, "Cont", x - CONT_HALF, centre - CONT_HALF, x + CONT_HALF, centre + CONT_HALF)
+            run = db.Box(xs[0] - CONT_HALF - ENDCAP, hc + STRAP[0], xs[-1] + CONT_HALF + ENDCAP, hc + STRAP[1])
+            others = db.Region([box for net, boxes in drawing.nets.items() if net != crossing.net for box in boxes])
+            if not (others & db.Region(run)).is_empty() or not db.Region(run).separation_check(
+                    others, METAL1_SPACE).is_empty():
+                raise LayoutError(f"{cell.name}: the Metal1 crossing of {crossing.net} at {draw.where(run)} "
+                                  f"comes within M1.b of another net")
+            drawing.metal(crossing.net, run.left, run.bottom, run.right, run.top)
+        poly.merge()
+        for other, space in ((pmos_poly, GATE_SPACE), (pmos_activ, POLY_SPACE_ACTIV)):
+            if not (poly & other).is_empty() or not poly.separation_check(other, space).is_empty():
+                raise LayoutError(f"{cell.name}: the crossing of {crossing.net} at {draw.where(poly.bbox())} "
+                                  f"reaches the PMOS islands")
+        cell.shapes(draw.layer(cell.layout(), "GatPoly")).insert(poly)
 
 
 def holds_via(box, x):
@@ -602,6 +683,10 @@ def no_internal(nets, gates):
     return {}, []
 
 
+def no_columns(nets, gates):
+    return []
+
+
 def lowest_reference(counts, heights):
     return LOWEST_REFERENCE
 
@@ -625,6 +710,10 @@ class Design:
     break the buses beside the VSS rail. least_reference(counts, heights) is the lowest NMOS top
     under the poly contacts that the cell allows, and bridged leaves the middle of the PMOS row to
     the cell.
+
+    crossings(nets, gates) lists a Crossing for each input whose gates the contacts of another
+    input separate, and risers(nets, gates) the output columns that rise past the straps to the
+    crossing of their output. most caps the fingers of a key.
     """
     name: str
     keys: tuple  # sizing keys, the latch NMOS and PMOS last
@@ -639,6 +728,9 @@ class Design:
     own_drawing: Callable = None
     least_reference: Callable = lowest_reference
     bridged: bool = False
+    crossings: Callable = no_columns
+    risers: Callable = no_columns
+    most: dict = dataclasses.field(default_factory=dict)
 
     def widths(self, path=None):
         return widths(path or sizing(self.name), self.keys)
@@ -691,8 +783,8 @@ class Design:
 
         Each candidate is drawn once, so that one whose input pads find no Metal2 tracks gives way to the next.
         """
-        found = [chosen for counts in itertools.product(range(1, most + 1), repeat=len(sizes))
-                 if (chosen := self.arrange(sizes, counts))]
+        choices = itertools.product(*(range(1, self.most.get(key, most) + 1) for key in self.keys))
+        found = [chosen for counts in choices if (chosen := self.arrange(sizes, counts))]
         refused = []
         # a single input finger may reach a free track only with the row moved a little off centre
         for candidate in sorted(found, key=lambda item: (item.sites, not item.exact(), sum(item.fingers))):
@@ -717,20 +809,27 @@ class Design:
 
         nmos_nets, nmos_gates = self.nmos_row(chosen.fingers, chosen.heights())
         pmos_nets, pmos_gates = pmos_row(chosen)
-        rows = [nmos(drawing, nmos_nets, nmos_gates, self), pmos(drawing, pmos_nets, pmos_gates, self.bridged)]
+        nmos_bus = nmos(drawing, nmos_nets, nmos_gates, self)
+        poly = draw.region(cell, "GatPoly")
+        rows = [nmos_bus, pmos(drawing, pmos_nets, pmos_gates, self.bridged)]
+        pmos_poly = draw.region(cell, "GatPoly") - poly
         left, right = sorted(drawing.gate_x(gate.slot) for gate in nmos_gates if gate.link)
-        contacts = latch(drawing, nmos_nets, pmos_nets, (left + self.link_shift, right - self.link_shift))
+        contacts = latch(drawing, nmos_nets, pmos_nets, (left + self.link_shift, right - self.link_shift),
+                         self.risers(nmos_nets, nmos_gates))
         if self.own_drawing:
             self.own_drawing(drawing, nmos_nets, nmos_gates, pmos_nets)
+        cross(drawing, self.crossings(nmos_nets, nmos_gates), pmos_poly)
 
-        pads = {net: drawing.nets[net][-1] for net in self.inputs}
+        pads = dict(drawing.pads)
         track, grown, jumpers = tracks(self.name, chosen, pads, rows, contacts)
         for net, box in grown.items():
             if box != pads[net]:
                 drawing.metal(net, box.left, box.bottom, box.right, box.top)
         for other, landings in jumpers:
             jumper(cell, other, landings)
-        pins = {net: drawing.nets[net] for net in self.inputs + ("Y", "Y_N")}
+        # the Metal1 of a crossing is not part of its input's pin
+        pins = {net: [box for box in drawing.nets[net] if net in ("Y", "Y_N") or box.top <= drawing.hc + PAD_HALF]
+                for net in self.inputs + ("Y", "Y_N")}
         x = finish.strip_x(track["PC"])
         landings = [next(bus for bus in pieces if holds_via(bus, x)) for pieces in rows]
         finish.finish(cell, chosen.sites, track["PC"], pins, landings)
