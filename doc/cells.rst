@@ -24,7 +24,7 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
    * - pfal_ha_1
      - S = A ^ B, CO = A & B
      - A, A_N, B, B_N, PC, S, S_N, CO, CO_N
-     - 20
+     - 32
      - built
    * - cmos2pfal_1
      - Y = A, A is static CMOS

@@ -23,9 +23,9 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 43.55
    * - pfal_ha_1
      - klayout.db, cells/pfal_ha_1/pfal_ha_1_layout.py
-     - 80
-     - 38.40
-     - 145.15
+     - 96
+     - 46.08
+     - 174.18
    * - cmos2pfal_1
      - klayout.db, cells/cmos2pfal_1/cmos2pfal_1_layout.py
      - 14
@@ -37,7 +37,7 @@ Every cell is drawn in the row template of doc/template.rst. A generator draws t
      - 3.84
      - 14.52
 
-The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. The rows of cmos2pfal_1 and pfal2cmos_dlat_1 are from ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, cmos2pfal_1 at the widths that its sizing sweep picked and pfal2cmos_dlat_1 at the widths that the latch's own study chose (Sizing, section pfal2cmos_dlat_1). For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has twenty against the ten of sg13g2_xnor2_1, with 84 um of NMOS and 12 um of PMOS gate width. The rule's forced case sets these widths (doc/sizing.rst). cmos2pfal_1 has the six transistors of pfal_buf_1 and the two of a static inverter, and at the widths of pfal_buf_1 it is two sites wider. pfal2cmos_dlat_1 has nine transistors against the eighteen of the kit's D latch sg13g2_dlhq_1, which is 17 sites (8.16 um) wide.
+The area is signoff's figure CELL.area_um2 from ``signoff run signoff/glace.toml``, at the widths that the sizing study chose. The rows of pfal_ha_1, cmos2pfal_1 and pfal2cmos_dlat_1 are from ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, pfal_ha_1 at the widths of [chosen] with w_discharge = 0.3 um, before the sweep of w_discharge chooses it, cmos2pfal_1 at the widths that its sizing sweep picked and pfal2cmos_dlat_1 at the widths that the latch's own study chose (Sizing, section pfal2cmos_dlat_1). For comparison, sg13g2_buf_1 and sg13g2_nand2_1 are 4 sites, 1.92 um wide (7.26 um2), and sg13g2_xnor2_1 is 8 sites (14.52 um2). pfal_buf_1 has six transistors against the kit buffer's four, drawn as ten fingers of up to 1.25 um. pfal_nand2_1 has eight against the kit NAND2's four, with 18.5 um of NMOS and 4 um of PMOS gate width. pfal_ha_1 has thirty-two against the ten of sg13g2_xnor2_1, with 87.6 um of NMOS and 12 um of PMOS gate width, of which the twelve discharge devices take 3.6 um at w_discharge = 0.3 um. The rule's forced case sets the function and latch widths (doc/sizing.rst). cmos2pfal_1 has the six transistors of pfal_buf_1 and the two of a static inverter, and at the widths of pfal_buf_1 it is two sites wider. pfal2cmos_dlat_1 has nine transistors against the eighteen of the kit's D latch sg13g2_dlhq_1, which is 17 sites (8.16 um) wide.
 
 lclayout
 --------
@@ -347,14 +347,16 @@ pfal_ha_1 is drawn with klayout.db by cells/pfal_ha_1/pfal_ha_1_layout.py, becau
      - XMN1 to XMN4
    * - w_latch_p
      - XMP1 to XMP4
+   * - w_discharge
+     - XMD1 to XMD12
 
-Every device is one finger lying on its side. Its gate is a horizontal poly line across an Activ island, and its width is the width of the island in x, rounded to the 5 nm grid. Each series pair is therefore a stack of PC diffusion, gate, midpoint, gate and output, in which the midpoint (n1 to n5) is a single diffusion without contacts, and no width of the sizing range needs fingers. A latch NMOS narrower than 0.30 um, or any other device narrower than 0.37 um, cannot hold its contacts, and the script stops with a message. The plan for the widths in [chosen] is printed by:
+Every device is one finger lying on its side. Its gate is a horizontal poly line across an Activ island, and its width is the width of the island in x, rounded to the 5 nm grid. Each series pair is therefore a stack of two gates around a midpoint (n1 to n5, d1 to d5) that is a single diffusion without contacts, and no width of the sizing range needs fingers. Every discharge pair has an island of its own, so no two pairs share a midpoint. A latch NMOS or discharge device narrower than 0.30 um, or any other device narrower than 0.37 um, cannot hold its contacts, and the script stops with a message. The plan for the widths in [chosen] is printed by:
 
 .. code-block:: none
 
     .venv/bin/python cells/pfal_ha_1/pfal_ha_1_layout.py --plan
 
-The columns read left to right as in the table, and the rows of each column from the bottom up, each gate between the two diffusions that it separates. The carry latch at the right side is the mirror image of the sum latch, with CO_N in place of S and CO in place of S_N.
+It gives the width and the x of every column of the table below except the latches. The columns read left to right as in the table, and the rows of each column from the bottom up, each gate between the two diffusions that it separates. The carry latch at the right side is the mirror image of the sum latch, with CO_N in place of S and CO in place of S_N. The discharge columns are named after their midpoints (D1 to D5) or, for the two single devices, after the devices (D9, D10).
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +367,14 @@ The columns read left to right as in the table, and the rows of each column from
      - two islands side by side: VSS, gate S (XMN2), S_N, and VSS, gate S_N (XMN1), S
    * - Sum latch, PMOS
      - one island over both: S, gate S_N (XMP1), PC, gate S (XMP2), S_N
+   * - D3
+     - VSS, B_N (XMD6), d3, A (XMD5), S_N
+   * - D2
+     - VSS, B_N (XMD4), d2, A_N (XMD3), S
+   * - D1
+     - VSS, B (XMD2), d1, A (XMD1), S
+   * - D4
+     - VSS, B (XMD8), d4, A_N (XMD7), S_N
    * - X1
      - PC, A (XMF1), n1, B_N (XMF2), S, B (XMF4), n2, A_N (XMF3), PC
    * - X2
@@ -373,14 +383,27 @@ The columns read left to right as in the table, and the rows of each column from
      - PC, A (XMF9), n5, B (XMF10), CO
    * - Pair
      - PC, B_N (XMF12), CO_N, and in a second island above it CO_N, A_N (XMF11), PC
+   * - D5
+     - VSS, B (XMD12), d5, A (XMD11), CO_N
+   * - D9
+     - VSS, A_N (XMD9), CO
+   * - D10
+     - VSS, B_N (XMD10), CO
    * - Carry latch
      - as the sum latch, mirrored
 
 The stacks span y = 0.37 to 2.31 um, and their gate lines start at y = 0.71, 1.02, 1.53 and 1.84 um. The lower PC rows lie under a Metal1 bus at y = 0.44 to 0.65 um and the upper ones under a bus at y = 2.08 to 2.29 um, which rises at each end to the PC row of the latch PMOS (y = 2.51 to 2.67 um). The strip lands on both buses with one Via1 each.
 
-The inputs run in poly along the gate lines. A is one line across X1, X2 and the AND, and rises left of X1 to a contact over X1. A_N is one line across X1 and X2, over the AND and into the upper island of the pair, with a contact over the AND. B leaves X1 on its upper inner line and jogs down between X1 and X2 onto the lower inner line of X2 and the AND, with a contact on the jog. B_N has three pieces of poly, each contacted onto a Metal1 run at y = 0.85 to 1.06 um over X2 and the AND.
+The discharge columns lie between the latches and the stacks, outside the lower PC bus, so the VSS row at the bottom of each island drops straight to the rail. D1, D2 and D5 end on the output row of the stacks, and their islands span y = 0.37 to 1.49 um with gates at y = 0.71 and 1.02 um. D3, D4, D9 and D10 end on S_N or CO, which run at y = 3.02 to 3.23 um above the upper bus. Their islands reach y = 2.65 um, under the upper bus, to a row of contacts at y = 2.42 um, and from each of them Metal1 rises to that run. Within 0.18 um of a rise the upper bus is one contact high (y = 2.08 to 2.24 um), so that it keeps M1.b from the rise while the Activ keeps 0.35 um (NW.d) from the NWell at y = 3.00 um. Each tall island rises on its own, because a rise wider than 1 um over the narrow bus would need the 0.22 um of M1.e. D3 has its gates at y = 0.71 and 1.02 um. D4 takes the two upper gate lines of X1 (B at 1.53 um and A_N at 1.84 um). D9 and D10 have one gate each, at the middle of the Metal1 track of their input (y = 1.69 and 0.89 um).
 
-In each latch the inner output, next to the stacks, has the inner NMOS island and the lowest PMOS row, and the outer output has the outer island and the highest PMOS row. The gates of the two NMOS islands rise between them to contacts at two heights, where each output's Metal1 crosses over to the other island's gate. The lower PFET gate takes its contact at the side of the cell on the outer output's Metal1, and the upper PFET gate drops beside the PMOS onto the inner output's row. S and CO_N reach their stacks at the height of the output rows. S_N and CO rise at the sides of the cell to a Metal1 run at y = 3.02 to 3.23 um, from which a Metal2 jumper takes each down to the output row of X2 and of the AND. The two jumpers are the only Metal2 apart from the strip, and each is on a track that no pin needs.
+The inputs run in poly along the gate lines and on three Metal1 tracks: TRACK1 (y = 0.85 to 1.06 um) and TRACK3 (y = 1.65 to 1.86 um) over the midpoints of the stacks, and TRACK5 (y = 2.47 to 2.68 um) above the upper bus.
+
+- A is one line across X1, X2 and the AND. It starts left of X1 on a pad on TRACK1, whose Metal1 carries A left to the pads that end the A gates of D1 and D3, and right over X1. There a Metal2 jumper takes A up to TRACK5, which runs on to the right of D5, where the A gate of D5 rises to a contact.
+- A_N is one line from D2 over D1, through D4 and X1, across X2, over the AND, where it has a contact under the A_N pin, and through the upper island of the pair to a pad on TRACK3 right of the pair. That TRACK3 run carries A_N to a pad that ends the gate of D9.
+- B leaves X1 on its upper inner line. To the left this line runs through D4 and drops to the lower gate of D1. To the right it jogs down between X1 and X2 onto the lower inner line of X2 and the AND, with a contact on the jog. Right of the AND it rises to y = 1.285 to 1.415 um, crosses the pair between its two islands and drops to the lower gate of D5.
+- B_N has five pieces of poly. The line of X1 ends on a pad right of X1, whose Metal1 joins the B_N run on TRACK1 over X2 and the AND and also rises to TRACK3, which carries B_N back over X1 to a riser between D3 and D2. The lower gates of D3 and D2 are one line on that riser. The line of X2 has a pad of its own onto TRACK1. The line of the pair runs from a pad on TRACK1 left of it to a pad right of it, whose TRACK1 run carries B_N to a pad that ends the gate of D10.
+
+In each latch the inner output, next to the stacks, has the inner NMOS island and the lowest PMOS row, and the outer output has the outer island and the highest PMOS row. The gates of the two NMOS islands rise between them to contacts at two heights, where each output's Metal1 crosses over to the other island's gate. The lower PFET gate takes its contact at the side of the cell on the outer output's Metal1, and the upper PFET gate drops beside the PMOS onto the inner output's row. S and CO_N reach their stacks at the height of the output rows, over the output rows of D2 and D1 or of D5. S_N and CO rise at the sides of the cell to their run at y = 3.02 to 3.23 um, which the tall discharge islands meet, and from which a Metal2 jumper takes each down to the output row of X2 and of the AND. These two jumpers and the one of A are the only Metal2 apart from the strip, and each is on a track that no pin needs.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +411,7 @@ In each latch the inner output, next to the stacks, has the inner NMOS island an
    * - Pin
      - Layer
    * - A
-     - Metal1 over X1, y = 2.47 to 2.68 um
+     - Metal1 on TRACK5 from X1 to D5, y = 2.47 to 2.68 um
    * - A_N
      - Metal1 over the AND, y = 1.65 to 1.86 um
    * - B
@@ -404,9 +427,11 @@ In each latch the inner output, next to the stacks, has the inner NMOS island an
    * - VDD, VSS
      - Metal1 rails
 
-The NWell and pSD are opened over the stacks. Under each latch PMOS, which starts at y = 1.93 um, both are lowered to y = 1.59 um from 0.38 um in from the side, so that the template's edges stay at the sides of the cell. Over the stacks the NWell starts at y = 3.00 um, higher than the 2.62 um that NW.d alone needs. The kit's DRC derives nBuLay from the NWell of two rows that meet, wherever that NWell is thicker than 2.99 um. With the NWell at 2.62 um, signoff's abutment check found a latch facing the stacks of the next row, which left two pieces of nBuLay offset in y and 1.32 um apart (NBL.b, 1.5 um). From 3.00 um the NWell over the stacks never takes part in nBuLay, whatever the neighbouring cell.
+The NWell and pSD are opened over the stacks and the discharge columns. Under each latch PMOS, which starts at y = 1.93 um, both are lowered to y = 1.59 um from 0.38 um in from the side, so that the template's edges stay at the sides of the cell. The first and the last discharge column start 0.62 um beyond the latch PMOS, which keeps their tall islands 0.31 um (NW.d) from the lowered NWell. Over the stacks the NWell starts at y = 3.00 um, higher than the 2.62 um that NW.d alone needs for the stacks. The kit's DRC derives nBuLay from the NWell of two rows that meet, wherever that NWell is thicker than 2.99 um. With the NWell at 2.62 um, signoff's abutment check found a latch facing the stacks of the next row, which left two pieces of nBuLay offset in y and 1.32 um apart (NBL.b, 1.5 um). From 3.00 um the NWell over the stacks never takes part in nBuLay, whatever the neighbouring cell.
 
-The width in sites follows from the four widths. At the chosen widths the stacks take 24.0 um, the gaps between them 2.45 um and the two latches 11.95 um. The following widths were drawn and passed the drawn checks of ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, with [chosen] and the schematic set to them. The first row is the chosen sizing, and the others were drawn while the sweep ran. The area is signoff's figure pfal_ha_1.area_um2.
+The width in sites follows from the five widths. At the chosen widths with w_discharge = 0.3 um the stacks take 24.0 um and the gaps between them 2.47 um, the seven discharge islands 2.10 um and the gaps beside them 5.29 um, and the two latches up to D3 and from D10 12.10 um. Every 0.1 um of w_discharge adds 0.7 um. D3 keeps at least 1.02 um from the inner latch NMOS for the A pad between them, and the pads, risers and drops set the other gaps beside the discharge islands, which do not depend on the widths.
+
+The following width sets were drawn and passed the drawn checks of ``signoff run CONFIG --only drc,abutment,lvs,pex,lef,original``, where CONFIG differs from signoff/glace.toml in listing pfal_ha_1 alone and in taking its GDS, LEF and schematic at those widths from a scratch folder. The first row is [chosen] with w_discharge = 0.3 um, and ``signoff run signoff/glace.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults`` also passed for pfal_ha_1 at it. The next two rows hold the other discharge widths of the sweep. The others are the width sets of the earlier sweep of the function and latch widths, each at both ends of the discharge range. The area is signoff's figure pfal_ha_1.area_um2. tests/test_finish.py draws the first three rows and, with 0.3 and 0.75 um, the six sets of the table that it drew before (all but w_series = 8.0 and 2.55 um), and holds each to its width in sites.
 
 .. list-table::
    :header-rows: 1
@@ -415,62 +440,142 @@ The width in sites follows from the four widths. At the chosen widths the stacks
      - w_parallel (um)
      - w_latch_n (um)
      - w_latch_p (um)
+     - w_discharge (um)
      - Width (sites)
      - Area (um2)
    * - 7.0
      - 3.0
      - 2.0
      - 3.0
-     - 80
-     - 145.15
+     - 0.3
+     - 96
+     - 174.18
+   * - 7.0
+     - 3.0
+     - 2.0
+     - 3.0
+     - 0.5
+     - 99
+     - 179.63
+   * - 7.0
+     - 3.0
+     - 2.0
+     - 3.0
+     - 0.75
+     - 103
+     - 186.88
    * - 8.0
      - 4.0
      - 2.0
      - 3.0
-     - 89
-     - 161.48
+     - 0.3
+     - 105
+     - 190.51
+   * - 8.0
+     - 4.0
+     - 2.0
+     - 3.0
+     - 0.75
+     - 111
+     - 201.40
    * - 4.0
      - 2.5
      - 0.75
      - 1.5
-     - 50
-     - 90.72
+     - 0.3
+     - 66
+     - 119.75
+   * - 4.0
+     - 2.5
+     - 0.75
+     - 1.5
+     - 0.75
+     - 73
+     - 132.45
    * - 2.0
      - 1.0
      - 0.5
      - 0.5
-     - 33
-     - 59.88
+     - 0.3
+     - 48
+     - 87.09
+   * - 2.0
+     - 1.0
+     - 0.5
+     - 0.5
+     - 0.75
+     - 55
+     - 99.79
    * - 6.0
      - 4.0
      - 1.5
      - 2.0
-     - 72
-     - 130.64
+     - 0.3
+     - 88
+     - 159.67
+   * - 6.0
+     - 4.0
+     - 1.5
+     - 2.0
+     - 0.75
+     - 94
+     - 170.55
    * - 3.0
      - 1.5
      - 1.0
      - 1.0
-     - 44
-     - 79.83
+     - 0.3
+     - 60
+     - 108.86
+   * - 3.0
+     - 1.5
+     - 1.0
+     - 1.0
+     - 0.75
+     - 66
+     - 119.75
    * - 5.0
      - 2.5
      - 1.5
      - 0.5
-     - 63
-     - 114.31
+     - 0.3
+     - 79
+     - 143.34
+   * - 5.0
+     - 2.5
+     - 1.5
+     - 0.5
+     - 0.75
+     - 85
+     - 154.22
    * - 2.0
      - 4.0
      - 0.5
      - 2.0
-     - 43
-     - 78.02
+     - 0.3
+     - 58
+     - 105.24
+   * - 2.0
+     - 4.0
+     - 0.5
+     - 2.0
+     - 0.75
+     - 64
+     - 116.12
    * - 2.55
      - 1.335
      - 0.615
      - 1.105
-     - 38
-     - 68.95
+     - 0.3
+     - 53
+     - 96.16
+   * - 2.55
+     - 1.335
+     - 0.615
+     - 1.105
+     - 0.75
+     - 60
+     - 108.86
 
 cmos2pfal_1
 -----------

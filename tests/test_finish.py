@@ -290,13 +290,26 @@ def pfal_ha_1():
     return runpy.run_path(str(Path(__file__).resolve().parents[1] / "cells" / "pfal_ha_1" / "pfal_ha_1_layout.py"))
 
 
+# (w_series, w_parallel, w_latch_n, w_latch_p) in nm; HA_CHOSEN is [chosen] without w_discharge
+HA_CHOSEN = (7000, 3000, 2000, 3000)
+
+
 @pytest.mark.parametrize("sizes, sites", [
-    ((4000, 2500, 750, 1500), 50),
-    ((2000, 1000, 500, 500), 33),
-    ((3000, 1500, 1000, 1000), 44),
-    ((5000, 2500, 1500, 500), 63),
-    ((2000, 4000, 500, 2000), 43),
-    ((6000, 4000, 1500, 2000), 72),
+    (HA_CHOSEN + (300,), 96),
+    (HA_CHOSEN + (500,), 99),
+    (HA_CHOSEN + (750,), 103),
+    ((4000, 2500, 750, 1500, 300), 66),
+    ((4000, 2500, 750, 1500, 750), 73),
+    ((2000, 1000, 500, 500, 300), 48),
+    ((2000, 1000, 500, 500, 750), 55),
+    ((3000, 1500, 1000, 1000, 300), 60),
+    ((3000, 1500, 1000, 1000, 750), 66),
+    ((5000, 2500, 1500, 500, 300), 79),
+    ((5000, 2500, 1500, 500, 750), 85),
+    ((2000, 4000, 500, 2000, 300), 58),
+    ((2000, 4000, 500, 2000, 750), 64),
+    ((6000, 4000, 1500, 2000, 300), 88),
+    ((6000, 4000, 1500, 2000, 750), 94),
 ])
 def test_pfal_ha_1_layout(sizes, sites):
     layout, cell = pfal_ha_1()["build"](sizes)
@@ -307,19 +320,41 @@ def test_pfal_ha_1_layout(sizes, sites):
     assert (strip.width(), strip.bottom, strip.top) == (template.PC_STRIP_WIDTH, *template.PC_STRIP_Y)
 
 
+@pytest.mark.parametrize("discharge", [300, 750])
+def test_pfal_ha_1_discharge_pairs_keep_their_own_midpoint(discharge):
+    module = pfal_ha_1()
+    chosen = module["plan"](*HA_CHOSEN, discharge)
+    layout, cell = module["build"](HA_CHOSEN + (discharge,))
+    activ = draw.region(cell, "Activ")
+    contacts = draw.region(cell, "Cont")
+    for name in ("D1", "D2", "D3", "D5"):
+        left, right = chosen.columns[name]
+        column = db.Region(db.Box(left, module["ACTIV"][0], right, module["ACTIV"][1]))
+        islands = activ.interacting(column)
+        assert islands.count() == 1 and islands.bbox().width() == discharge, name
+        midpoint = db.Region(db.Box(left, module["GATE1"][1], right, module["GATE2"][0]))
+        assert (contacts & midpoint).is_empty() and (islands & midpoint).area() == discharge * 180, name
+    left, right = chosen.columns["D4"]
+    midpoint = db.Region(db.Box(left, module["GATE3"][1], right, module["GATE4"][0]))
+    assert (contacts & midpoint).is_empty() and (activ & midpoint).area() == discharge * 180
+
+
 def test_pfal_ha_1_widths_come_from_the_sizing_study(tmp_path):
     sizing = tmp_path / "pfal_ha_1.toml"
+    sizing.write_text("[chosen]\nw_latch_p = 1.25\nw_latch_n = 0.75\nw_series = 4.5\nw_parallel = 2.5\n"
+                      "w_discharge = 0.5\n")
+    assert pfal_ha_1()["widths"](sizing) == (4500, 2500, 750, 1250, 500)
     sizing.write_text("[chosen]\nw_latch_p = 1.25\nw_latch_n = 0.75\nw_series = 4.5\nw_parallel = 2.5\n")
-    assert pfal_ha_1()["widths"](sizing) == (4500, 2500, 750, 1250)
-    sizing.write_text("[chosen]\nw_latch_p = 1.25\nw_latch_n = 0.75\nw_series = 4.5\n")
-    with pytest.raises(LayoutError, match=r"no w_series, w_parallel, w_latch_n and w_latch_p in \[chosen\]"):
+    with pytest.raises(LayoutError,
+                       match=r"no w_series, w_parallel, w_latch_n, w_latch_p and w_discharge in \[chosen\]"):
         pfal_ha_1()["widths"](sizing)
 
 
 @pytest.mark.parametrize("sizes, message", [
-    ((4000, 2500, 200, 1500), "w_latch_n 0.2 um is below 0.3 um"),
-    ((4000, 2500, 750, 300), "w_latch_p 0.3 um is below 0.37 um"),
-    ((300, 2500, 750, 1500), "w_series 0.3 um is below 0.37 um"),
+    ((4000, 2500, 200, 1500, 300), "w_latch_n 0.2 um is below 0.3 um"),
+    ((4000, 2500, 750, 300, 300), "w_latch_p 0.3 um is below 0.37 um"),
+    ((300, 2500, 750, 1500, 300), "w_series 0.3 um is below 0.37 um"),
+    ((4000, 2500, 750, 1500, 250), "w_discharge 0.25 um is below 0.3 um"),
 ])
 def test_pfal_ha_1_too_narrow_to_contact(sizes, message):
     with pytest.raises(LayoutError, match=message):
@@ -328,9 +363,9 @@ def test_pfal_ha_1_too_narrow_to_contact(sizes, message):
 
 def test_pfal_ha_1_plan_report():
     module = pfal_ha_1()
-    text = module["report"](module["plan"](4000, 2500, 750, 1500))
-    assert "w_series 4, w_parallel 2.5, w_latch_n 0.75, w_latch_p 1.5 um, one finger each" in text
-    assert "width: 50 sites, 24 um, area 90.72 um2" in text
+    text = module["report"](module["plan"](4000, 2500, 750, 1500, 300))
+    assert "w_series 4, w_parallel 2.5, w_latch_n 0.75, w_latch_p 1.5, w_discharge 0.3 um, one finger each" in text
+    assert "width: 66 sites, 31.68 um, area 119.75 um2" in text
 
 
 def pfal2cmos_dlat_1():

@@ -58,7 +58,7 @@ def test_library_schematic(cell):
 
 def test_table_rows():
     table = cell_table()
-    assert table["pfal_ha_1"] == (["A", "A_N", "B", "B_N", "PC", "S", "S_N", "CO", "CO_N"], 20)
+    assert table["pfal_ha_1"] == (["A", "A_N", "B", "B_N", "PC", "S", "S_N", "CO", "CO_N"], 32)
     assert table["cmos2pfal_1"] == (["A", "PC", "Y", "Y_N"], 8)
     assert table["pfal2cmos_dlat_1"] == (["D", "D_N", "EN", "Q"], 9)
 

@@ -16,7 +16,7 @@ from glace.layout.draw import LayoutError  # noqa: E402
 
 NAME = "pfal_ha_1"
 SIZING = pfal.sizing(NAME)
-KEYS = ("w_series", "w_parallel", "w_latch_n", "w_latch_p")
+KEYS = ("w_series", "w_parallel", "w_latch_n", "w_latch_p", "w_discharge")
 GRID = pfal.GRID
 
 CONT = pfal.CONT
@@ -27,6 +27,7 @@ CONT_POLY = 70  # Cnt.d
 GATE_END = pfal.GATE_END
 POLY_SPACE = pfal.GATE_SPACE
 POLY_ACTIV = pfal.POLY_SPACE_ACTIV
+GATE_LENGTH = pfal.GATE_LENGTH
 PAD = CONT + 2 * CONT_POLY
 HALF_PAD = PAD // 2
 HALF_GATE = pfal.HALF_GATE
@@ -38,6 +39,8 @@ METAL2_HALF = 100  # Mn.a
 METAL2_END = 50  # Mn.c1
 NWELL_SPACE = pfal.NWELL_SPACE
 PSD_GATE = pfal.PSD_GATE_SPACE
+# from the Activ under a gate to the next poly of another net: the endcap of Gat.c and Gat.b
+END_CLEAR = GATE_END + POLY_SPACE
 
 # Every device lies on its side: its gate is a horizontal poly line across an Activ
 # island, and its width is the island's width in x. The series pairs of the XOR and
@@ -65,6 +68,22 @@ LOWER_ROW = 950
 LOWER_STRAP = (950, 1160)
 UPPER_ACTIV = (1500, 2310)
 UPPER_ROW = 1570
+# B crosses the pair in poly between its two islands
+CHANNEL = (1285, 1415)
+
+# Discharge devices lie on their side too, each pair on an island of its own over the VSS
+# rail: VSS, the B or B_N gate, the midpoint, the A or A_N gate, then the output. Those of
+# the inner outputs S and CO_N end on the output row of the stacks. Those of S_N and CO rise
+# under the top bus to a row above it and on to TRACK6; the top bus narrows to one contact
+# over them, so that their Activ still keeps NW.d from the NWell at WELL_HIGH. Each island
+# rises on its own: a rise of more than 1 um beside the narrow bus would need M1.e.
+SHORT_ACTIV = (370, ROW2 + CONT + CONT_ACTIV)
+TALL_ROW = TOP_BUS[0] + CONT + METAL1_SPACE
+TALL_ACTIV = (370, TALL_ROW + CONT + CONT_ACTIV)
+NARROW_BUS = (TOP_BUS[0], TOP_BUS[0] + CONT)
+# gates of the single discharge devices of CO, at the middle of the track of their input
+CO_GATE_A_N = (sum(TRACK3) // 2 - HALF_GATE, sum(TRACK3) // 2 + HALF_GATE)
+CO_GATE_B_N = (sum(TRACK1) // 2 - HALF_GATE, sum(TRACK1) // 2 + HALF_GATE)
 
 # Latch: two NMOS islands side by side over the VSS rail and one PMOS island that
 # stacks both PFETs on a shared PC row. Its own rows in y:
@@ -94,22 +113,37 @@ PMOS_STRAP = 780
 # Narrowest devices: a contact with the Activ enclosure of Cnt.c, or one kept clear of
 # another net's metal at one end of its row
 SMALLEST = {"w_series": CONT + 3 * CONT_ACTIV, "w_parallel": CONT + 3 * CONT_ACTIV,
-            "w_latch_n": CONT + 2 * CONT_ACTIV, "w_latch_p": PMOS_STRAP + ENDCAP + CONT + CONT_ACTIV - PMOS_LEFT}
+            "w_latch_n": CONT + 2 * CONT_ACTIV, "w_latch_p": PMOS_STRAP + ENDCAP + CONT + CONT_ACTIV - PMOS_LEFT,
+            "w_discharge": CONT + 2 * CONT_ACTIV}
 
 # stack gaps, from the Activ of the column on the left to the next one
 GAP_XOR = 1210  # B_N pad, then the B jog
 GAP_AND = 510  # B_N contact of X2, run down to TRACK1
-GAP_PAIR = 730  # B_N contact of the parallel pair
-# A rises left of X1 this far from it, clear of the endcaps of X1's other inputs, to a
-# contact over X1
-RISER = 425
-A_CONTACT = 200
+# B rises right of the AND into the channel, a pad's width clear of the B_N pad of the pair
+GAP_PAIR = POLY_ACTIV + GATE_LENGTH + POLY_SPACE + PAD + POLY_ACTIV
 # B's poly bar between X1 and X2, from the right side of X1, M1.b past the B_N pad
 B_JOG = (550, 850)
+# The pads right of the pair keep M1.b from the CO_N link at its side. The channel drops
+# beyond them to the lower gate of D5.
+PAIR_PAD = ENDCAP - CONT_ACTIV + METAL1_SPACE + HALF_CONT + ENDCAP
+
+# Discharge gaps, from the Activ on the left to the next one. On the left:
+# D3 to D2: the riser of their shared B_N gate up to TRACK3, clear of both A gate endcaps
+GAP_D3_D2 = 2 * END_CLEAR + GATE_LENGTH
+# D2 to D1: the A_N drop onto D2, then the TRACK1 pad of the A gate of D1
+GAP_D2_D1 = POLY_ACTIV + GATE_LENGTH + POLY_SPACE + PAD + END_CLEAR
+# D1 to D4: the B drop from GATE3 onto D1
+GAP_D1_D4 = END_CLEAR + GATE_LENGTH + POLY_ACTIV
+# D4 to X1: the TRACK1 pad of A at the end of its line, clear of the B_N gate of X1
+GAP_D4_X1 = END_CLEAR + PAD + POLY_ACTIV
+# On the right: the pair's pads and the drop of B, then D5; the A riser; the pads of D9 and D10
+GAP_P_D5 = PAIR_PAD + HALF_PAD + POLY_SPACE + GATE_LENGTH + END_CLEAR
+GAP_D5_D9 = POLY_ACTIV + GATE_LENGTH + END_CLEAR
+GAP_D9_D10 = POLY_ACTIV + PAD + POLY_ACTIV
 
 
 def widths(path=SIZING):
-    """(series, parallel, latch NMOS, latch PMOS) widths in nm from the [chosen] table of the sizing study."""
+    """(series, parallel, latch NMOS, latch PMOS, discharge) widths in nm from [chosen] of the sizing study."""
     return pfal.widths(path, KEYS, GRID)
 
 
@@ -118,7 +152,6 @@ class Latch:
     """x of a latch, measured inward from its side of the cell."""
     latch_n: int
     latch_p: int
-    riser: bool  # the input A climbs beside it to TRACK5
 
     @property
     def outer_right(self):
@@ -167,16 +200,12 @@ class Latch:
 
     @property
     def reach(self):
-        """Least x, from the side, of the Activ next to the latch."""
-        found = [self.pmos_right + 2 * NWELL_SPACE]
-        if self.riser:
-            found += [self.gate_drop + HALF_PAD + POLY_SPACE + HALF_GATE + RISER,
-                      self.inner_right + GATE_END + POLY_SPACE + HALF_GATE + RISER,
-                      self.jog + HALF_CONT + METAL1_SPACE + HALF_CONT + ENDCAP - A_CONTACT]
-        else:
-            found += [self.gate_drop + HALF_PAD + POLY_SPACE + GATE_END,
-                      self.inner_right + 3 * GATE_END]
-        return max(found)
+        """Least x, from the side, of a tall discharge island next to the latch, whose gates end
+        at least END_CLEAR from the latch's inner gate."""
+        return max(self.pmos_right + 2 * NWELL_SPACE,
+                   self.jog + HALF_CONT + METAL1_SPACE + ENDCAP - CONT_ACTIV,
+                   self.gate_drop + HALF_PAD + POLY_ACTIV,
+                   self.inner_right + GATE_END + END_CLEAR)
 
 
 @dataclass
@@ -185,8 +214,9 @@ class Plan:
     parallel: int
     latch_n: int
     latch_p: int
+    discharge: int
     sites: int
-    columns: dict  # name: (left, right) of the stacks
+    columns: dict  # name: (left, right), from the left side
     sum_latch: Latch
     carry_latch: Latch
     needed: int
@@ -196,23 +226,27 @@ class Plan:
         return self.sites * template.SITE_WIDTH
 
 
-def plan(series, parallel, latch_n, latch_p):
-    """Placement of the stacks and latches for the four widths, in nm."""
-    for name, value in zip(KEYS, (series, parallel, latch_n, latch_p)):
+def plan(series, parallel, latch_n, latch_p, discharge):
+    """Placement of the stacks, the discharge islands and the latches for the five widths, in nm."""
+    for name, value in zip(KEYS, (series, parallel, latch_n, latch_p, discharge)):
         if value < SMALLEST[name]:
             raise LayoutError(f"{NAME}: {name} {draw.um(value)} um is below {draw.um(SMALLEST[name])} um, "
                               f"the narrowest device that holds its contacts")
-    sum_latch = Latch(latch_n, latch_p, riser=True)
-    carry_latch = Latch(latch_n, latch_p, riser=False)
-    left = sum_latch.reach
+    sum_latch = Latch(latch_n, latch_p)
+    carry_latch = Latch(latch_n, latch_p)
+    # the A pad left of D3 keeps END_CLEAR from the latch's inner gate and from D3's own
+    left = max(sum_latch.reach, sum_latch.inner_right + END_CLEAR + PAD + END_CLEAR)
     columns = {}
-    for name, width, gap in (("X1", series, GAP_XOR), ("X2", series, GAP_AND), ("AND", series, GAP_PAIR),
-                             ("P", parallel, 0)):
+    for name, width, gap in (("D3", discharge, GAP_D3_D2), ("D2", discharge, GAP_D2_D1),
+                             ("D1", discharge, GAP_D1_D4), ("D4", discharge, GAP_D4_X1),
+                             ("X1", series, GAP_XOR), ("X2", series, GAP_AND), ("AND", series, GAP_PAIR),
+                             ("P", parallel, GAP_P_D5), ("D5", discharge, GAP_D5_D9),
+                             ("D9", discharge, GAP_D9_D10), ("D10", discharge, 0)):
         columns[name] = (left, left + width)
         left += width + gap
-    needed = columns["P"][1] + carry_latch.reach
+    needed = columns["D10"][1] + carry_latch.reach
     sites = -(-needed // template.SITE_WIDTH)
-    return Plan(series, parallel, latch_n, latch_p, sites, columns, sum_latch, carry_latch, needed)
+    return Plan(series, parallel, latch_n, latch_p, discharge, sites, columns, sum_latch, carry_latch, needed)
 
 
 class Drawing:
@@ -226,6 +260,9 @@ class Drawing:
     def metal(self, net, left, bottom, right, top):
         # the net names the run for the reader; LVS finds the nets from the drawing
         return draw.rect(self.cell, "Metal1", left, bottom, right, top)
+
+    def poly(self, left, bottom, right, top):
+        return draw.rect(self.cell, "GatPoly", left, bottom, right, top)
 
     def row(self, left, right, bottom):
         """Contacts from left to right at the least pitch, centred on the grid, with their bottom at bottom."""
@@ -355,10 +392,26 @@ def stack(drawing, left, right, rows):
         drawing.row(left + low, right - high, bottom)
 
 
+def island(drawing, left, right, activ, rows):
+    """A discharge island with its VSS row dropping to the rail and contact rows at the heights in rows."""
+    drawing.box("Activ", left, activ[0], right, activ[1])
+    drawing.row(left + CONT_ACTIV, right - CONT_ACTIV, ROW0)
+    drawing.metal("VSS", left + CONT_ACTIV - ENDCAP, 0, right - CONT_ACTIV + ENDCAP, ROW0 + CONT)
+    for bottom in rows:
+        drawing.row(left + CONT_ACTIV, right - CONT_ACTIV, bottom)
+
+
+def rise(drawing, net, left, right):
+    """Metal1 from the top row of tall discharge islands up to the outer output on TRACK6."""
+    return drawing.metal(net, left + CONT_ACTIV - ENDCAP, TALL_ROW, right - CONT_ACTIV + ENDCAP, TRACK6[1])
+
+
 def stacks(drawing):
-    """The XOR, the AND and the parallel pair, with their inputs; returns the bottom PC bus and the pin runs."""
+    """The XOR, the AND, the parallel pair and the discharge islands, with their inputs; returns the
+    bottom PC bus, the pin runs, the A runs that a jumper joins and the rises of the tall islands."""
     plan = drawing.plan
-    x1, x2, carry, pair = (plan.columns[name] for name in ("X1", "X2", "AND", "P"))
+    columns = plan.columns
+    x1, x2, carry, pair = (columns[name] for name in ("X1", "X2", "AND", "P"))
     edge = CONT_ACTIV
 
     # X1 and X2: PC, A, midpoint, B or B_N, output, B_N or B, midpoint, A_N, PC
@@ -387,36 +440,64 @@ def stacks(drawing):
 
     bottom = drawing.metal("PC", x1[0] + edge - ENDCAP, BOTTOM_BUS[0], pair[1] - edge + ENDCAP, BOTTOM_BUS[1])
 
-    # A: one line over X1, X2 and the AND, rising left of X1 to its pad over X1
-    riser = x1[0] - RISER
-    drawing.box("GatPoly", riser - HALF_GATE, GATE1[0], carry[1] + GATE_END, GATE1[1])
-    pad_y = sum(TRACK5) // 2
-    drawing.box("GatPoly", riser - HALF_GATE, GATE1[0], riser + HALF_GATE, pad_y)
-    contact_x = x1[0] + A_CONTACT
-    drawing.box("GatPoly", riser - HALF_PAD, pad_y - HALF_PAD, contact_x + HALF_PAD, pad_y + HALF_PAD)
-    drawing.contact(contact_x, pad_y)
-    runs["A"] = drawing.metal("A", contact_x - HALF_CONT - ENDCAP, TRACK5[0], x1[1], TRACK5[1])
+    # discharge islands of the sum: D3 and D4 rise to S_N, D2 and D1 end on the S row
+    d3, d2, d1, d4 = (columns[name] for name in ("D3", "D2", "D1", "D4"))
+    island(drawing, *d3, TALL_ACTIV, (TALL_ROW,))
+    island(drawing, *d2, SHORT_ACTIV, (ROW2,))
+    island(drawing, *d1, SHORT_ACTIV, (ROW2,))
+    island(drawing, *d4, TALL_ACTIV, (TALL_ROW,))
+    rises = [rise(drawing, "S_N", *d3), rise(drawing, "S_N", *d4)]
 
-    # A_N: one line over X1, X2, over the AND and into the upper island of the pair
-    drawing.box("GatPoly", x1[0] - GATE_END, GATE4[0], pair[1] + GATE_END, GATE4[1])
+    # A: one line over X1, X2 and the AND, from a pad on TRACK1 left of X1, which carries A
+    # over the discharge islands to the pads of the A gates of D1 and D3
+    track1_y = sum(TRACK1) // 2
+    a_pad = x1[0] - END_CLEAR - HALF_PAD
+    drawing.poly(a_pad, GATE1[0], carry[1] + GATE_END, GATE1[1])
+    drawing.pad(a_pad, track1_y)
+    d1_pad = d1[0] - END_CLEAR - HALF_PAD
+    drawing.pad(d1_pad, track1_y)
+    drawing.poly(d1_pad, GATE2[0], d1[1] + GATE_END, GATE2[1])
+    d3_pad = d3[0] - END_CLEAR - HALF_PAD
+    drawing.pad(d3_pad, track1_y)
+    drawing.poly(d3_pad, GATE2[0], d3[1] + GATE_END, GATE2[1])
+    a_low = drawing.metal("A", d3_pad - HALF_CONT - ENDCAP, TRACK1[0], x1[1] - 2 * edge - METAL1_SPACE,
+                          TRACK1[1])
+
+    # B_N of D3 and D2: one line across both and the gap, rising between them to TRACK3
+    drawing.poly(d3[0] - GATE_END, GATE1[0], d2[1] + GATE_END, GATE1[1])
+    riser = d3[1] + END_CLEAR + HALF_GATE
+    track3_y = sum(TRACK3) // 2
+    drawing.poly(riser - HALF_GATE, GATE1[0], riser + HALF_GATE, track3_y)
+    drawing.pad(riser, track3_y)
+
+    # A_N: one line from D2 over D1, D4, X1, X2, over the AND and on through the pair
+    a_n_drop = d2[1] + POLY_ACTIV + HALF_GATE
+    pair_pad = pair[1] + PAIR_PAD
+    drawing.poly(d2[0] - GATE_END, GATE2[0], a_n_drop + HALF_GATE, GATE2[1])
+    drawing.poly(a_n_drop - HALF_GATE, GATE2[0], a_n_drop + HALF_GATE, GATE4[1])
+    drawing.poly(a_n_drop - HALF_GATE, GATE4[0], pair_pad, GATE4[1])
     middle = (carry[0] + carry[1]) // (2 * GRID) * GRID
-    contact_y = sum(TRACK3) // 2
-    drawing.box("GatPoly", middle - HALF_PAD, contact_y - HALF_PAD, middle + HALF_PAD, GATE4[1])
-    drawing.contact(middle, contact_y)
+    drawing.box("GatPoly", middle - HALF_PAD, track3_y - HALF_PAD, middle + HALF_PAD, GATE4[1])
+    drawing.contact(middle, track3_y)
     runs["A_N"] = drawing.metal("A_N", carry[0] + 100, TRACK3[0], carry[1] - 100, TRACK3[1])
 
-    # B_N of X1 ends right of it on a pad over TRACK1
+    # B of D1 drops from X1's upper line, which continues through D4 as its B gate
+    b_drop = d1[1] + END_CLEAR + HALF_GATE
+    drawing.poly(d1[0] - GATE_END, GATE1[0], b_drop + HALF_GATE, GATE1[1])
+    drawing.poly(b_drop - HALF_GATE, GATE1[0], b_drop + HALF_GATE, GATE3[1])
+
+    # B_N of X1 ends right of it on a pad, whose run rises to TRACK3 and carries B_N back over
+    # X1 to the riser between D3 and D2
     drawing.box("GatPoly", x1[0] - GATE_END, GATE2[0], x1[1] + POLY_ACTIV + PAD, GATE2[1])
     pad_x = x1[1] + POLY_ACTIV + HALF_PAD
     drawing.pad(pad_x, GATE2[0] + HALF_PAD)
-    drawing.metal("B_N", pad_x - HALF_CONT - ENDCAP, TRACK1[0], pad_x + HALF_CONT + ENDCAP,
-                  GATE2[0] + HALF_PAD + HALF_CONT)
+    drawing.metal("B_N", pad_x - HALF_CONT - ENDCAP, TRACK1[0], pad_x + HALF_CONT + ENDCAP, TRACK3[1])
+    drawing.metal("B_N", riser - HALF_CONT - ENDCAP, TRACK3[0], pad_x + HALF_CONT + ENDCAP, TRACK3[1])
 
     # B: X1's upper line jogs down between the columns to X2's lower one and on over the AND
     jog = (x1[1] + B_JOG[0], x1[1] + B_JOG[1])
-    drawing.box("GatPoly", x1[0] - GATE_END, GATE3[0], jog[1], GATE3[1])
+    drawing.box("GatPoly", b_drop - HALF_GATE, GATE3[0], jog[1], GATE3[1])
     drawing.box("GatPoly", jog[0], GATE2[0], jog[1], GATE3[1])
-    drawing.box("GatPoly", jog[0], GATE2[0], carry[1] + GATE_END, GATE2[1])
     jog_x = (jog[0] + jog[1]) // 2
     drawing.contact(jog_x, sum(OUTPUT) // 2)
     drawing.metal("B", jog_x - HALF_CONT - ENDCAP, sum(OUTPUT) // 2 - HALF_CONT, jog_x + HALF_CONT + ENDCAP,
@@ -431,14 +512,51 @@ def stacks(drawing):
     drawing.metal("B_N", pad_x - HALF_CONT - ENDCAP, TRACK1[0], pad_x + HALF_CONT + ENDCAP,
                   GATE3[1] - HALF_PAD + HALF_CONT)
 
-    # B_N of the pair ends left of it on a pad on TRACK1
+    # B_N of the pair: from a pad left of it on TRACK1 to a pad right of it, whose TRACK1 run
+    # carries B_N on to D10
     pad_x = pair[0] - POLY_ACTIV - HALF_PAD
-    drawing.box("GatPoly", pad_x - HALF_PAD, GATE1[0], pair[1] + GATE_END, GATE1[1])
-    track_y = sum(TRACK1) // 2
-    drawing.pad(pad_x, track_y)
+    drawing.box("GatPoly", pad_x - HALF_PAD, GATE1[0], pair_pad, GATE1[1])
+    drawing.pad(pad_x, track1_y)
     runs["B_N"] = drawing.metal("B_N", x1[1] + POLY_ACTIV + HALF_PAD - HALF_CONT - ENDCAP, TRACK1[0],
                                 pad_x + HALF_CONT + ENDCAP, TRACK1[1])
-    return bottom, runs
+    drawing.pad(pair_pad, track1_y)
+    drawing.pad(pair_pad, track3_y)
+
+    # discharge islands of the carry: D5 ends on the CO_N run, D9 and D10 rise to CO
+    d5, d9, d10 = (columns[name] for name in ("D5", "D9", "D10"))
+    island(drawing, *d5, SHORT_ACTIV, (ROW2,))
+    island(drawing, *d9, TALL_ACTIV, (TALL_ROW,))
+    island(drawing, *d10, TALL_ACTIV, (TALL_ROW,))
+    rises += [rise(drawing, "CO", *d9), rise(drawing, "CO", *d10)]
+
+    # B leaves the AND's line right of it, crosses the pair between its islands and drops
+    # beyond the pads to the lower gate of D5
+    b_rise = carry[1] + POLY_ACTIV + HALF_GATE
+    b_fall = d5[0] - END_CLEAR - HALF_GATE
+    drawing.poly(jog[0], GATE2[0], b_rise + HALF_GATE, GATE2[1])
+    drawing.poly(b_rise - HALF_GATE, GATE2[0], b_rise + HALF_GATE, CHANNEL[1])
+    drawing.poly(b_rise - HALF_GATE, CHANNEL[0], b_fall + HALF_GATE, CHANNEL[1])
+    drawing.poly(b_fall - HALF_GATE, GATE1[0], b_fall + HALF_GATE, CHANNEL[1])
+    drawing.poly(b_fall - HALF_GATE, GATE1[0], d5[1] + GATE_END, GATE1[1])
+
+    # A of D5 rises right of it to TRACK5
+    a_riser = d5[1] + POLY_ACTIV + HALF_GATE
+    track5_y = sum(TRACK5) // 2
+    drawing.poly(d5[0] - GATE_END, GATE2[0], a_riser + HALF_GATE, GATE2[1])
+    drawing.poly(a_riser - HALF_GATE, GATE2[0], a_riser + HALF_GATE, track5_y)
+    drawing.pad(a_riser, track5_y)
+
+    # A_N and B_N of D9 and D10 on pads between them, on the TRACK3 and TRACK1 runs
+    pad_x = d9[1] + POLY_ACTIV + HALF_PAD
+    drawing.poly(d9[0] - GATE_END, CO_GATE_A_N[0], pad_x, CO_GATE_A_N[1])
+    drawing.pad(pad_x, track3_y)
+    drawing.poly(pad_x, CO_GATE_B_N[0], d10[1] + GATE_END, CO_GATE_B_N[1])
+    drawing.pad(pad_x, track1_y)
+    drawing.metal("A_N", pair_pad - HALF_CONT - ENDCAP, TRACK3[0], pad_x + HALF_CONT + ENDCAP, TRACK3[1])
+    drawing.metal("B_N", pair_pad - HALF_CONT - ENDCAP, TRACK1[0], pad_x + HALF_CONT + ENDCAP, TRACK1[1])
+
+    a_high = (x1[0], a_riser + HALF_CONT + ENDCAP)
+    return bottom, runs, a_low, a_high, rises
 
 
 def tracks_under(box, plan):
@@ -446,6 +564,30 @@ def tracks_under(box, plan):
     return [index for index in range(plan.sites)
             if box.left <= finish.strip_x(index) - VIA_REACH and finish.strip_x(index) + VIA_REACH <= box.right
             and box.height() >= finish.VIA1_SIZE + 2 * finish.VIA1_ENCLOSURE]
+
+
+def top_bus(drawing, left, right, rises):
+    """The top PC bus from left to right, one contact high within M1.b of a rise; returns its full-height pieces."""
+    narrow = []
+    for rise_box in sorted(rises, key=lambda box: box.left):
+        low, high = rise_box.left - METAL1_SPACE, rise_box.right + METAL1_SPACE
+        if low >= right or high <= left:
+            continue
+        # a full-height piece narrower than M1.a between two zones is left out
+        if narrow and low - narrow[-1][1] < CONT:
+            narrow[-1] = (narrow[-1][0], min(high, right))
+        else:
+            narrow.append((max(low, left), min(high, right)))
+    pieces = []
+    start = left
+    for low, high in narrow:
+        if low > start:
+            pieces.append(drawing.metal("PC", start, TOP_BUS[0], low, TOP_BUS[1]))
+        drawing.metal("PC", low, NARROW_BUS[0], high, NARROW_BUS[1])
+        start = max(start, high)
+    if start < right:
+        pieces.append(drawing.metal("PC", start, TOP_BUS[0], right, TOP_BUS[1]))
+    return pieces
 
 
 def build(sizes=None):
@@ -460,11 +602,11 @@ def build(sizes=None):
     carry_side = Side(drawing, chosen.carry_latch, mirrored=True)
     latch(sum_side, "S_N", "S")
     latch(carry_side, "CO", "CO_N")
-    bottom, runs = stacks(drawing)
+    bottom, runs, a_low, a_high, rises = stacks(drawing)
 
     x1, x2, carry, pair = (chosen.columns[name] for name in ("X1", "X2", "AND", "P"))
-    top = drawing.metal("PC", sum_side.x(chosen.sum_latch.jog) - HALF_CONT, TOP_BUS[0],
-                        carry_side.x(chosen.carry_latch.jog) + HALF_CONT, TOP_BUS[1])
+    tops = top_bus(drawing, sum_side.x(chosen.sum_latch.jog) - HALF_CONT,
+                   carry_side.x(chosen.carry_latch.jog) + HALF_CONT, rises)
     # the inner outputs meet their stacks at OUTPUT height
     drawing.metal("S", chosen.sum_latch.inner_run[0], OUTPUT[0], x1[0] + CONT_ACTIV, OUTPUT[1])
     drawing.metal("CO_N", pair[1] - 2 * CONT_ACTIV - 40, OUTPUT[0],
@@ -484,6 +626,15 @@ def build(sizes=None):
     drawing.metal("S_N", OUTER_RUN[0], TRACK6[0], finish.strip_x(jumpers["S_N"]) + VIA_REACH, TRACK6[1])
     drawing.metal("CO", finish.strip_x(jumpers["CO"]) - VIA_REACH, TRACK6[0], width - OUTER_RUN[0], TRACK6[1])
 
+    # A reaches D5 over TRACK5, which a jumper over X1 joins to the TRACK1 run of A
+    free = tracks_under(db.Box(x1[0], a_low.bottom, a_low.right, a_low.top), chosen)
+    if not free:
+        raise LayoutError(f"{NAME}: no Metal2 track over X1 joins the two runs of A")
+    jumpers["A"] = free[0]
+    a_x = finish.strip_x(jumpers["A"])
+    drawing.jumper(a_x, sum(TRACK1) // 2, sum(TRACK5) // 2)
+    runs["A"] = drawing.metal("A", a_x - VIA_REACH, TRACK5[0], a_high[1], TRACK5[1])
+
     # pins on the longest run of each net; the PC strip takes a track free of them and the jumpers
     pins = runs
     used = set(jumpers.values())
@@ -494,13 +645,17 @@ def build(sizes=None):
             raise LayoutError(f"{NAME}: pin {net} at {draw.where(box)} has no free Metal2 track")
         access[net] = free
     centre = width // 2
+    landing = {}
+    for piece in tops:
+        for index in tracks_under(piece, chosen):
+            landing[index] = piece
     strip = [index for index in range(chosen.sites) if index not in used
-             and index in tracks_under(bottom, chosen) and index in tracks_under(top, chosen)
+             and index in tracks_under(bottom, chosen) and index in landing
              and all(set(free) - {index} for free in access.values())]
     if not strip:
         raise LayoutError(f"{NAME}: no Metal2 track for the PC strip in {chosen.sites} sites")
     track = min(strip, key=lambda index: abs(finish.strip_x(index) - centre))
-    finish.finish(cell, chosen.sites, track, {net: [box] for net, box in pins.items()}, [bottom, top])
+    finish.finish(cell, chosen.sites, track, {net: [box] for net, box in pins.items()}, [bottom, landing[track]])
     wells(cell, chosen)
     return layout, cell
 
@@ -527,10 +682,11 @@ def report(chosen):
     columns = ", ".join(f"{name} {draw.um(left)} to {draw.um(right)}" for name, (left, right) in chosen.columns.items())
     return "\n".join([
         f"{NAME}: w_series {draw.um(chosen.series)}, w_parallel {draw.um(chosen.parallel)}, "
-        f"w_latch_n {draw.um(chosen.latch_n)}, w_latch_p {draw.um(chosen.latch_p)} um, one finger each",
+        f"w_latch_n {draw.um(chosen.latch_n)}, w_latch_p {draw.um(chosen.latch_p)}, "
+        f"w_discharge {draw.um(chosen.discharge)} um, one finger each",
         f"width: {chosen.sites} sites, {draw.um(chosen.width)} um, area {area:.2f} um2 "
         f"({draw.um(chosen.needed)} um needed)",
-        f"stacks (x, um): {columns}",
+        f"columns (x, um): {columns}",
     ])
 
 
