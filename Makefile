@@ -77,11 +77,12 @@ sizing-extracted: build/gds/$(CELL).gds
 	$(PYTHON) -m glace.sizing energy benches/sizing/$(CELL).toml --jobs $(JOBS) \
 	  --netlist build/extracted/$(CELL).spice
 
-# the rule on the extracted cell; not run in CI, where two cells fail it (signoff/pending)
-sizing-check-extracted: build/gds/$(CELL).gds
-	$(SIGNOFF) extract signoff/glace.toml $(CELL)
-	$(PYTHON) -m glace.sizing check benches/sizing/$(CELL).toml --jobs $(JOBS) \
-	  --netlist build/extracted/$(CELL).spice
+# the rule on every sized PFAL cell as extracted; a failing check passes only where signoff/pending
+# lists it as a miss
+SIZED_PFAL := $(filter-out $(LATCHES),$(SIZED))
+sizing-check-extracted: $(SIZED_PFAL:%=build/extracted/%.spice)
+	time { $(foreach cell,$(SIZED_PFAL),$(PYTHON) -m glace.sizing check benches/sizing/$(cell).toml --jobs $(JOBS) \
+	  --netlist build/extracted/$(cell).spice --pending signoff/pending && ) true; }
 
 build/extracted/%.spice: build/gds/%.gds signoff/glace.toml
 	$(SIGNOFF) extract signoff/glace.toml $*
@@ -96,10 +97,11 @@ benches: $(EXTRACTED)
 
 bench-figures: $(INTERFACE:%=benches/interface/%.figures)
 
-# the crossings of benches/crossings.toml that CI runs, on the extracted cells; a failing crossing
+# the crossings of benches/crossings.toml that CI runs, on the extracted cells, judged with the
+# committed results of every crossing, which must come from the same netlists; a failing crossing
 # passes only while signoff/pending lists it
 crossings-check: $(EXTRACTED)
-	time $(PYTHON) -m glace.crossings --jobs $(JOBS) --pending signoff/pending
+	time $(PYTHON) -m glace.crossings --jobs $(JOBS) --pending signoff/pending --committed doc/crossings
 
 # every crossing of every cell, written to doc/crossings/; not run in CI
 crossings: $(EXTRACTED)
@@ -108,7 +110,7 @@ crossings: $(EXTRACTED)
 benches/interface/%.figures: benches/interface/%.sp benches/interface/%.toml $(EXTRACTED) glace/bench.py glace/ngspice.py
 	$(PYTHON) -m glace.bench $< --figures $@ --command "make bench-figures"
 
-test: pytest sizing-check benches crossings-check signoff
+test: pytest sizing-check sizing-check-extracted benches crossings-check signoff
 
 clean:
 	rm -rf build

@@ -70,7 +70,7 @@ Every PFAL cell is a cross-coupled inverter pair whose PMOS sources are on the p
 Power clock
 -----------
 
-PC is a trapezoid of period T with four equal intervals: wait (low), evaluate (rise), hold (high) and recover (fall). The inputs present while PC rises decide which output rail follows PC up. That rail holds while PC is high and follows PC down, and it stops falling at a residue of a few hundred millivolts when PC drops below the PMOS threshold. The residue stays until the end of the next wait, when the driver's rising rail turns on either the rail's function network, which empties it into PC while PC is still at 0 V, or its discharge network, which empties it into VSS. Both rails therefore start every evaluate near 0 V. The discharge network is needed because a residue left on the rail that must stay low holds the PMOS of the rising rail off and its latch NMOS on. With slow devices at 1.08 V and -40 C, where the residue is 0.53 to 0.55 V, both rails would then stall near half of VDD.
+PC is a trapezoid of period T with four equal intervals: wait (low), evaluate (rise), hold (high) and recover (fall). The inputs present while PC rises decide which output rail follows PC up. That rail holds while PC is high and follows PC down, and it stops falling at a residue of a few hundred millivolts when PC drops below the PMOS threshold. The residue stays until the end of the next wait, when the driver's rising rail turns on either the rail's function network, which empties it into PC while PC is still at 0 V, or its discharge network, which empties it into VSS. At 10 MHz both rails start evaluate within a few millivolts of 0 V. At 100 MHz with slow devices the series discharge pairs do not finish within wait. After a flip at ss, 1.08 V and -40 C with 10 fF on the outputs, the rail that must stay low still holds up to 0.29 V in pfal_nand2_1 and 0.50 V on S of pfal_ha_1 when evaluate starts, against 6 mV in pfal_buf_1 (extracted cells, ``make crossings``). The inputs stay high through evaluate, so the network goes on pulling that rail down while the other rises. The discharge network is needed because a residue left on the rail that must stay low holds the PMOS of the rising rail off and its latch NMOS on. With slow devices at 1.08 V and -40 C, where the residue is 0.53 to 0.55 V, both rails would then stall near half of VDD.
 
 The discharge networks of the built cells are listed below. Every discharge device has the width w_discharge of the cell's sizing file.
 
@@ -101,6 +101,8 @@ The discharge networks of the built cells are listed below. Every discharge devi
    * - pfal_ha_1
      - CO_N
      - A and B in series
+
+At every crossing of typical, slow and fast devices with 1.08, 1.20 and 1.32 V and -40, 25 and 125 C, at 10 and 100 MHz, with 1 fF and with max_capacitance on the outputs, the extracted pfal_buf_1, pfal_nand2_1 and pfal_ha_1, with the converters and buffers that drive them, hold the right rail through every hold, and pfal2cmos_dlat_1 reads every bit (``make crossings``, results in doc/crossings/). The bench of that command is described in the README.
 
 Interface cells
 ---------------

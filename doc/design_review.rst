@@ -263,7 +263,7 @@ To size pfal_nand2_1 and pfal_ha_1, the study's chain became a slice of the coun
    * - C3
      - The half adder's A input is three series gates and its B input likewise, about 13 fF at series devices of 4 um, more at the widths the rule needs. A pfal_buf_1 drives A and a half adder's CO drives the next B, so both nets exceed the 10 fF max_capacitance of their drivers.
      - high
-     - Open. At the chosen widths A takes about 36 fF (one schematic run, typical corner, PC low, B high). The rule's checks load every output with max_capacitance as the plan states, and the carry gets its receiver in the energy runs only. The counter cannot pass its max_capacitance check until a stronger driver or a lighter half adder exists (row ``plan:case:ha_input_load``).
+     - Open. At the chosen widths A takes about 38 fF (one schematic run, typical corner, PC low, B high). The rule's checks load every output with max_capacitance as the plan states, and the carry gets its receiver in the energy runs only. The counter cannot pass its max_capacitance check until a stronger driver or a lighter half adder exists (row ``plan:case:ha_input_load``).
    * - C4
      - The first grid of the half adder lay below every sizing that could pass, so the sweep would refuse all and the CI check would fail.
      - medium
@@ -322,3 +322,19 @@ The study was extended to a cell with a static CMOS input for cmos2pfal_1, the s
      - The study weighs constant and alternating data equally, while the counter's converters see constant data for long stretches.
      - low
      - Kept, as for every cell. doc/sizing.rst gives the constant-data figure beside the pick.
+
+Review of the discharge network
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - D1
+     - Held function and latch widths cost two to three times the energy of narrower sizings that pass the rule.
+     - high
+     - Listed as plan:miss:held_widths. The bench's low-rail limit, CI crossings, fault cases and stale texts were fixed.

@@ -116,48 +116,43 @@ A check that fails there passes CI only while signoff/pending lists it, as a row
 The rule after extraction
 -------------------------
 
-The study sizes schematics, which carry no wiring. ``make sizing-check-extracted CELL=...`` extracts the drawn cell with ``signoff extract`` (RC) and runs the rule's checks on a chain in which every instance of the cell is the extracted one, while its neighbours stay schematics. Two of the four sized PFAL cells fail the forced case after extraction. Each failure stands as a row of signoff/pending, and the check is not run in CI until the cells pass it.
+The study sizes schematics, which carry no wiring. ``make sizing-check-extracted`` extracts each sized PFAL cell with ``signoff extract`` (RC) and runs the rule's checks on a chain in which every instance of the cell is the extracted one, while its neighbours stay schematics. It runs in CI after ``make sizing-check``, and a failing check passes there only while signoff/pending lists it as ``plan:miss:CELL_extracted_CHECK``. Every sized PFAL cell passes every check at its chosen widths:
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Wiring (fF, signoff's pex)
-     - slow
-     - typical
-     - forced
-     - Lowest high rail in the forced case (V)
+     - Worst residue (V)
+     - Lowest high rail in hold, slow / typical / cold / forced (V)
+     - Highest low rail in hold, all checks (V)
    * - pfal_buf_1
-     - 5.5
-     - pass
-     - pass
-     - fail
-     - 0.745
+     - 6.9
+     - 0.450
+     - 1.061 / 1.199 / 1.063 / 1.061
+     - 0.002
    * - pfal_nand2_1
-     - 14.4
-     - pass
-     - pass
-     - fail, the wrong rail rises
-     - -0.001
+     - 20.7
+     - 0.462
+     - 1.054 / 1.198 / 1.057 / 1.061
+     - 0.003
    * - pfal_ha_1
-     - 36.8
-     - pass
-     - pass
-     - pass
-     - 1.047
+     - 56.1
+     - 0.459
+     - 1.013 / 1.196 / 1.009 / 1.060
+     - 0.012
    * - cmos2pfal_1
      - 7.5
-     - pass
-     - pass
-     - pass
-     - 1.040
+     - 0.019
+     - 1.053 / 1.198 / 1.056 / 1.036
+     - 0.011
 
-The buffer's high rail starts hold at 0.745 V against 0.972 V. In the NAND2's first forced wave Y_N, which rises through the series pair, stays at 0 V while Y rises to 1.082 V. On the schematics the same cases passed at 0.997 V and 0.987 V. Both cells were sized close to the edge of the forced case, and the wiring of the drawn cell loads the rails that must flip. The half adder, whose pick lies further inside the allowed region, passes, and so does the converter, whose residue is only 0.019 V extracted (0.018 V on the schematic), so that its forced case starts from 0.219 V. A study that adds each cell's wiring to its chain, or sizes the extracted cell, is needed before the rule holds for the drawn buffer and NAND2.
+The forced case no longer sets a width. Its rail, held at the residue plus 0.2 V until evaluate starts, is emptied by the discharge network as soon as the switch opens, so the forced run's levels equal those of the slow run within a few millivolts. The converter's forced case starts from 0.219 V, because its own residue is only 0.019 V, and its low rails are judged against the half adder's residue (0.461 V).
 
 pfal_buf_1
 ----------
 
-The grid of ``make sizing-sweep CELL=pfal_buf_1`` is every combination of these widths, 150 sizings in all:
+The function and latch widths of pfal_buf_1 were picked by a sweep of 150 sizings of the cell before it had a discharge network (``make sizing-sweep CELL=pfal_buf_1`` at commit e649e2f, w_function 0.5 to 3.0 um, both latch widths 0.15 to 2.0 um). There the forced-residue case set them: the rail that must rise, with the other rail held at the residue plus 0.2 V, reached 90% of VDD by the start of hold only with function NMOS of 2 um or more. They are held at that pick, and the discharge network is swept with them. The grid of ``make sizing-sweep CELL=pfal_buf_1`` is now:
 
 .. list-table::
    :header-rows: 1
@@ -165,13 +160,15 @@ The grid of ``make sizing-sweep CELL=pfal_buf_1`` is every combination of these 
    * - Width
      - Values (um)
    * - w_function (XMF1, XMF2)
-     - 0.5, 1.0, 1.5, 2.0, 2.5, 3.0
+     - 2.5
    * - w_latch_n (XMN1, XMN2)
-     - 0.15, 0.5, 0.75, 1.0, 1.5
+     - 0.75
    * - w_latch_p (XMP1, XMP2)
-     - 0.15, 0.5, 1.0, 1.5, 2.0
+     - 1.5
+   * - w_discharge (XMD1, XMD2)
+     - 0.3, 0.5, 0.75
 
-Twenty sizings pass the rule. The chosen one is w_function = 2.5 um, w_latch_n = 0.75 um and w_latch_p = 1.5 um, because it has the least energy of the allowed sizings at 10 MHz and activity 0.5: 0.707 fJ per cycle, against 0.725 fJ for the next (2.0, 1.0 and 1.5 um). The forced-residue case sets the widths. With its low rail at the residue plus 0.2 V, the rail that must rise has its PMOS held off until the latch NMOS clears the other rail, so it follows PC only through the function NMOS, and with 10 fF at the slow corner it reaches 90% of VDD by the start of hold only when the function NMOS are 2 um or wider and the latch devices are large enough to finish the flip within the ramp. Every refused sizing failed the forced-residue case, and 41 of the 130 also failed the slow check, where a narrow latch PMOS cannot charge 10 fF within the ramp. No sizing with function NMOS of 1.5 um or less was allowed. The rule costs energy: the smallest sizing of the grid (0.5, 0.15 and 0.15 um) loses 0.311 fJ per cycle at activity 0.5, less than half of the chosen one. The buffer's sweep simulated the energy of every sizing, and later sweeps simulate it for allowed sizings only, so a figure of this kind exists for the buffer alone.
+All three sizings pass the rule. The chosen one is w_discharge = 0.3 um, the least drawn finger: 0.860 fJ per cycle at 10 MHz and activity 0.5 (1.012 fJ with constant data, 0.707 fJ with alternating data), against 0.939 fJ at 0.5 um and 1.039 fJ at 0.75 um. The network costs energy. At the same function and latch widths the cell without it took 0.707 fJ (0.983 fJ constant, 0.432 fJ alternating), so the buffer now loses 22% more, nearly all of it with alternating data, where the residue of the falling rail is emptied into VSS in every cycle. With the network the forced case no longer needs wide function NMOS. In one schematic run of the rule, not kept, w_function = 1.0 um with both latch widths at 0.5 um passed every check and took 0.632 fJ. The grid of all four widths is to be swept again when the cells are sized in their places in the counter (pending row ``plan:sizing:ring``). The held widths set the highest frequencies below.
 
 ``make sizing-check`` at the chosen widths printed:
 
@@ -186,29 +183,165 @@ Twenty sizings pass the rule. The chosen one is w_function = 2.5 um, w_latch_n =
    * - slow
      - pass
      - 1.061
-     - 0.003
-     - 0.972 and 0.460
+     - 0.002
+     - 0.972 and 0.451
    * - typical
      - pass
      - 1.199
      - 0.000
-     - 1.080 and 0.460
-   * - forced (low rail held at 0.660 V)
+     - 1.080 and 0.451
+   * - cold
      - pass
-     - 0.997
-     - 0.053
-     - 0.972 and 0.460
+     - 1.063
+     - 0.002
+     - 0.972 and 0.451
+   * - forced (low rail held at 0.651 V)
+     - pass
+     - 1.061
+     - 0.002
+     - 0.972 and 0.451
 
-The residue at the slow corner and 100 MHz was 0.414, 0.422, 0.439 and 0.460 V with 1, 2, 5 and 10 fF on the outputs, so the worst residue is 0.460 V.
+The residue at the slow corner and 100 MHz was 0.412, 0.418, 0.432 and 0.451 V with 1, 2, 5 and 10 fF on the outputs, so the worst residue is 0.451 V.
 
-The table below is the whole sweep. Energies are in fJ per cycle at the typical corner with 2 fF of wire, weighted over the fanouts of the counter's buffers, and the residue is the worst at the slow corner and 100 MHz. A refused sizing names the checks that it failed.
+The table below is the whole sweep. Energies are in fJ per cycle at the typical corner with 2 fF of wire, weighted over the fanouts of the counter's buffers, and the residue is the worst at the slow corner and 100 MHz.
 
 .. include:: sizing/pfal_buf_1_sweep.rst
 
 Highest frequency
 ~~~~~~~~~~~~~~~~~
 
-``make sizing-fmax CELL=pfal_buf_1`` runs the chain at the chosen widths with alternating data and judges it as the slow and typical checks do, with the rule's residue of 0.460 V as the limit of the low rail. It tries 10, 100, 200, 500 and 1000 MHz.
+``make sizing-fmax CELL=pfal_buf_1`` runs the chain at the chosen widths with alternating data and judges it as the slow and typical checks do, with the rule's residue of 0.451 V as the limit of the low rail. It tries 10, 100, 200, 500 and 1000 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load on each output
+     - Highest frequency that works
+     - First frequency that fails
+   * - typical
+     - 2 fF
+     - 500 MHz
+     - 1000 MHz
+   * - typical
+     - 10 fF
+     - 500 MHz
+     - 1000 MHz
+   * - slow
+     - 2 fF
+     - 500 MHz
+     - 1000 MHz
+   * - slow
+     - 10 fF
+     - 200 MHz
+     - 500 MHz
+
+Every failure is a high rail that lags its power clock at the end of the ramp and starts hold below 90% of VDD, in every stage. At 1 GHz with 2 fF (typical corner) the high rail starts hold at 1.058 V, and at the slow corner with 10 fF it starts hold at 0.915 V at 500 MHz and 0.636 V at 1 GHz. The low rails stay at 0.145 V or less in every run. pfal_buf_1 misses 1 GHz at the typical corner with both loads, and the miss stands as a row of signoff/pending. These levels were read from the waveforms of the same runs.
+
+Schematic and extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sizing-extracted CELL=pfal_buf_1`` extracts the drawn cell with ``signoff extract`` (RC) and builds the same chain of it, every instance of the cell extracted (for the buffer every stage and receiver), with the same loads and fanouts. Energies at the typical corner, in fJ per cycle, with the extracted cell of the first release (without the discharge network, 9 sites, the same command at commit e649e2f) beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Data
+     - Schematic
+     - Extracted
+     - Extracted, without the discharge network
+   * - 10 MHz
+     - constant
+     - 1.012
+     - 1.173
+     - 1.002
+   * - 10 MHz
+     - alternating
+     - 0.707
+     - 0.904
+     - 0.707
+   * - 100 MHz
+     - constant
+     - 1.860
+     - 2.104
+     - 1.667
+   * - 100 MHz
+     - alternating
+     - 1.294
+     - 1.586
+     - 1.730
+
+At activity 0.5 the extracted buffer takes 1.039 fJ per cycle at 10 MHz, 22% more than without the network (0.855 fJ), and 1.845 fJ at 100 MHz, 9% more (1.699 fJ). The drawn cell loses 13 to 28% more than its schematic. Its wiring (6.9 fF by signoff's pex, against 5.5 fF without the network) is not in the schematic.
+
+Limits of the study
+~~~~~~~~~~~~~~~~~~~
+
+- The receivers are copies of pfal_buf_1, and the buffer's real receivers in the counter will change its energy (pending row ``plan:sizing:ring``).
+- The function and latch widths were not swept again with the discharge network, and a narrower sizing passes the rule for less energy (above).
+- In the design review's runs on a smaller sizing (doc/design_review.rst, E4), stages at odd and even positions of the chain differed in energy by about 20% at the slow corner with 10 fF, and by under 1% at the typical corner with 2 fF. Energy is therefore reported only at the typical corner with 2 fF.
+
+pfal_nand2_1
+------------
+
+The function and latch widths of pfal_nand2_1 were picked by a sweep of 81 sizings of the cell before it had a discharge network (``make sizing-sweep CELL=pfal_nand2_1`` at commit e649e2f, w_series 4.0 to 6.0 um, w_parallel 3.0 to 5.0 um, both latch widths 1.25 to 2.0 um), where every refused sizing failed the forced case and no sizing with series devices of 4 um passed. They are held at that pick, and the discharge network is swept with them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Values (um)
+   * - w_series (XMF3, XMF4)
+     - 5.0
+   * - w_parallel (XMF1, XMF2)
+     - 3.0
+   * - w_latch_n (XMN1, XMN2)
+     - 1.25
+   * - w_latch_p (XMP1, XMP2)
+     - 2.0
+   * - w_discharge (XMD1 to XMD4)
+     - 0.3, 0.5, 0.75
+
+All three sizings pass the rule. The chosen one is w_discharge = 0.3 um: 2.188 fJ per cycle at 10 MHz and activity 0.5 (2.525 fJ with constant data, 1.850 fJ with alternating data), against 2.233 fJ at 0.5 um and 2.294 fJ at 0.75 um. At the same function and latch widths the cell without the network took 3.412 fJ (2.370 fJ constant, 4.454 fJ alternating), so the network saves 36%. The saving is in alternating data, where a flip no longer evaluates against the residue of the falling rail. With the network the NAND2 loses less with alternating data than with constant data, as the buffer does.
+
+With constant data the two senses now differ. In a chain of the cell alone (typical corner, 10 MHz, 2 fF, one receiver), a NAND2 with A held at 1 (Y low) took 2.535 fJ per cycle and one with A held at 0 (Y high) 1.727 fJ. The study's constant figure is the first of these.
+
+``make sizing-check`` at the chosen widths printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Lowest high rail in hold (V)
+     - Highest low rail in hold (V)
+     - Limit
+   * - slow
+     - pass
+     - 1.056
+     - 0.002
+     - 0.972 and 0.461
+   * - typical
+     - pass
+     - 1.198
+     - 0.000
+     - 1.080 and 0.461
+   * - cold
+     - pass
+     - 1.059
+     - 0.002
+     - 0.972 and 0.461
+   * - forced (low rail held at 0.661 V)
+     - pass
+     - 1.062
+     - 0.002
+     - 0.972 and 0.461
+
+The residue at the slow corner and 100 MHz was 0.433, 0.437, 0.447 and 0.461 V with 1, 2, 5 and 10 fF on the outputs. Energies are weighted over the counter's four NAND2, three with one receiver and one (bit 3, which also feeds a sense latch) with two.
+
+.. include:: sizing/pfal_nand2_1_sweep.rst
+
+``make sizing-fmax CELL=pfal_nand2_1`` judges every stage of the chain, buffers included.
 
 .. list-table::
    :header-rows: 1
@@ -231,15 +364,12 @@ Highest frequency
      - 500 MHz
    * - slow
      - 10 fF
-     - 100 MHz
      - 200 MHz
+     - 500 MHz
 
-Up to 500 MHz every failure is a high rail that lags its power clock at the end of the ramp and starts hold below 90% of VDD, while the low rail stays below the residue. At 1 GHz with 2 fF (typical corner) the high rail starts hold at 0.790 V in every hold of every stage. At 1 GHz with 10 fF the low rail of some stages also rises to 0.489 V (typical) and 0.590 V (slow) in hold. At the slow corner with 10 fF and 200 MHz only the odd stages fail. pfal_buf_1 misses 1 GHz at the typical corner with both loads, and the miss stands as a row of signoff/pending. These levels were read from the waveforms of the same runs (build/sizing/fmax/pfal_buf_1/).
+At the typical corner with 10 fF and 500 MHz only the buffer that drives the NAND2 fails (its high rail starts hold at 1.075 V), and the NAND2 itself still holds at 1.108 V or more. At the slow corner with 2 fF and 500 MHz the buffer and the NAND2 both fail (0.949 V and 0.969 V). At 1 GHz and the typical corner with 2 fF the NAND2's high rail starts hold at 1.009 V. pfal_nand2_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending. These levels were read from the waveforms of the same runs.
 
-Schematic and extracted cell
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make sizing-extracted CELL=pfal_buf_1`` extracts the drawn cell with ``signoff extract`` (RC) and builds the same chain of it, every instance of the cell extracted (for the buffer every stage and receiver), with the same loads and fanouts. Energies at the typical corner, in fJ per cycle:
+``make sizing-extracted CELL=pfal_nand2_1`` gave, in fJ per cycle at the typical corner:
 
 .. list-table::
    :header-rows: 1
@@ -248,118 +378,35 @@ Schematic and extracted cell
      - Data
      - Schematic
      - Extracted
+     - Extracted, without the discharge network
    * - 10 MHz
      - constant
-     - 0.983
-     - 1.002
+     - 2.525
+     - 2.601
+     - 2.308
    * - 10 MHz
      - alternating
-     - 0.432
-     - 0.707
+     - 1.850
+     - 2.303
+     - 4.850
    * - 100 MHz
      - constant
-     - 1.632
-     - 1.667
+     - 4.084
+     - 4.436
+     - 3.777
    * - 100 MHz
      - alternating
-     - 1.230
-     - 1.730
+     - 3.196
+     - 4.006
+     - 6.243
 
-With constant data the two agree within 3%. With alternating data the extracted cell loses 64% more at 10 MHz and 41% more at 100 MHz. In the fanout-1 runs at 10 MHz the residue at the end of recover is the same (0.379 V on the schematic and 0.378 V extracted, wave 6 of build/sizing/energy/pfal_buf_1/*/typical_10mhz_2ff_alt_fo1), but less of it is pulled off during wait: at the start of the next evaluate the old rail still holds 0.170 V extracted against 0.114 V on the schematic, and that charge is dumped into VSS. A likely cause, not yet checked by a run, is the drawn cell's wiring capacitance to VSS and VDD, which dilutes the coupling to the receivers' falling power clocks.
-
-Limits of the study
-~~~~~~~~~~~~~~~~~~~
-
-- The receivers are copies of pfal_buf_1, and the buffer's real receivers in the counter will change its energy (pending row ``plan:sizing:ring``).
-- The grid steps are coarse near the pick, and the next allowed sizing is 2.5% above it.
-- In the design review's runs on a smaller sizing (doc/design_review.rst, E4), stages at odd and even positions of the chain differed in energy by about 20% at the slow corner with 10 fF, and by under 1% at the typical corner with 2 fF. Energy is therefore reported only at the typical corner with 2 fF.
-
-pfal_nand2_1
-------------
-
-The grid of ``make sizing-sweep CELL=pfal_nand2_1`` is every combination of these widths, 81 sizings in all. It was placed after probes of single sizings, in which latch NMOS of 1.0 um or less and series devices of 4 um with 0.75 um latch NMOS failed the forced case.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Width
-     - Values (um)
-   * - w_series (XMF3, XMF4)
-     - 4.0, 5.0, 6.0
-   * - w_parallel (XMF1, XMF2)
-     - 3.0, 4.0, 5.0
-   * - w_latch_n (XMN1, XMN2)
-     - 1.25, 1.5, 2.0
-   * - w_latch_p (XMP1, XMP2)
-     - 1.25, 1.5, 2.0
-
-Thirty-three sizings pass the rule, and every refused one fails the forced case only. No sizing with series devices of 4 um passes. The chosen sizing is w_series = 5.0 um, w_parallel = 3.0 um, w_latch_n = 1.25 um and w_latch_p = 2.0 um: 3.412 fJ per cycle at 10 MHz and activity 0.5 (2.370 fJ with constant data, 4.454 fJ with alternating data). The next allowed sizing (latch PMOS 1.5 um, parallel devices 4.0 um) gives 3.434 fJ. The pick lies on the edge of the grid in three widths (the narrowest latch NMOS and parallel pair, the widest latch PMOS), so a sizing outside the grid may cost less. Unlike the buffer, the NAND2 loses more with alternating data than with constant data.
-
-``make sizing-check`` at the chosen widths printed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Result
-     - Lowest high rail in hold (V)
-     - Highest low rail in hold (V)
-     - Limit
-   * - slow
-     - pass
-     - 1.057
-     - 0.003
-     - 0.972 and 0.459
-   * - typical
-     - pass
-     - 1.198
-     - 0.000
-     - 1.080 and 0.459
-   * - forced (low rail held at 0.659 V)
-     - pass
-     - 0.987
-     - 0.071
-     - 0.972 and 0.459
-
-The residue at the slow corner and 100 MHz was 0.429, 0.433, 0.445 and 0.459 V with 1, 2, 5 and 10 fF on the outputs. Energies are weighted over the counter's four NAND2, three with one receiver and one (bit 3, which also feeds a sense latch) with two.
-
-.. include:: sizing/pfal_nand2_1_sweep.rst
-
-``make sizing-fmax CELL=pfal_nand2_1`` judges every stage of the chain, buffers included. In every failing run the NAND2 itself fails too, from its first checked wave, so the frequencies below are its own.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Load on each output
-     - Highest frequency that works
-     - First frequency that fails
-   * - typical
-     - 2 fF
-     - 200 MHz
-     - 500 MHz
-   * - typical
-     - 10 fF
-     - 200 MHz
-     - 500 MHz
-   * - slow
-     - 2 fF
-     - 200 MHz
-     - 500 MHz
-   * - slow
-     - 10 fF
-     - 100 MHz
-     - 200 MHz
-
-At 500 MHz and the typical corner with 2 fF, Y starts hold at 0.913 V. pfal_nand2_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
-
-``make sizing-extracted CELL=pfal_nand2_1`` gave 2.308 fJ (constant) and 4.850 fJ (alternating) at 10 MHz from the extracted cell, against 2.370 fJ and 4.454 fJ from the schematic, and 3.777 fJ and 6.243 fJ at 100 MHz, against 3.676 fJ and 5.263 fJ.
+The last column is the extracted cell of the first release (24 sites), from the same command at commit e649e2f. At activity 0.5 the extracted NAND2 takes 2.452 fJ per cycle at 10 MHz, 31% less than without the network (3.579 fJ), and 4.221 fJ at 100 MHz, 16% less (5.010 fJ).
 
 
 pfal_ha_1
 ---------
 
-The half adder's grid was placed after probes of single sizings. Its sum failed the forced case with series devices of 6 um or less at every latch tried, and with latch NMOS of 1.5 um or less at series devices of 8 um. The grid of ``make sizing-sweep CELL=pfal_ha_1`` is every combination of these widths, 54 sizings in all:
+The function and latch widths of pfal_ha_1 were picked by a sweep of 54 sizings of the cell before it had a discharge network (``make sizing-sweep CELL=pfal_ha_1`` at commit e649e2f, w_series 7.0 to 9.0 um, w_parallel 2.0 to 4.0 um, w_latch_n 2.0 to 3.0 um, w_latch_p 2.5 and 3.0 um), in which every refused sizing had a parallel pair of 2.0 um and failed the forced case. They are held at that pick, and the discharge network is swept with them:
 
 .. list-table::
    :header-rows: 1
@@ -367,15 +414,17 @@ The half adder's grid was placed after probes of single sizings. Its sum failed 
    * - Width
      - Values (um)
    * - w_series (XMF1 to XMF10)
-     - 7.0, 8.0, 9.0
+     - 7.0
    * - w_parallel (XMF11, XMF12)
-     - 2.0, 3.0, 4.0
+     - 3.0
    * - w_latch_n (XMN1 to XMN4)
-     - 2.0, 2.5, 3.0
+     - 2.0
    * - w_latch_p (XMP1 to XMP4)
-     - 2.5, 3.0
+     - 3.0
+   * - w_discharge (XMD1 to XMD12)
+     - 0.3, 0.5, 0.75
 
-Thirty-six sizings pass the rule. Every refused one has a parallel pair of 2.0 um, and fails the forced case because CO_N, which rises through A_N alone, does not reach 90% of VDD in hold. The chosen sizing is w_series = 7.0 um, w_parallel = 3.0 um, w_latch_n = 2.0 um and w_latch_p = 3.0 um: 16.973 fJ per cycle at 10 MHz and activity 0.5 (12.912 fJ with constant data, 21.034 fJ with alternating data). The next allowed sizing, with latch PMOS of 2.5 um, gives 16.978 fJ, so the two are equal within the accuracy of the reading. The pick lies on the edge of the grid in the series devices and the latch NMOS. Series devices of 6 um failed in the probes, but latch NMOS under 2.0 um were tried only with series devices of 8 um.
+All three sizings pass the rule. The chosen one is w_discharge = 0.3 um: 10.994 fJ per cycle at 10 MHz and activity 0.5 (11.594 fJ with constant data, 10.395 fJ with alternating data), against 11.189 fJ at 0.5 um and 11.485 fJ at 0.75 um. At the same function and latch widths the cell without the network took 16.973 fJ (12.912 fJ constant, 21.034 fJ alternating), so the network saves 35%, most of it with alternating data.
 
 ``make sizing-check`` at the chosen widths printed:
 
@@ -389,27 +438,32 @@ Thirty-six sizings pass the rule. Every refused one has a parallel pair of 2.0 u
      - Limit
    * - slow
      - pass
-     - 1.015
-     - 0.009
-     - 0.972 and 0.459
+     - 1.020
+     - 0.007
+     - 0.972 and 0.460
    * - typical
      - pass
      - 1.196
      - 0.001
-     - 1.080 and 0.459
-   * - forced (low rails held at 0.659 V)
+     - 1.080 and 0.460
+   * - cold
      - pass
-     - 1.014
-     - 0.035
-     - 0.972 and 0.459
+     - 1.017
+     - 0.006
+     - 0.972 and 0.460
+   * - forced (low rails held at 0.660 V)
+     - pass
+     - 1.060
+     - 0.002
+     - 0.972 and 0.460
 
-The residue, the worst of the sum and the carry, was 0.442, 0.444, 0.450 and 0.459 V with 1, 2, 5 and 10 fF on the outputs at the slow corner and 100 MHz.
+The residue, the worst of the sum and the carry, was 0.443, 0.445, 0.451 and 0.460 V with 1, 2, 5 and 10 fF on the outputs at the slow corner and 100 MHz.
 
-The half adder costs about five times the NAND2 and 24 times the buffer. Its inputs are heavy: A, A_N, B and B_N each drive three function NMOS, so the cell's receivers load its outputs with about three series devices each, and the rule's forced case then needs wide devices throughout. With B held high the carry toggles in every cycle of alternating data, and bit 3's carry drives nothing in the counter, so the figure overstates the half adder's share of the counter's energy (design review C6).
+The half adder costs about five times the NAND2 and 13 times the buffer. Its inputs are heavy: A, A_N, B and B_N each drive three function NMOS and three discharge NMOS, so the cell's receivers load its outputs with about three series devices each. With B held high the carry toggles in every cycle of alternating data, and bit 3's carry drives nothing in the counter, so the figure overstates the half adder's share of the counter's energy (design review C6).
 
 .. include:: sizing/pfal_ha_1_sweep.rst
 
-``make sizing-fmax CELL=pfal_ha_1`` gives the frequencies below. As for the NAND2, the half adder fails in every failing run, from its first checked wave, so they are its own.
+``make sizing-fmax CELL=pfal_ha_1`` gives the frequencies below, judged on every stage of the chain.
 
 .. list-table::
    :header-rows: 1
@@ -435,9 +489,40 @@ The half adder costs about five times the NAND2 and 24 times the buffer. Its inp
      - 100 MHz
      - 200 MHz
 
-At 500 MHz and the typical corner with 2 fF, S starts hold at 0.811 V. pfal_ha_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
+The first stage to fail is the pfal_buf_1 that drives the half adder, whose high rail starts hold at 0.915 V (typical, 2 fF, 500 MHz) and 0.943 V (slow, 2 fF, 200 MHz), because the half adder's inputs load it far beyond its 10 fF (pending row ``plan:case:ha_input_load``). The half adder itself holds in those runs, with its high rails at 1.109 V and 1.045 V, and fails first at the typical corner with 10 fF and 500 MHz (1.053 V). pfal_ha_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending. These levels were read from the waveforms of the same runs.
 
-``make sizing-extracted CELL=pfal_ha_1`` gave 11.956 fJ (constant) and 17.666 fJ (alternating) at 10 MHz from the extracted cell, against 12.912 fJ and 21.034 fJ from the schematic, and 18.603 fJ and 23.436 fJ at 100 MHz, against 19.106 fJ and 25.929 fJ. The extracted cell loses less with alternating data. Its devices lie on their side with uncontacted midpoints, so their drawn diffusions are smaller than the areas that the kit's model assumes for a schematic device (as and ad of w times 0.34 um). This was read from the extracted netlist and not checked by a run.
+``make sizing-extracted CELL=pfal_ha_1`` gave, in fJ per cycle at the typical corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Data
+     - Schematic
+     - Extracted
+     - Extracted, without the discharge network
+   * - 10 MHz
+     - constant
+     - 11.594
+     - 11.715
+     - 11.956
+   * - 10 MHz
+     - alternating
+     - 10.395
+     - 10.031
+     - 17.666
+   * - 100 MHz
+     - constant
+     - 19.130
+     - 21.359
+     - 18.603
+   * - 100 MHz
+     - alternating
+     - 17.570
+     - 18.159
+     - 23.436
+
+The last column is the extracted cell of the first release (80 sites), from the same command at commit e649e2f. At activity 0.5 the extracted half adder takes 10.873 fJ per cycle at 10 MHz, 27% less than without the network (14.811 fJ), and 19.759 fJ at 100 MHz, 6% less (21.020 fJ). Its devices lie on their side with uncontacted midpoints, so their drawn diffusions are smaller than the areas that the kit's model assumes for a schematic device (as and ad of w times 0.34 um). This was read from the extracted netlist and not checked by a run.
 
 cmos2pfal_1
 -----------

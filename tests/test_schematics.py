@@ -13,9 +13,11 @@ BODIES = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
 
 def cell_table(path=CELLS_DOC):
-    """{cell: (pins, transistors)} from the list-table of doc/cells.rst."""
+    """{cell: (pins, transistors)} from the first list-table of doc/cells.rst."""
     rows = []
     for line in path.read_text().splitlines():
+        if rows and not line.startswith("   "):
+            break
         if line.startswith("   * - "):
             rows.append([line[7:].strip()])
         elif line.startswith("     - ") and rows:

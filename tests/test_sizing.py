@@ -923,3 +923,15 @@ def test_pfal_limit_stays_the_duts_residue():
     assert verdict.limit == pytest.approx(0.45)
     verdict = converter_rule(0.30, 0.45, cell=cell)
     assert verdict.limit == pytest.approx(0.30)
+
+
+def test_buffer_without_its_discharge_network_fails_the_cold_check(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    config = variant(tmp_path, schematic=CASES / "pfal_buf_1_undischarged.spice",
+                     replace=[("w_discharge = [0.3, 0.5, 0.75]\n", ""), ("w_discharge = 0.3\n", "")])
+    cell = sizing.load(config, tmp_path)
+    stages = sizing.stage_cells(cell, cell.chosen)
+    run = sizing.Run("cold", 100, cell.max_capacitance_ff, "alt")
+    result = sizing.simulate(cell, cell.chosen, run, tmp_path / "cold", stages=stages)
+    failures = sizing.hold_failures(result.waves, stages, "alt", 1e-8, 1.08, 0.45)
+    assert failures and failures[0].startswith("stage 1 wave 1:")

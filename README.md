@@ -9,7 +9,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make test
 
-`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest, the sizing rule at the chosen widths of every sized cell (`make sizing-check`), the interface benches (`make benches`), the cells at the crossings that CI runs (`make crossings-check`), and then `signoff run signoff/glace.toml`, and fails when any of them fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
+`make` builds the layout and LEF of every cell under cells/. `make test` runs pytest, the sizing rule at the chosen widths of every sized cell (`make sizing-check`) and on the extracted PFAL cells (`make sizing-check-extracted`), the interface benches (`make benches`), the cells at the crossings that CI runs (`make crossings-check`), and then `signoff run signoff/glace.toml`, and fails when any of them fails. `.ci/run` does the same from nothing, installing the Debian packages and the venv first, and prints signoff/pending and the wall time of each step.
 
 ## Tools
 
@@ -27,7 +27,7 @@ Each PFAL cell is sized by the study of doc/sizing.rst, and the sense latch pfal
 | `make sizing-sweep CELL=pfal_buf_1` | the rule of every sizing of the grid and the energy of the allowed ones, written to doc/sizing/ | no |
 | `make sizing-fmax CELL=pfal_buf_1` | the highest working frequency of the chosen widths | no |
 | `make sizing-extracted CELL=pfal_buf_1` | the chosen widths' energy from the schematic and from the extracted cell | no |
-| `make sizing-check-extracted CELL=pfal_buf_1` | the sizing rule on the extracted cell; pfal_buf_1 and pfal_nand2_1 fail it (signoff/pending) | no |
+| `make sizing-check-extracted` | the sizing rule on every sized PFAL cell as `signoff extract` gives it; a failing check passes only while signoff/pending lists it | yes |
 
 `JOBS` sets the number of ngspice runs at once (default: the number of cores). Every run has its own folder under build/sizing/ with its own copy of the kit's .spiceinit.
 
@@ -51,14 +51,14 @@ Both run the bits 0 0 and then 1 1 0 0 1 0 1 0, and judge the last eight cycles.
 
 ## Crossings
 
-Every PFAL cell and the sense latch must take and hold the right value at every crossing of process (tt, ss, ff), supply (1.08, 1.20 and 1.32 V) and temperature (-40, 25 and 125 C), at 10 and 100 MHz, with 1 fF or max_capacitance on its outputs. glace/crossings.py builds the path of the counter in front of the cell: each input pair comes from a CMOS source with 50 ps edges through sg13g2_buf_1 (read from the kit's netlist), a cmos2pfal_1 on pc0 and a pfal_buf_1 on pc1, with 2 fF of wire on their rails, and the cell sits on pc2. The sense latch takes its D pair from a pfal_buf_1 on pc0 and is strobed from 5T/16 to 7T/16. Each phase has 50 ohm in series. The inputs step through every transition. Every converter, buffer and output pair must hold its right rail through every hold after the first wave, at 90% of VDD or more, with the other rail below the worst residue of the run, and Q must be at 90% or 10% of VDD when EN starts to fall and stay there until the next strobe. benches/crossings.toml lists the cells, the function of each output and the crossings that CI runs.
+Every PFAL cell and the sense latch must take and hold the right value at every crossing of process (tt, ss, ff), supply (1.08, 1.20 and 1.32 V) and temperature (-40, 25 and 125 C), at 10 and 100 MHz, with 1 fF or max_capacitance on its outputs. glace/crossings.py builds the path of the counter in front of the cell: each input pair comes from a CMOS source with 50 ps edges through sg13g2_buf_1 (read from the kit's netlist), a cmos2pfal_1 on pc0 and a pfal_buf_1 on pc1, with 2 fF of wire on their rails, and the cell sits on pc2. The sense latch takes its D pair from a pfal_buf_1 on pc0 and is strobed from 5T/16 to 7T/16. Each phase has 50 ohm in series. The inputs step through every transition. Every converter, buffer and output pair must hold its right rail through every hold after the first wave, at 90% of VDD or more, with the other rail at 10% of VDD or less, and Q must be at 90% or 10% of VDD when EN starts to fall and stay there until the next strobe. The worst residue of the run is reported beside the levels. benches/crossings.toml lists the cells, the function of each output and the crossings that CI runs.
 
 | Target | Runs | In CI |
 | --- | --- | --- |
-| `make crossings-check` | the crossings that benches/crossings.toml names for CI, on the extracted cells | yes, in `make test` |
+| `make crossings-check` | the crossings that benches/crossings.toml names for CI, on the extracted cells, judged with the committed results of every crossing | yes, in `make test` |
 | `make crossings` | all 108 crossings of every cell, written to doc/crossings/CELL.csv | no |
 
-`python -m glace.crossings pfal_nand2_1 --crossing ss_1p08V_m40C_100MHz_max --schematic` runs one crossing of one cell on its schematic. A crossing that fails passes `make crossings-check` only while signoff/pending lists it as `plan:crossing:CELL:CROSSING`, and a row over a crossing that passes fails it.
+`python -m glace.crossings pfal_nand2_1 --crossing ss_1p08V_m40C_100MHz_max --schematic` runs one crossing of one cell on its schematic. The second line of each doc/crossings/CELL.csv holds a hash of every netlist of the path, and `make crossings-check` fails when the current extracted netlists differ, when a crossing is missing, and when one of its runs disagrees with the committed result, so a change to a cell needs a new `make crossings`. A crossing that fails, in a run or in the committed results, passes only while signoff/pending lists it as `plan:crossing:CELL:CROSSING`, and a row over a crossing that passes fails the check.
 
 ## Layout of the repository
 
