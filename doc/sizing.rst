@@ -61,9 +61,9 @@ The energy of the DUT is the power into all its pins, integrated by a behavioura
 
 A CMOS input is not read as v i. Its gate charge returns to the source over each cycle, so v i nets to almost nothing, while a CMOS driver on VDD pays C V² for each rise and gets nothing back on the fall. The reading adds instead VDD times the current into the pin while the pin's source rises and for T/16 after, which is the charge that a driver on VDD would deliver. The window lies in the wait interval of the converter's phase, when its power clock is flat, so no coupling from PC enters it. tests/test_sizing.py::test_driver_share_of_a_capacitor holds this term to C V² per rise within 2% for a 10 fF capacitor behind 1 kOhm, with two rises and two falls. The charge that the static inverter draws from VDD is read at the DUT's VDD tie like any other.
 
-The DUT's own sources alone do not give its energy. A receiver's function NMOS has the DUT's output on its gate. While the DUT holds, the receiver evaluates, and the channel that rises with the receiver's power clock pushes the gate charge back through the DUT's PMOS into the DUT's power clock at full VDD. That energy comes from the receiver's power clock and is not dissipated. The DUT pays the same to its own driver, so the two cancel only when the DUT has exactly one driver and one receiver of its own size. With two receivers the own-source reading of pfal_buf_1 (latch devices 0.15 um, function NMOS 0.5 um, typical corner, 10 MHz, 2 fF) was -0.408 fJ per cycle with constant data and -0.589 fJ with alternating data, against 0.399 fJ and 0.186 fJ from the pins. With one receiver the two readings were 0.388 fJ and 0.388 fJ (constant) and 0.273 fJ and 0.262 fJ (alternating). Both readings are printed by every run (``sources`` and ``pins`` in run.log), and only the pin reading is used.
+The DUT's own sources alone do not give its energy. A receiver's function NMOS has the DUT's output on its gate. While the DUT holds, the receiver evaluates, and the channel that rises with the receiver's power clock pushes the gate charge back through the DUT's PMOS into the DUT's power clock at full VDD. That energy comes from the receiver's power clock and is not dissipated. The DUT pays the same to its own driver, so the two cancel only when the DUT has exactly one driver and one receiver of its own size. With two receivers the own-source reading of pfal_buf_1 before its discharge network (latch devices 0.15 um, function NMOS 0.5 um, typical corner, 10 MHz, 2 fF) was -0.408 fJ per cycle with constant data and -0.589 fJ with alternating data, against 0.399 fJ and 0.186 fJ from the pins. With one receiver the two readings were 0.388 fJ and 0.388 fJ (constant) and 0.273 fJ and 0.262 fJ (alternating). Both readings are printed by every run (``sources`` and ``pins`` in run.log), and only the pin reading is used.
 
-The pin reading is compared at one point with a second simulation. A ring of four stages of the cell, one on each phase, with 2 fF on each output and no probes, gives the total energy drawn from all its sources (the held inputs' sources too) divided by four. tests/test_sizing.py::test_pin_energy_matches_a_ring requires the pin reading of a chain of the cell alone, at the chosen widths, typical corner and 10 MHz, to lie within 2% of it, for pfal_buf_1 with alternating data and for pfal_nand2_1 with constant data. The NAND2 is not compared with alternating data, because the ring swaps the rails on its last link, which drives the NAND2's unequal inputs A and A_N the other way round at one stage, so the four stages of that ring differ. The half adder has no ring, because its carry has no place in one.
+The pin reading is compared at one point with a second simulation. A ring of four stages of the cell, one on each phase, with 2 fF on each output and no probes, gives the total energy drawn from all its sources (the held inputs' sources too) divided by four. tests/test_sizing.py::test_pin_energy_matches_a_ring requires the pin reading of a chain of the cell alone, at the chosen widths, typical corner and 10 MHz, to lie within 2% of it, for pfal_buf_1 with alternating data and for pfal_nand2_1 with constant data. The NAND2 is not compared with alternating data, because the ring swaps the rails on its last link, which drives the NAND2's unequal inputs A and A_N the other way round at one stage, so the four stages of that ring differ. With constant data two stages of its ring hold A at 1 and two hold A at 0, and the two senses cost 2.535 and 1.727 fJ in a chain, so the ring is compared with the mean of a chain with A at 1 and one with A at 0 (data pattern ``zero``). The half adder has no ring, because its carry has no place in one.
 
 The receivers change the reading, because a PFAL receiver on the next phase couples part of the DUT's residue back into its own falling power clock during the DUT's wait. pfal_buf_1 is still studied with copies of itself as receivers, although it drives a pfal_ha_1, a pfal_nand2_1 or a pfal2cmos_dlat_1 in several places of the counter, so its sweep is to be run again with its real neighbours.
 
@@ -527,7 +527,7 @@ The last column is the extracted cell of the first release (80 sites), from the 
 cmos2pfal_1
 -----------
 
-The converter is studied in the chain of the Chain section, with its A from a CMOS source in the middle of the wait of its phase, and with pfal_ha_1 as its receiver. The hit converter drives B and B_N of the half adder of bit 0, which gate three function NMOS each (about 36 fF), and the clear converter drives a NAND2 and a buffer, which load it about a third as much, so the half adder on A stands for both and the energy is read with one receiver. The grid of ``make sizing-sweep CELL=cmos2pfal_1`` is every combination of these widths, 48 sizings in all:
+The converter is studied in the chain of the Chain section, with its A from a CMOS source in the middle of the wait of its phase, and with pfal_ha_1 as its receiver. The hit converter drives B and B_N of the half adder of bit 0, which gate three function NMOS and three discharge NMOS each (about 38 fF), and the clear converter drives a NAND2 and a buffer, which load it about a third as much, so the half adder on A stands for both and the energy is read with one receiver. The grid of ``make sizing-sweep CELL=cmos2pfal_1`` is every combination of these widths, 48 sizings in all:
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +553,7 @@ The converter is studied in the chain of the Chain section, with its A from a CM
 
 The grid was placed after two earlier sweeps of the same command, which are not kept. With pfal_buf_1 as receiver (grid of commit ae80c31, stopped after 52 of its 72 sizings) the converter passed with function NMOS of 0.3 um (latch NMOS 0.5 um, latch PMOS 1.0 um), which the half adder's load refuses. With the half adder and the grid of commit 4e70652 (function NMOS 2.0 to 3.0 um, latch PMOS 1.0 and 1.5 um) every sizing with latch PMOS of 1.0 um failed the forced case, and the alternating figure grew with the function NMOS (8.11, 9.25 and 10.40 fJ at 2.0, 2.5 and 3.0 um, with latch NMOS of 0.75 um and PMOS of 1.5 um), so the grid was moved to narrower function NMOS and wider latch PMOS.
 
-Twenty-two sizings pass the rule. Every sizing with function NMOS of 0.3 or 0.5 um fails the forced case, because the rail that must rise starts hold at 0.625 to 0.931 V, and so do the two with function NMOS of 1.0 um, latch NMOS of 0.75 um and latch PMOS of 2.0 um (0.966 V). The chosen sizing is w_function = 1.0 um, w_latch_n = 1.0 um, w_latch_p = 3.0 um, w_inv_n = 0.3 um and w_inv_p = 0.3 um: 4.230 fJ per cycle at 10 MHz and activity 0.5 (2.849 fJ with constant data, 5.611 fJ with alternating data). The next allowed sizing (latch NMOS 0.75 um) gives 4.253 fJ. In pfal_counter4 both converters see constant data for long stretches (hit in the E0 and E1 runs, clear_n after its first cycles), so the constant figure is the one that the counter mostly pays.
+Twenty-two sizings pass the rule. Every sizing with function NMOS of 0.3 or 0.5 um fails the forced case, because the rail that must rise starts hold at 0.611 to 0.917 V, and so do the two with function NMOS of 1.0 um, latch NMOS of 0.75 um and latch PMOS of 2.0 um (0.959 V). The chosen sizing is w_function = 1.0 um, w_latch_n = 1.0 um, w_latch_p = 3.0 um, w_inv_n = 0.3 um and w_inv_p = 0.3 um: 4.276 fJ per cycle at 10 MHz and activity 0.5 (2.909 fJ with constant data, 5.644 fJ with alternating data). The next allowed sizing (latch NMOS 0.75 um) gives 4.299 fJ. The sweep was run with the receivers of the Chain section as they are now, with their discharge networks. In pfal_counter4 both converters see constant data for long stretches (hit in the E0 and E1 runs, clear_n after its first cycles), so the constant figure is the one that the counter mostly pays.
 
 .. list-table::
    :header-rows: 1
@@ -563,21 +563,21 @@ Twenty-two sizings pass the rule. Every sizing with function NMOS of 0.3 or 0.5 
      - Reason
    * - w_function
      - 1.0
-     - The narrowest that passes. Function NMOS of 0.5 um fail the forced case with every latch of the grid. A wider pair costs more, because the CMOS driver charges the gate of XMF1 and the inverter that of XMF2 in every flip: at 1.5 um the least allowed figure is 4.742 fJ.
+     - The narrowest that passes. Function NMOS of 0.5 um fail the forced case with every latch of the grid. A wider pair costs more, because the CMOS driver charges the gate of XMF1 and the inverter that of XMF2 in every flip: at 1.5 um the least allowed figure is 4.782 fJ.
    * - w_latch_n
      - 1.0
      - Energy. With latch PMOS of 3.0 um both latch NMOS pass, and 1.0 um costs 0.023 fJ less than 0.75 um. With latch PMOS of 2.0 um only 1.0 um passes.
    * - w_latch_p
      - 3.0
-     - Energy, at the edge of the grid. The figure falls as the latch PMOS widens (4.313, 4.262 and 4.230 fJ at 2.0, 2.5 and 3.0 um), because the PMOS carry the half adder's input charge to and from PC, so a wider PMOS may cost a little less still.
+     - Energy, at the edge of the grid. The figure falls as the latch PMOS widens (4.362, 4.310 and 4.276 fJ at 2.0, 2.5 and 3.0 um), because the PMOS carry the half adder's input charge to and from PC, so a wider PMOS may cost a little less still.
    * - w_inv_n
      - 0.3
      - The narrowest drawn finger. The inverter makes A_INV within the wait interval with it at the slow corner and 100 MHz, as the rule's checks show, and a wider device only adds capacitance to A and A_INV. It was not swept.
    * - w_inv_p
      - 0.3
-     - Energy. 0.5 um gives the same verdict in every one of the 24 pairs of the grid and costs 0.42 to 0.43 fJ more with alternating data (6.033 fJ against 5.611 fJ at the pick).
+     - Energy. 0.5 um gives the same verdict in every one of the 24 pairs of the grid and costs 0.42 to 0.43 fJ more with alternating data (6.065 fJ against 5.644 fJ at the pick).
 
-The residue at the slow corner and 100 MHz was 0.013, 0.014, 0.015 and 0.018 V with 1, 2, 5 and 10 fF on the outputs (``make sizing-check``), because the input NMOS whose gate stays high through recover pulls the falling rail to 0 V with PC. The low rails are therefore judged against the half adder's residue, 0.459 V in the same runs (design review I1), while the forced case starts from 0.218 V. At the pick the low rail stays under 0.014 V in every judged hold, below the converter's own residue as well. The converter's figures are far above those of pfal_buf_1, whose function NMOS are wider, because the half adder's input (about 36 fF, design review C3) is many times that of a pfal_buf_1. The energy includes the driver share of A (Energy reading).
+The residue at the slow corner and 100 MHz was 0.014, 0.014, 0.016 and 0.018 V with 1, 2, 5 and 10 fF on the outputs (``make sizing-check``), because the input NMOS whose gate stays high through recover pulls the falling rail to 0 V with PC. The low rails are therefore judged against the half adder's residue, 0.461 V in the same runs (design review I1), while the forced case starts from 0.218 V. At the pick the low rail stays under 0.014 V in every judged hold, below the converter's own residue as well. The converter's figures are far above those of pfal_buf_1, whose function NMOS are wider, because the half adder's input (about 38 fF, design review C3) is many times that of a pfal_buf_1. The energy includes the driver share of A (Energy reading).
 
 ``make sizing-fmax CELL=cmos2pfal_1`` gives the frequencies below, judged on every stage of the chain.
 
@@ -598,14 +598,14 @@ The residue at the slow corner and 100 MHz was 0.013, 0.014, 0.015 and 0.018 V w
      - 500 MHz
    * - slow
      - 2 fF
-     - 100 MHz
      - 200 MHz
+     - 500 MHz
    * - slow
      - 10 fF
-     - 100 MHz
      - 200 MHz
+     - 500 MHz
 
-At 500 MHz and above the first failure is a converter's high rail, which starts hold at 1.050 V (typical, 2 fF, 500 MHz) and at 0.913 V (typical, 2 fF, 1 GHz). At the slow corner and 200 MHz the first failure is the sum of the half adder behind the converter (0.898 V with 2 fF). cmos2pfal_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending.
+At 500 MHz and above the first failure is a converter's high rail, which starts hold at 1.044 V (typical, 2 fF, 500 MHz) and at 0.789 V (typical, 2 fF, 1 GHz). cmos2pfal_1 misses 1 GHz at the typical corner, and the miss stands as a row of signoff/pending. These levels were read from the waveforms of the same runs.
 
 The table below is the whole sweep. Energies are in fJ per cycle at the typical corner with 2 fF of wire and one half adder as receiver, and the residue is the converter's worst at the slow corner and 100 MHz. A refused sizing names the checks that it failed.
 
@@ -656,9 +656,9 @@ The energy of a sizing is read at the typical corner and 10 MHz with 2 fF of wir
 - v i at 0 V sources in series with D and D_N, as at the inputs of the PFAL cells,
 - the strobe driver's share, VDD times the charge that enters EN during each 50 ps rise. A second integrator takes the current into EN, and it is read at the start and the end of every rise of the window.
 
-v i at EN itself is not counted, because the gate charge returns in the fall and nets to about zero over a cycle, whereas a CMOS driver on VDD pays C V^2 for every rise. The charge that enters EN while it stays high, as the latch flips under it, is left out as well. At the chosen widths it would add 0.015 fJ per cycle with constant data and 0.152 fJ with alternating data (``python -m glace.latch_sizing energy benches/sizing/pfal2cmos_dlat_1.toml``). The driver's own short-circuit and internal energy, whatever produces the strobe's timing, and the energy of the driving buffer and its power clock beyond what crosses D and D_N are not counted. VSS is at 0 V and carries none.
+v i at EN itself is not counted, because the gate charge returns in the fall and nets to about zero over a cycle, whereas a CMOS driver on VDD pays C V^2 for every rise. The charge that enters EN while it stays high, as the latch flips under it, is left out as well. At the chosen widths it would add 0.015 fJ per cycle with constant data and 0.153 fJ with alternating data (``python -m glace.latch_sizing energy benches/sizing/pfal2cmos_dlat_1.toml``). The driver's own short-circuit and internal energy, whatever produces the strobe's timing, and the energy of the driving buffer and its power clock beyond what crosses D and D_N are not counted. VSS is at 0 V and carries none.
 
-The write is ratioed. The write stack pulls the high side of the latch down against the latch PMOS that holds it up, and both conduct from VDD to VSS until the latch has flipped. With constant data the figure is little more than the strobe's share. With alternating data the 2 fF on Q costs about 1.4 fJ per cycle (C V^2 in every second cycle), and most of the rest goes into the ratioed write. In the sweep, latch PMOS of 0.5 um raise the alternating figure of the chosen sizing from 14.523 to 24.910 fJ.
+The write is ratioed. The write stack pulls the high side of the latch down against the latch PMOS that holds it up, and both conduct from VDD to VSS until the latch has flipped. With constant data the figure is little more than the strobe's share. With alternating data the 2 fF on Q costs about 1.4 fJ per cycle (C V^2 in every second cycle), and most of the rest goes into the ratioed write. In the sweep, latch PMOS of 0.5 um raise the alternating figure of the chosen sizing from 14.537 to 24.932 fJ.
 
 Second reading of the energy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -686,24 +686,24 @@ The two readings at the chosen widths, typical corner, 10 MHz and 2 fF on Q, in 
      - 0.0600
    * - strobe share
      - alternating
-     - 1.3618
+     - 1.3616
      - 1.5142
      - 1.4885
      - 0.0744
    * - whole figure
      - constant
-     - 1.2134
-     - 1.2283
-     - 1.2653
+     - 1.2143
+     - 1.2292
+     - 1.2735
      - 0.0627
    * - whole figure
      - alternating
-     - 14.5229
-     - 14.6754
-     - 14.6976
-     - 0.1970
+     - 14.5373
+     - 14.6900
+     - 14.7838
+     - 0.1978
 
-tests/test_latch_sizing.py::test_energy_matches_a_second_reading runs both readings of both patterns, four ngspice runs of which two run at a time, in about 20 s. It requires the strobe share to lie within 5% of the second reading and the whole figure within 0.05 fJ plus 1% of it. The second deck also counts the loss that the latch's gates add to the driving buffer, which the reading leaves out, and the 0.05 fJ covers it. The second reading fails when the latch of its first bench breaks the rule.
+tests/test_latch_sizing.py::test_energy_matches_a_second_reading runs both readings of both patterns, four ngspice runs of which two run at a time, in about 15 s. It requires the strobe share to lie within 5% of the second reading and the whole figure within 0.05 fJ plus 1% of it. The second deck also counts the loss that the latch's gates add to the driving buffer, which the reading leaves out, and the 0.05 fJ covers it. The second reading fails when the latch of its first bench breaks the rule.
 
 Each of these mistakes, planted in a copy of glace/latch_sizing.py, made the test fail:
 
@@ -720,10 +720,10 @@ Each of these mistakes, planted in a copy of glace/latch_sizing.py, made the tes
      - 0.6181 against 1.2001 (strobe, constant)
      - all four
    * - strobe share read on the fall of EN
-     - -1.2087 against 1.2001 (strobe, constant)
+     - -1.1938 against 1.2001 (strobe, constant)
      - all four
    * - v i at D counted with the wrong sign
-     - 14.0766 against 14.6976 (whole figure, alternating)
+     - 14.0823 against 14.7838 (whole figure, alternating)
      - the whole figure with alternating data
 
 The wrong sign at D shows only with alternating data, because with constant data too little energy crosses D to move the figure beyond its tolerance.
@@ -751,11 +751,11 @@ The grid of ``make sizing-sweep CELL=pfal2cmos_dlat_1`` is every combination of 
    * - w_out_n (XMQN)
      - 0.3, 0.5
 
-It was placed after runs of single sizings, which showed the least energy near write and enable devices of 0.5 um with every other width at 0.3 um. With the other widths of the pick, ``python -m glace.latch_sizing energy benches/sizing/pfal2cmos_dlat_1.toml --widths ...`` gave 8.404 fJ at activity 0.5 for write devices of 1.0 um, 8.932 fJ for an enable device of 1.0 um, and 10.572 fJ for output devices of 1.5 um (PMOS) and 0.75 um (NMOS), against 7.868 fJ at the pick. These widths were left out, and the sweep took 17 minutes with JOBS=3. The enable device has a step at 0.4 um because the strobe's share grows with its width.
+It was placed after runs of single sizings, which showed the least energy near write and enable devices of 0.5 um with every other width at 0.3 um. With the other widths of the pick, ``python -m glace.latch_sizing energy benches/sizing/pfal2cmos_dlat_1.toml --widths ...`` gave 8.419 fJ at activity 0.5 for write devices of 1.0 um, 8.942 fJ for an enable device of 1.0 um, and 10.580 fJ for output devices of 1.5 um (PMOS) and 0.75 um (NMOS), against 7.876 fJ at the pick. These widths were left out, and the sweep took 10 minutes with JOBS=6. The enable device has a step at 0.4 um because the strobe's share grows with its width.
 
-132 sizings pass the rule. Every refused sizing fails the slow check, 36 of them the typical check as well, and in each of them Q has not reached its level when EN falls. No sizing fails by a droop in hold. 56 of the 60 refused sizings have latch PMOS of 0.5 um, which the write cannot overcome in time with an enable device of 0.3 um, with an enable device of 0.4 um and write devices of 0.5 um or less, or with write devices of 0.3 um. The other four have latch NMOS of 0.5 um with write and enable devices of 0.3 um. Of the allowed sizings, the one closest to the limit settles in 1126 ps at the slow corner (every width 0.3 um but the output NMOS, 0.5 um).
+132 sizings pass the rule. Every refused sizing fails the slow check, 36 of them the typical check as well, and in each of them Q has not reached its level when EN falls. No sizing fails by a droop in hold. 56 of the 60 refused sizings have latch PMOS of 0.5 um, which the write cannot overcome in time with an enable device of 0.3 um, with an enable device of 0.4 um and write devices of 0.5 um or less, or with write devices of 0.3 um. The other four have latch NMOS of 0.5 um with write and enable devices of 0.3 um. Of the allowed sizings, the one closest to the limit settles in 1125 ps at the slow corner (every width 0.3 um but the output NMOS, 0.5 um).
 
-The chosen sizing is w_latch_p = 0.3 um, w_latch_n = 0.3 um, w_write = 0.5 um, w_enable = 0.5 um, w_out_p = 0.3 um and w_out_n = 0.3 um: 7.868 fJ per cycle at activity 0.5 (1.213 fJ with constant data, 14.523 fJ with alternating data). No width of it is set by the timing, because every neighbour in the grid is allowed and costs more:
+The chosen sizing is w_latch_p = 0.3 um, w_latch_n = 0.3 um, w_write = 0.5 um, w_enable = 0.5 um, w_out_p = 0.3 um and w_out_n = 0.3 um: 7.876 fJ per cycle at activity 0.5 (1.214 fJ with constant data, 14.537 fJ with alternating data). No width of it is set by the timing, because every neighbour in the grid is allowed and costs more:
 
 .. list-table::
    :header-rows: 1
@@ -768,35 +768,35 @@ The chosen sizing is w_latch_p = 0.3 um, w_latch_n = 0.3 um, w_write = 0.5 um, w
    * - w_latch_p
      - 0.3
      - 0.5
-     - 13.062
+     - 13.074
      - energy, and the least drawn width. A wider PMOS lengthens the fight of every write.
    * - w_latch_n
      - 0.3
      - 0.5
-     - 8.786
+     - 8.793
      - energy, and the least drawn width
    * - w_write
      - 0.5
      - 0.3 and 0.75
-     - 8.471 and 8.049
+     - 8.476 and 8.060
      - energy. Narrower write devices lengthen the write (695 ps at the slow corner, against 596 ps), and wider ones cost more although they write faster (570 ps).
    * - w_enable
      - 0.5
      - 0.4 and 0.75
-     - 7.935 and 8.296
-     - energy. The strobe's share grows with the width (1.022, 1.284 and 1.952 fJ at 0.4, 0.5 and 0.75 um), and a narrower device lengthens the write.
+     - 7.943 and 8.304
+     - energy. The strobe's share grows with the width (1.022, 1.284 and 1.951 fJ at 0.4, 0.5 and 0.75 um), and a narrower device lengthens the write.
    * - w_out_p
      - 0.3
      - 0.75
-     - 8.587
+     - 8.595
      - energy, and the least drawn width. Q settles in 596 ps at the slow corner, within the 1200 ps of the rule.
    * - w_out_n
      - 0.3
      - 0.5
-     - 8.213
+     - 8.220
      - energy, and the least drawn width
 
-The next allowed sizing, with an enable device of 0.4 um, is 0.067 fJ (0.9%) above the pick. The cheapest allowed sizing with latch PMOS of 0.5 um has write and enable devices of 0.75 um and costs 10.633 fJ.
+The next allowed sizing, with an enable device of 0.4 um, is 0.067 fJ (0.9%) above the pick. The cheapest allowed sizing with latch PMOS of 0.5 um has write and enable devices of 0.75 um and costs 10.643 fJ.
 
 ``python -m glace.latch_sizing check benches/sizing/pfal2cmos_dlat_1.toml``, which ``make sizing-check`` runs, printed at the chosen widths:
 
@@ -829,7 +829,7 @@ The table below is the whole sweep. Energies are in fJ per cycle at the typical 
 Strobe timing
 ~~~~~~~~~~~~~
 
-``python -m glace.latch_sizing strobe benches/sizing/pfal2cmos_dlat_1.toml`` measures the strobe that the latch needs at the chosen widths. It took 91 s with ``--jobs 2``. The width of EN is taken at half VDD, with 50 ps edges, and the pulse is centred on 3T/8, the middle of the hold of pc0, like the rule's strobe. By this measure the rule's strobe is T/8 - 50 ps wide, and the rule's deadline (the start of the fall of EN) comes exactly one width after the start of its rise.
+``python -m glace.latch_sizing strobe benches/sizing/pfal2cmos_dlat_1.toml`` measures the strobe that the latch needs at the chosen widths. It took 65 s with ``--jobs 6``. The width of EN is taken at half VDD, with 50 ps edges, and the pulse is centred on 3T/8, the middle of the hold of pc0, like the rule's strobe. By this measure the rule's strobe is T/8 - 50 ps wide, and the rule's deadline (the start of the fall of EN) comes exactly one width after the start of its rise.
 
 The least width is found by bisection between 50 ps (a pulse of two edges) and the rule's strobe, with ten halvings, each judged by the rule with 10 fF on Q and alternating data. Both ends are simulated first, and the search stops with an error unless the narrow end fails and the wide end passes.
 
@@ -881,9 +881,9 @@ The same command runs the rule's strobe, and an EN that fills the whole hold of 
    * - 1 GHz
      - the whole hold
      - 200
-     - fails, Q at 0.319 V for a 1 when EN falls
+     - fails, Q at 0.389 V for a 1 when EN falls
 
-In the runs that fail with Q part way, the latch has flipped and Q reaches its level before the next strobe, but after the deadline of the rule. At 1 GHz the rising rail of D, D_N is at 1.10 V when the rule's strobe starts to rise and at 0.76 V when an EN over the whole hold starts, because pfal_buf_1 misses 1 GHz (see Highest frequency under pfal_buf_1). These levels were read from the waveforms of the same runs (build/sizing/strobe/pfal2cmos_dlat_1/). The latch with the rule's strobe fails at 500 MHz and 1 GHz, and with an EN over the whole hold it fails at 1 GHz.
+In the runs that fail with Q part way, the latch has flipped and Q reaches its level before the next strobe, but after the deadline of the rule. At 1 GHz the rising rail of D, D_N is at 1.21 V when the rule's strobe starts to rise but only at 1.05 V when an EN over the whole hold starts, because pfal_buf_1 misses 1 GHz (see Highest frequency under pfal_buf_1). These levels were read from the waveforms of the same runs (build/sizing/strobe/pfal2cmos_dlat_1/). The latch with the rule's strobe fails at 500 MHz and 1 GHz, and with an EN over the whole hold it fails at 1 GHz.
 
 An EN that starts to rise at 3T/16, T/16 before pc0 reaches its top and so inside evaluate, was run for energy at the typical corner and 10 MHz with 2 fF on Q, falling at 7T/16 as in the rule, and as the rule's pulse moved T/8 earlier. Energies in fJ per cycle:
 
@@ -895,19 +895,19 @@ An EN that starts to rise at 3T/16, T/16 before pc0 reaches its top and so insid
      - Alternating data
      - a = 0.5
    * - the rule's strobe, 5T/16 to 7T/16
-     - 1.213
-     - 14.523
-     - 7.868
+     - 1.214
+     - 14.537
+     - 7.876
    * - 3T/16 to 7T/16
      - 1.213
-     - 69.601
-     - 35.407
+     - 69.877
+     - 35.545
    * - 3T/16 to 5T/16
      - 1.213
-     - 69.715
-     - 35.464
+     - 69.833
+     - 35.523
 
-At 3T/16 the rising rail of D, D_N is at about 0.90 V (read from the waveforms of the same runs), so the write devices conduct less and the ratioed write against the latch PMOS lasts until Q settles 1199 ps after the rise of EN, against 218 ps with the rule's strobe. With alternating data every cycle writes, and each write costs about 55 fJ more. With constant data nothing is written, so the figure does not change. The block's strobe must not rise before pc0 reaches its top.
+At 3T/16 the rising rail of D, D_N is at about 0.90 V (read from the waveforms of the same runs), so the write devices conduct less and the ratioed write against the latch PMOS lasts until Q settles 1201 to 1202 ps after the rise of EN, against 218 ps with the rule's strobe. With alternating data every cycle writes, and each write costs about 55 fJ more. With constant data nothing is written, so the figure does not change. The block's strobe must not rise before pc0 reaches its top.
 
 Limits of the latch's study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
