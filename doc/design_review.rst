@@ -338,3 +338,19 @@ Review of the discharge network
      - Held function and latch widths cost two to three times the energy of narrower sizings that pass the rule.
      - high
      - Listed as plan:miss:held_widths. The bench's low-rail limit, CI crossings, fault cases and stale texts were fixed.
+
+Correction of the documents
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - X1
+     - S2's figures came from the study deck's latch and inverter devices of 0.5 um, not from the built cmos2pfal_1.
+     - medium
+     - doc/cells.rst names the study's widths and quotes no figure. It also states the operating range and the power-up order.

@@ -1,4 +1,5 @@
 * cmos2pfal core with its input changing while PC is high
+* latch and inverter devices of 0.5 um, not the widths of the built cmos2pfal_1
 * schematic study at the typical corner, 10 MHz; run with the kit's .spiceinit and PDK=ihp-sg13g2
 * tfall = 137.5n drops A in the middle of hold; tfall = 400n holds A through the run
 .lib cornerMOSlv.lib mos_tt
